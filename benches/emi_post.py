@@ -1,0 +1,83 @@
+# EMI offset figures of one follower run
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np
+
+import live
+from model.offset import NoFigure, emi_offset, report
+from model.raw import RawError, vector
+
+TROUGH_DEVICES = (
+    "@n.xdut.xcore.xms1.nsg13_hv_nmos",
+    "@n.xdut.xcore.xms2.nsg13_hv_nmos",
+    "@n.xdut.xcore.xmp1.nsg13_hv_pmos",
+    "@n.xdut.xcore.xmp2.nsg13_hv_pmos",
+)
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="EMI offset of a follower run")
+    parser.add_argument("--freq", type=float, required=True)
+    parser.add_argument("--amplitude", type=float, required=True)
+    parser.add_argument("--t-on", type=float, required=True)
+    parser.add_argument("--window-periods", type=int, required=True)
+    parser.add_argument("--raw", default="emi.raw")
+    parser.add_argument("--trough", action="store_true", help="print the least saturation margin")
+    return parser.parse_args()
+
+
+def trough_margin(data, start):
+    time = vector(data, "time")
+    keep = time >= start
+    margins = {}
+    for device in TROUGH_DEVICES:
+        vds = vector(data, f"v({device}[vds])")[keep]
+        vdss = vector(data, f"v({device}[vdss])")[keep]
+        margins[device] = live.least(vds - vdss)
+    return margins
+
+
+def main():
+    args = arguments()
+    try:
+        data = live.load(args.raw)
+        time = vector(data, "time")
+        result = emi_offset(
+            time,
+            vector(data, "v(out)"),
+            vector(data, "v(inp)"),
+            vector(data, "v(src)"),
+            args.freq,
+            args.t_on,
+            args.amplitude,
+            args.window_periods,
+            supply=vector(data, "i(vdd)"),
+            sinks=[vector(data, name) for name in live.SINKS],
+            sink_expect=live.expected_sink(),
+        )
+    except (NoFigure, RawError, ValueError) as error:
+        live.fail(str(error))
+
+    for line in report(result):
+        print(line)
+
+    # Least margin while the interferer runs
+    if args.trough:
+        try:
+            margins = trough_margin(data, args.t_on)
+        except (RawError, ValueError) as error:
+            live.fail(f"trough margins: {error}")
+        for device, margin in margins.items():
+            name = device.split(".")[-2].removeprefix("x")
+            print(f"trough_{name}_mv = {margin * 1e3:.1f}")
+        print(f"trough_margin_mv = {min(margins.values()) * 1e3:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,46 @@
+# Follower tracking error after enable
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import live
+from model.measure import peak_error
+from model.offset import window_mean
+from model.raw import RawError, vector
+
+FREQ = 10e3
+SINE_START = 60e-6
+ENABLES = ((20e-6, 30e-6), (50e-6, 60e-6))
+ALIVE_LIMIT = 5e-3
+
+
+def main():
+    try:
+        data = live.load("follower.raw")
+        time = vector(data, "time")
+        out = vector(data, "v(out)")
+        inp = vector(data, "v(inp)")
+
+        # Check the bias after the first enable and after the restart
+        for start, stop in ENABLES:
+            live.check_sinks(data, start, stop)
+            print(f"sinks live from {start * 1e6:g} to {stop * 1e6:g} us", file=sys.stderr)
+        start, stop = ENABLES[-1]
+        error = window_mean(time, out - inp, start, stop, min_points=2)
+        if abs(error) > ALIVE_LIMIT:
+            raise live.Dead(f"OUT is {error * 1e3:.2f} mV from INP before the sine")
+
+        # Peak error over the last whole period
+        stop = time[-1]
+        error_mv = peak_error(time, out - inp, stop - 1 / FREQ, stop) * 1e3
+    except (live.Dead, RawError, ValueError) as error:
+        live.fail(str(error))
+
+    print(f"error_mv = {error_mv:.3f}")
+
+
+if __name__ == "__main__":
+    main()

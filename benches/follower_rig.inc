@@ -1,0 +1,23 @@
+* Follower rig
+
+* supply ramp, and the bench's own supply for the bias source
+VDD VDD 0 pwl(0 0 {ramp} {vdd})
+VBENCH VB 0 pwl(0 0 {ramp} {vdd})
+
+* bias current with its source impedance
+IIB VB IBIAS 10u
+RIB VB IBIAS 10meg
+CIB IBIAS 0 1p
+
+* enable through its pad resistance
+REN ENS EN 1k
+
+* signal or interferer through 50 Ohm at mid-supply
+VCM CM 0 {vdd/2}
+VSRC SRC CM sin(0 {amp} {freq} {ton})
+RS SRC INP 50
+
+* rated load
+CL OUT 0 20p
+RL OUT MID 10k
+VMID MID 0 {vdd/2}

@@ -1,0 +1,21 @@
+* Start-up from a supply ramp
+.include $ROOT/spice/ibastil.spice
+.include $ROOT/benches/follower_rig.inc
+
+* INP and the load return sit at the final mid-supply from the start, so the
+* figure measures the amplifier and not a moving target.
+.param freq=1e6 amp=0 ton=1 ramp={ramp_us * 1u}
+VEN ENS 0 pwl(0 0 {ramp} {vdd})
+xdut VDD 0 INP OUT OUT IBIAS EN ibastil
+
+.option method=gear reltol=1e-4
+.tran 10n {ramp + 60u} 0 {max(20n, ramp / 2000)}
+
+.control
+set num_threads=1
+save v(out) v(inp) i(vdd)
+save @n.xdut.xcore.xms1.nsg13_hv_nmos[ids] @n.xdut.xcore.xms2.nsg13_hv_nmos[ids]
+run
+write startup.raw
+.endc
+.end

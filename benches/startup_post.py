@@ -1,0 +1,48 @@
+# Start-up time from a supply ramp
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np
+
+import live
+from model.measure import NotSettled, band_violation, settle_time
+from model.offset import window_mean
+from model.raw import RawError, vector
+
+OUT_BAND = 5e-3
+FINAL_SPAN = 5e-6
+
+
+def main():
+    ramp = float(os.environ.get("SIGNOFF_RAMP_US", "nan")) * 1e-6
+    if not np.isfinite(ramp):
+        live.fail("SIGNOFF_RAMP_US is not set")
+    try:
+        data = live.load("startup.raw")
+        time = vector(data, "time")
+        end = time[-1]
+
+        # Final sink currents must be live, not a stuck reference's leakage
+        live.check_sinks(data, end - FINAL_SPAN, end)
+
+        # Out of band while OUT is off INP or a sink is off its final value
+        violation = band_violation(vector(data, "v(out)"), vector(data, "v(inp)"), OUT_BAND)
+        for name in live.SINKS:
+            sink = vector(data, name)
+            final = window_mean(time, sink, end - FINAL_SPAN, end, min_points=2)
+            violation |= band_violation(sink, final, live.SINK_TOLERANCE * final)
+
+        settle_us = settle_time(time, violation, ramp) * 1e6
+    except (live.Dead, NotSettled, RawError, ValueError) as error:
+        live.fail(str(error))
+
+    print(f"settle_us = {settle_us:.3f}")
+
+
+if __name__ == "__main__":
+    main()

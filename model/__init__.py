@@ -1,0 +1,1 @@
+# Ibastil offset extraction
