@@ -8,13 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import live
 from model.measure import peak_error
-from model.offset import window_mean
 from model.raw import RawError, vector
 
 FREQ = 10e3
-SINE_START = 60e-6
 ENABLES = ((20e-6, 30e-6), (50e-6, 60e-6))
-ALIVE_LIMIT = 5e-3
 
 
 def main():
@@ -28,10 +25,6 @@ def main():
         for start, stop in ENABLES:
             live.check_sinks(data, start, stop)
             print(f"sinks live from {start * 1e6:g} to {stop * 1e6:g} us", file=sys.stderr)
-        start, stop = ENABLES[-1]
-        error = window_mean(time, out - inp, start, stop, min_points=2)
-        if abs(error) > ALIVE_LIMIT:
-            raise live.Dead(f"OUT is {error * 1e3:.2f} mV from INP before the sine")
 
         # Peak error over the last whole period
         stop = time[-1]

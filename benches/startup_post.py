@@ -27,8 +27,14 @@ def main():
         time = vector(data, "time")
         end = time[-1]
 
-        # Final sink currents must be live, not a stuck reference's leakage
-        live.check_sinks(data, end - FINAL_SPAN, end)
+        # A reference stuck at leakage has not started by the end of the run.
+        # Print the run's length after the ramp, a lower bound that fails the row.
+        try:
+            live.check_sinks(data, end - FINAL_SPAN, end)
+        except live.Dead as error:
+            print(f"not started by the end of the run: {error}", file=sys.stderr)
+            print(f"settle_us = {(end - ramp) * 1e6:.3f}")
+            return
 
         # Out of band while OUT is off INP or a sink is off its final value
         violation = band_violation(vector(data, "v(out)"), vector(data, "v(inp)"), OUT_BAND)
@@ -37,8 +43,12 @@ def main():
             final = window_mean(time, sink, end - FINAL_SPAN, end, min_points=2)
             violation |= band_violation(sink, final, live.SINK_TOLERANCE * final)
 
-        settle_us = settle_time(time, violation, ramp) * 1e6
-    except (live.Dead, NotSettled, RawError, ValueError) as error:
+        try:
+            settle_us = settle_time(time, violation, ramp) * 1e6
+        except NotSettled as error:
+            print(f"not settled by the end of the run: {error}", file=sys.stderr)
+            settle_us = (end - ramp) * 1e6
+    except (RawError, ValueError) as error:
         live.fail(str(error))
 
     print(f"settle_us = {settle_us:.3f}")

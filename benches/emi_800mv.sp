@@ -1,0 +1,39 @@
+* EMI offset, 800 mV at 3, 100 and 800 MHz
+.include $ROOT/spice/ibastil.spice
+.include $ROOT/benches/follower_rig.inc
+
+.param freq=3e6 amp=0.8 ramp=1u ton=4u
+VEN ENS 0 pwl(0 0 {ramp} {vdd})
+xdut VDD 0 INP OUT OUT IBIAS EN ibastil
+
+.option method=gear reltol=1e-4
+
+* Run lengths as in the 400 mV benches: settling plus two windows
+.control
+set num_threads=1
+
+* Save lists are cleared by reset, so each run names its own
+
+* 3 MHz, 4 + 2 x 3 periods
+save v(out) v(inp) v(src) i(vdd)
+save @n.xdut.xcore.xms1.nsg13_hv_nmos[ids] @n.xdut.xcore.xms2.nsg13_hv_nmos[ids]
+tran 0.8333n 7.3333u 0 0.8333n
+write emi_3mhz.raw
+
+* 100 MHz, 20 + 2 x 10 periods
+alterparam freq=100e6
+reset
+save v(out) v(inp) v(src) i(vdd)
+save @n.xdut.xcore.xms1.nsg13_hv_nmos[ids] @n.xdut.xcore.xms2.nsg13_hv_nmos[ids]
+tran 0.1n 4.4u 0 0.1n
+write emi_100mhz.raw
+
+* 800 MHz, 320 + 2 x 40 periods
+alterparam freq=800e6
+reset
+save v(out) v(inp) v(src) i(vdd)
+save @n.xdut.xcore.xms1.nsg13_hv_nmos[ids] @n.xdut.xcore.xms2.nsg13_hv_nmos[ids]
+tran 31.25p 4.5u 0 31.25p
+write emi_800mhz.raw
+.endc
+.end

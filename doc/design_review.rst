@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and the findings below were
+worked into it. Each row gives the failing case in short, its severity (high
+means a binding row or the product fails, medium means the margin is gone or
+rework is likely), the fix that the design takes and the bench or run that
+covers it. Where that bench or run does not exist yet, the row says so, and
+the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R1
+     - A MIM from the follower source to ground leaves the follower flat at
+       0.71 instead of 0.83 above 30 MHz, so it rectifies about 4 mV.
+     - high
+     - CB (10 pF) is placed across each follower, and CT (1.39 pF) from each
+       pair gate to TAIL is sized at typical so that gm CT equals gmb CB, with
+       CT and CB taken in all from operating-point values.
+     - ct_balance at every corner (residual and measured flatness);
+       model_agreement still to come
+   * - R2
+     - D2 sits 0.4 V below D1, which needs 3.4 mV of systematic offset and
+       pushes M4 towards triode at ff_hot.
+     - high
+     - The mirror runs at a Vov of 0.2 V, M6 is sized to the mirror's
+       Vgs at its own current, and the tail and M7 share the PB line from
+       IBIAS.
+     - follower (function_tt, function); loopgain at ss_hot and ff_hot
+   * - R3
+     - Pair wells are in no netlist, so Hc is about 0.15 and extracted
+       benches would understate the pair term.
+     - medium
+     - CW (120 fF, an estimate for two wells) sits on TAIL in ``ibastil`` and
+       ``conv_amp``, and CT ties the tail to the gates.
+     - emi_100mhz, emi_800mhz; the layout's well report still to come
+   * - R4
+     - With equal pair, tail and Hc, the ratio to the conventional pair
+       stops at 0.69.
+     - medium
+     - CT makes the tail follow the mean of the two gates, which the
+       conventional pair lacks.
+     - emi_compare (emi_vs_conventional)
+   * - R5
+     - At 3 MHz the input common mode swings about 0.32 V, which drives the
+       sinks and MP1 into triode at the trough.
+     - medium
+     - Followers in weak inversion, sinks with a Vdsat of 0.15 V, the mirror
+       at a low Vov.
+     - headroom and headroom_all; trough margins printed by emi_3mhz; the
+       sf-cold crossing still to come
+   * - R6
+     - With a constant-gm tail the pair sits 0.31 V in triode at ss_hot.
+     - high
+     - The tail runs from IBIAS, and a project row holds headroom at every
+       corner.
+     - headroom_all; dc_gain at ss_hot
+   * - R7
+     - Mirror and M6 gate voltages differ, M4 is 0.2 V in triode at ff_hot.
+     - high
+     - As R2.
+     - As R2
+   * - R8
+     - The pair's linear range drops below the 0.33 V at G2 at ss_cold.
+     - medium
+     - Constant-current tail. The headroom bench prints Vov_P and the linear
+       range.
+     - emi_100mhz and emi_800mhz at ss_cold; headroom (vov_p_mv)
+   * - R9
+     - An operating point with a dead reference gives an offset of about
+       0 mV.
+     - medium
+     - Every EMI deck ramps the supply. The offset script gives no figure
+       unless OUT followed INP, the supply and sink currents were live, the
+       source amplitude is right and the last two windows agree.
+     - pytest cases (dead amplifier, unsettled mean); the
+       stuck_beta_multiplier fault
+   * - R10
+     - With INP at half the ramping supply, a 1 ms ramp needs about 97 us to
+       settle.
+     - medium
+     - INP and the load return sit at the final VDD/2, and the figure runs
+       from the end of the ramp.
+     - startup at both ramps and every corner
+   * - R11
+     - DC gain falls to about 64 dB at both hot corners.
+     - high
+     - Constant-current tail, and a 5 um mirror for first-stage gain.
+     - dc_gain at ss_hot and ff_hot
+   * - R12
+     - The follower's own source-bulk capacitance was missing from CT1.
+     - medium
+     - As R1.
+     - As R1
+   * - R13
+     - Noise reaches about 19 nV/rtHz at tt and 23 at ss_hot.
+     - medium
+     - A 200 uA tail, large mirror and sinks, followers in weak inversion.
+     - noise_100khz at every corner
+   * - R14
+     - As R8, from the budget side.
+     - medium
+     - As R8.
+     - As R8
+   * - R15
+     - Twelve EMI transients a corner overrun the 20-minute sign-off.
+     - medium
+     - Each EMI run lasts the loop's settling plus two averaging windows,
+       counted in periods.
+     - the CI run time, recorded in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - S1
+     - A beta-multiplier stuck at zero passes the start-up row, because the
+       sinks are compared with their own final value only.
+     - high
+     - The final sink current must also lie within 20 % of the corner's
+       expected live value (``benches/live.toml``). A run that ends with the
+       sinks outside it has not started, and prints the run's length after
+       the ramp (60 us), which fails the row.
+     - startup; the stuck_beta_multiplier fault
+   * - S2
+     - A start-up that reacts only to the supply ramp leaves the sinks off
+       after EN is cycled at a settled supply, and the follower still tracks.
+     - high
+     - The start-up is armed by ENB, so it fires on every enable. The
+       follower bench cycles EN high, low and high at a settled supply and
+       gives no figure unless both sinks carry the corner's current after
+       each enable. Benches that start from an operating point give no figure
+       unless the sinks and the tail are live.
+     - follower (function_tt, function)
+   * - S3
+     - The NMOS mirror load sits outside the drawn core, so its D1
+       capacitance stays an estimate in extracted rows.
+     - medium
+     - M3 and M4 are part of ``emi_core``, and ``conv_pair`` carries an
+       equal mirror. ``stage1_load`` holds the tail source alone.
+     - the layout of emi_core, still to come

@@ -1,0 +1,108 @@
+# Time-domain measurement tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import live
+from model.measure import NotSettled, band_violation, peak_error, settle_time
+
+
+def jittered(end, step, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, int(end / step) + 10) * step
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= end]
+
+
+def test_settle_time_of_a_known_decay():
+    # OUT approaches INP as 100 mV exp(-t/tau), within 5 mV after tau ln 20
+    time = jittered(50e-6, 10e-9)
+    tau = 2e-6
+    error = 0.1 * np.exp(-(time - 1e-6) / tau) * (time >= 1e-6) + 0.1 * (time < 1e-6)
+    settled = settle_time(time, band_violation(error, 0.0, 5e-3), 1e-6)
+    assert settled == pytest.approx(tau * np.log(20), rel=0.01)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time = np.linspace(0, 20e-6, 20001)
+    error = np.zeros_like(time)
+    error[(time > 12e-6) & (time < 12.5e-6)] = 0.02
+    assert settle_time(time, band_violation(error, 0.0, 5e-3), 2e-6) == pytest.approx(10.5e-6, abs=2e-9)
+
+
+def test_settle_time_zero_when_never_out():
+    time = np.linspace(0, 1e-6, 101)
+    assert settle_time(time, np.zeros_like(time, dtype=bool), 0.2e-6) == 0.0
+
+
+def test_settle_time_refuses_an_unsettled_end():
+    time = np.linspace(0, 1e-6, 101)
+    violation = time > 0.9e-6
+    with pytest.raises(NotSettled):
+        settle_time(time, violation, 0.1e-6)
+
+
+def test_settle_time_refuses_start_outside():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        settle_time(time, np.zeros_like(time, dtype=bool), 2e-6)
+
+
+def test_band_violation_both_signs():
+    values = np.array([1.0, 1.004, 0.994, 1.006, 0.996])
+    assert band_violation(values, 1.0, 5e-3).tolist() == [False, False, True, True, False]
+
+
+def test_peak_error_known_sine():
+    # 0.3 mV lag error on a 10 kHz sine, peak taken over one whole period
+    time = jittered(210e-6, 50e-9)
+    error = 0.3e-3 * np.sin(2 * np.pi * 10e3 * time) - 0.1e-3
+    assert peak_error(time, error, 100e-6, 200e-6) == pytest.approx(0.4e-3, rel=0.01)
+
+
+def test_peak_error_takes_the_magnitude():
+    time = np.linspace(0, 1, 11)
+    assert peak_error(time, -time, 0.2, 0.8) == pytest.approx(0.8)
+    assert peak_error(time, time[::-1], 0.2, 0.8) == pytest.approx(0.8)
+
+
+def test_peak_error_refuses_outside_window():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        peak_error(time, time, 0.5, 1.5)
+
+
+def test_live_sinks_accepted_and_stuck_refused():
+    time = np.linspace(0, 10e-6, 1001)
+    live_current = np.full_like(time, 79e-6)
+    stuck = np.full_like(time, 0.2e-6)
+    data = {"time": time, live.SINKS[0]: live_current, live.SINKS[1]: live_current}
+    live.check_sinks(data, 5e-6, 10e-6, expect=79.8e-6)
+    data[live.SINKS[1]] = stuck
+    with pytest.raises(live.Dead):
+        live.check_sinks(data, 5e-6, 10e-6, expect=79.8e-6)
+
+
+def test_live_sinks_window_both_sides():
+    time = np.linspace(0, 10e-6, 1001)
+    for current, accepted in ((63e-6, False), (65e-6, True), (95e-6, True), (97e-6, False)):
+        data = {"time": time, live.SINKS[0]: np.full_like(time, current), live.SINKS[1]: np.full_like(time, 80e-6)}
+        if accepted:
+            live.check_sinks(data, 5e-6, 10e-6, expect=80e-6)
+        else:
+            with pytest.raises(live.Dead):
+                live.check_sinks(data, 5e-6, 10e-6, expect=80e-6)
+
+
+def test_expected_sink_for_every_corner():
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
+        assert 30e-6 < live.expected_sink(corner) < 200e-6
+
+
+def test_expected_sink_unknown_corner_fails():
+    with pytest.raises(SystemExit):
+        live.expected_sink("nocorner")
