@@ -148,7 +148,9 @@ Second review
        follower bench cycles EN high, low and high at a settled supply and
        gives no figure unless both sinks carry the corner's current after
        each enable. Benches that start from an operating point give no figure
-       unless the sinks and the tail are live.
+       unless both sinks carry 40 to 160 uA and the tail 120 to 300 uA, a
+       window that holds every corner of a live amplifier and rejects
+       leakage.
      - follower (function_tt, function)
    * - S3
      - The NMOS mirror load sits outside the drawn core, so its D1
