@@ -2,12 +2,8 @@
 
 import argparse
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import live
+from benches import live
 from model.offset import NoFigure, emi_offset, report, worst
 from model.raw import RawError, vector
 

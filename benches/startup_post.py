@@ -2,14 +2,10 @@
 
 import os
 import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-import live
+from benches import live
 from model.measure import NotSettled, band_violation, settle_time
 from model.offset import window_mean
 from model.raw import RawError, vector

@@ -1,12 +1,8 @@
 # Supply current of the live amplifier
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import live
+from benches import live
 from model.offset import window_mean
 from model.raw import RawError, vector
 

@@ -1,14 +1,9 @@
 # Time-domain measurement tests
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import live
+from benches import live
 from model.measure import NotSettled, band_violation, peak_error, settle_time
 
 
