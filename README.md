@@ -45,9 +45,9 @@ with a PMOS current-source load and RC Miller compensation.
 
 ## Results
 
-All figures come from the sign-off run of 2026-12-24
-(`signoff run signoff/ibastil.toml`, 4 min 24 s on 8 cores), on the
-schematic, with estimated wire loads. The typical corner is tt, 3.3 V, 27 C.
+All figures come from the sign-off run that `.ci/run` made on a clean clone
+on 2026-12-24 (`signoff run signoff/ibastil.toml` inside `make check`), on
+the schematic, with estimated wire loads. The typical corner is tt, 3.3 V, 27 C.
 The worst corner is the worst of tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
 125 C) and ff_hot (3.6 V, 125 C). Nothing is extracted yet.
 
@@ -107,6 +107,6 @@ and emi_800mhz at tt through `signoff sim`. While you work on one bench, run
 
 `.ci/run` installs the Debian and Python packages that the project uses,
 checks that ngspice, xschem, signoff and the kit are there, prints the pending
-list and runs `make check`. On a clean clone with an empty HOME it took 4 min
-6 s on 8 cores on 2026-12-24, of which `make check` took 242 s, within the
+list and runs `make check`. On a clean clone with an empty HOME it took 3 min
+57 s on 8 cores on 2026-12-24, of which `make check` took 233 s, within the
 20 minutes that a whole sign-off run may take.
