@@ -199,6 +199,17 @@ def emi_offset(
                 f"{sink_expect * 1e6:.2f} uA within {SINK_TOLERANCE:.0%}",
             )
 
+    # Check the generator is quiet before t_on. The bench passes t_on apart
+    # from its deck, and a later t_on would average the interferer into the
+    # before window.
+    quiet = amplitude_of(src, before)
+    if quiet > SOURCE_TOLERANCE * amplitude:
+        raise NoFigure(
+            "source",
+            f"source carries {quiet * 1e3:.2f} mV at {freq:g} Hz before t_on, "
+            f"the interferer started earlier than {t_on:g} s",
+        )
+
     # Check the interferer amplitude at the generator
     after_both = (settle[0], after[1])
     src_amplitude = amplitude_of(src, after_both)

@@ -332,6 +332,19 @@ def test_wrong_source_amplitude():
     assert caught.value.rule == "source"
 
 
+def test_interferer_before_t_on():
+    # Ask for a t_on two windows after the interferer really started, with no
+    # shift so that only the source check can refuse
+    run = follower_run(shift_after=1e-3)
+    with pytest.raises(NoFigure) as caught:
+        emi_offset(
+            run["time"], run["v(out)"], run["v(inp)"], run["v(src)"],
+            FREQ, T_ON + 2 * SPAN, AMPLITUDE, 1,
+        )
+    assert caught.value.rule == "source"
+    assert "before t_on" in caught.value.reason
+
+
 @pytest.mark.parametrize("supply", [0.1e-3, 2.0e-3])
 def test_supply_out_of_range(supply):
     run = follower_run(supply=supply)
