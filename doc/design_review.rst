@@ -6,7 +6,9 @@ worked into it. Each row gives the failing case in short, its severity (high
 means a binding row or the product fails, medium means the margin is gone or
 rework is likely), the fix that the design takes and the bench or run that
 covers it. Where that bench or run does not exist yet, the row says so, and
-the item stands in ``signoff/pending``.
+the item stands in ``signoff/pending``. The figures in the failing cases are
+the reviewers' hand estimates on the plan, not simulation results. The results
+of the design are in the README.
 
 First review
 ------------
