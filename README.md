@@ -108,5 +108,5 @@ and emi_800mhz at tt through `signoff sim`. While you work on one bench, run
 `.ci/run` installs the Debian and Python packages that the project uses,
 checks that ngspice, xschem, signoff and the kit are there, prints the pending
 list and runs `make check`. On a clean clone with an empty HOME it took 3 min
-57 s on 8 cores on 2026-12-24, of which `make check` took 233 s, within the
+39 s on 8 cores on 2026-12-24, of which `make check` took 216 s, within the
 20 minutes that a whole sign-off run may take.
