@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 EMI := emi_3mhz emi_100mhz emi_800mhz
 
-.PHONY: all netlist emi check test signoff clean
+.PHONY: all netlist emi check test signoff crossings emi-mismatch cw-sensitivity noise-budget clean
 
 all: emi
 
@@ -19,26 +19,20 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@tail -n 1 $@ | grep -qx '.end' || { echo "netlist $@ is cut off"; rm -f $@; exit 1; }
 
-# Run the three EMI benches at typical and tabulate their offsets
-emi: netlist
-	@mkdir -p build/emi
-	@for bench in $(EMI); do \
-	  echo "running $$bench at tt"; \
-	  signoff sim signoff/ibastil.toml $$bench --corner tt > build/emi/$$bench.log 2>&1 || { cat build/emi/$$bench.log; exit 1; }; \
-	done
-	@python3 benches/emi_table.py $(EMI:%=build/emi/%.log)
+# Runs outside CI, recorded in doc/crossings.rst
+crossings: netlist
+	python3 crossings/run.py crossings
 
-check: netlist test signoff
+emi-mismatch: netlist
+	python3 crossings/run.py mismatch
 
-test:
-	python3 -m pytest -q tests
+cw-sensitivity: netlist
+	python3 crossings/run.py cw
 
-signoff: netlist
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+# Device names are lost in an extracted core, so the budget reads the schematic
+noise-budget: netlist
+	signoff sim crossings/crossings.toml noise_budget --corner ss_hot --schematic
+	@cat build/signoff/crossings.sim.noise_budget/spec/noise_budget/ss_hot/post.log
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@
 .param freq=3e6 amp=0.8 ramp=1u ton=4u
 VEN ENS 0 pwl(0 0 {ramp} {vdd})
 xdut VDD 0 INP OUT OUT IBIAS EN ibastil
+.include $ROOT/benches/core_probes.inc
 
 .option method=gear reltol=1e-4
 
@@ -16,7 +17,7 @@ set num_threads=1
 
 * 3 MHz, 4 + 2 x 3 periods
 save v(out) v(inp) v(src) i(vdd)
-save @n.xdut.xcore.xms1.nsg13_hv_nmos[ids] @n.xdut.xcore.xms2.nsg13_hv_nmos[ids]
+save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
 tran 0.8333n 7.3333u 0 0.8333n
 write emi_3mhz.raw
 
@@ -24,7 +25,7 @@ write emi_3mhz.raw
 alterparam freq=100e6
 reset
 save v(out) v(inp) v(src) i(vdd)
-save @n.xdut.xcore.xms1.nsg13_hv_nmos[ids] @n.xdut.xcore.xms2.nsg13_hv_nmos[ids]
+save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
 tran 0.1n 4.4u 0 0.1n
 write emi_100mhz.raw
 
@@ -32,7 +33,7 @@ write emi_100mhz.raw
 alterparam freq=800e6
 reset
 save v(out) v(inp) v(src) i(vdd)
-save @n.xdut.xcore.xms1.nsg13_hv_nmos[ids] @n.xdut.xcore.xms2.nsg13_hv_nmos[ids]
+save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
 tran 31.25p 4.5u 0 31.25p
 write emi_800mhz.raw
 .endc

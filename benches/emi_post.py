@@ -10,10 +10,10 @@ from model.offset import NoFigure, emi_offset, report
 from model.raw import RawError, vector
 
 TROUGH_DEVICES = (
-    "@n.xdut.xcore.xms1.nsg13_hv_nmos",
-    "@n.xdut.xcore.xms2.nsg13_hv_nmos",
-    "@n.xdut.xcore.xmp1.nsg13_hv_pmos",
-    "@n.xdut.xcore.xmp2.nsg13_hv_pmos",
+    "@n.xprobe_ms1.nsg13_hv_nmos",
+    "@n.xprobe_ms2.nsg13_hv_nmos",
+    "@n.xprobe_mp1.nsg13_hv_pmos",
+    "@n.xprobe_mp2.nsg13_hv_pmos",
 )
 
 
@@ -43,6 +43,7 @@ def main():
     args = arguments()
     try:
         data = live.load(args.raw)
+        sink_expect, sink_tolerance = live.sink_window()
         time = vector(data, "time")
         result = emi_offset(
             time,
@@ -55,7 +56,8 @@ def main():
             args.window_periods,
             supply=vector(data, "i(vdd)"),
             sinks=[vector(data, name) for name in live.SINKS],
-            sink_expect=live.expected_sink(),
+            sink_expect=sink_expect,
+            sink_tolerance=sink_tolerance,
         )
     except (NoFigure, RawError, ValueError) as error:
         live.fail(str(error))
@@ -70,7 +72,7 @@ def main():
         except (RawError, ValueError) as error:
             live.fail(f"trough margins: {error}")
         for device, margin in margins.items():
-            name = device.split(".")[-2].removeprefix("x")
+            name = device.split(".")[-2].removeprefix("xprobe_")
             print(f"trough_{name}_mv = {margin * 1e3:.1f}")
         print(f"trough_margin_mv = {min(margins.values()) * 1e3:.1f}")
 

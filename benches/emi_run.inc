@@ -4,6 +4,7 @@
 
 VEN ENS 0 pwl(0 0 {ramp} {vdd})
 xdut VDD 0 INP OUT OUT IBIAS EN ibastil
+.include $ROOT/benches/core_probes.inc
 
 .option method=gear reltol=1e-4
 .tran {1 / (points * freq)} {tstop} 0 {1 / (points * freq)}
@@ -11,11 +12,11 @@ xdut VDD 0 INP OUT OUT IBIAS EN ibastil
 .control
 set num_threads=1
 save v(out) v(inp) v(src) i(vdd)
-save @n.xdut.xcore.xms1.nsg13_hv_nmos[ids] @n.xdut.xcore.xms2.nsg13_hv_nmos[ids]
-save @n.xdut.xcore.xms1.nsg13_hv_nmos[vds] @n.xdut.xcore.xms1.nsg13_hv_nmos[vdss]
-save @n.xdut.xcore.xms2.nsg13_hv_nmos[vds] @n.xdut.xcore.xms2.nsg13_hv_nmos[vdss]
-save @n.xdut.xcore.xmp1.nsg13_hv_pmos[vds] @n.xdut.xcore.xmp1.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.xmp2.nsg13_hv_pmos[vds] @n.xdut.xcore.xmp2.nsg13_hv_pmos[vdss]
+save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
+save @n.xprobe_ms1.nsg13_hv_nmos[vds] @n.xprobe_ms1.nsg13_hv_nmos[vdss]
+save @n.xprobe_ms2.nsg13_hv_nmos[vds] @n.xprobe_ms2.nsg13_hv_nmos[vdss]
+save @n.xprobe_mp1.nsg13_hv_pmos[vds] @n.xprobe_mp1.nsg13_hv_pmos[vdss]
+save @n.xprobe_mp2.nsg13_hv_pmos[vds] @n.xprobe_mp2.nsg13_hv_pmos[vdss]
 run
 write emi.raw
 .endc

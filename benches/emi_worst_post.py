@@ -17,6 +17,7 @@ RUNS = (
 
 def offset(raw, freq, window, amplitude, sinks=live.SINKS, prefix=""):
     data = live.load(raw)
+    sink_expect, sink_tolerance = live.sink_window() if sinks else (None, live.SINK_TOLERANCE)
     return emi_offset(
         vector(data, "time"),
         vector(data, f"v({prefix}out)"),
@@ -28,7 +29,8 @@ def offset(raw, freq, window, amplitude, sinks=live.SINKS, prefix=""):
         window,
         supply=vector(data, f"i(v{prefix}dd)"),
         sinks=[vector(data, name) for name in sinks],
-        sink_expect=live.expected_sink() if sinks else None,
+        sink_expect=sink_expect,
+        sink_tolerance=sink_tolerance,
     )
 
 

@@ -12,8 +12,8 @@ from model.raw import read_raw, vector
 
 SINK_TOLERANCE = 0.20
 SINKS = (
-    "i(@n.xdut.xcore.xms1.nsg13_hv_nmos[ids])",
-    "i(@n.xdut.xcore.xms2.nsg13_hv_nmos[ids])",
+    "i(@n.xprobe_ms1.nsg13_hv_nmos[ids])",
+    "i(@n.xprobe_ms2.nsg13_hv_nmos[ids])",
 )
 
 
@@ -28,12 +28,20 @@ def run_dir():
     return Path(folder)
 
 
-def expected_sink(corner=None):
+def sink_window(corner=None):
+    """Expected sink current and tolerance at a corner."""
     corner = corner or os.environ.get("SIGNOFF_CORNER")
-    table = tomllib.loads((Path(__file__).parent / "live.toml").read_text())["sink_ua"]
-    if corner not in table:
-        raise SystemExit(f"no expected sink current for corner '{corner}' in live.toml")
-    return table[corner] * 1e-6
+    if not corner:
+        raise SystemExit("SIGNOFF_CORNER is not set, run this through signoff")
+    live = tomllib.loads((Path(__file__).parent / "live.toml").read_text())
+    if corner in live["sink_ua"]:
+        return live["sink_ua"][corner] * 1e-6, SINK_TOLERANCE
+
+    # Judge a crossing against the window that covers every live corner
+    low, high = (value * 1e-6 for value in live["crossing_window_ua"])
+    print(f"corner {corner} is not in live.toml, sinks judged against "
+          f"{low * 1e6:g} to {high * 1e6:g} uA", file=sys.stderr)
+    return (low + high) / 2, (high - low) / (high + low)
 
 
 def load(name):
@@ -42,15 +50,15 @@ def load(name):
     return read_raw(path)
 
 
-def check_sinks(data, start, stop, expect=None, sinks=SINKS):
-    expect = expected_sink() if expect is None else expect
+def check_sinks(data, start, stop, sinks=SINKS, corner=None):
+    expect, tolerance = sink_window(corner)
     time = vector(data, "time")
     for name in sinks:
         current = window_mean(time, vector(data, name), start, stop, min_points=2)
-        if abs(current - expect) > SINK_TOLERANCE * expect:
+        if abs(current - expect) > tolerance * expect:
             raise Dead(
                 f"{name} carries {current * 1e6:.2f} uA from {start * 1e6:g} to "
-                f"{stop * 1e6:g} us, expected {expect * 1e6:.1f} uA within 20 %"
+                f"{stop * 1e6:g} us, expected {expect * 1e6:.1f} uA within {tolerance:.0%}"
             )
 
 

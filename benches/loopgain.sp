@@ -6,6 +6,7 @@
 * Inject in series with the feedback wire. The loop stays closed at DC and
 * INN keeps loading OUT, as in the follower.
 xdut VDD 0 INP INN OUT IBIAS EN ibastil
+.include $ROOT/benches/core_probes.inc
 VINJ INN OUT dc 0 ac 1
 
 .control

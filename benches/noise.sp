@@ -4,6 +4,7 @@
 .param acin=1
 
 xdut VDD 0 INP OUT OUT IBIAS EN ibastil
+.include $ROOT/benches/core_probes.inc
 
 .control
 set num_threads=1

@@ -11,8 +11,9 @@ RIB VB IBIAS 10meg
 * enable tied high through its pad resistance
 REN VB EN 1k
 
-* input at mid-supply through 50 Ohm
-VCM CM 0 dc {vdd/2} ac {acin}
+* input at mid-supply through 50 Ohm, or shifted to the common-mode trough
+.param cm_shift=0
+VCM CM 0 dc {vdd/2 + cm_shift} ac {acin}
 RS CM INP 50
 
 * rated load

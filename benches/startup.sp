@@ -7,6 +7,7 @@
 .param freq=1e6 amp=0 ton=1 ramp={ramp_us * 1u}
 VEN ENS 0 pwl(0 0 {ramp} {vdd})
 xdut VDD 0 INP OUT OUT IBIAS EN ibastil
+.include $ROOT/benches/core_probes.inc
 
 .option method=gear reltol=1e-4
 .tran 10n {ramp + 60u} 0 {max(20n, ramp / 2000)}
@@ -14,7 +15,7 @@ xdut VDD 0 INP OUT OUT IBIAS EN ibastil
 .control
 set num_threads=1
 save v(out) v(inp) i(vdd)
-save @n.xdut.xcore.xms1.nsg13_hv_nmos[ids] @n.xdut.xcore.xms2.nsg13_hv_nmos[ids]
+save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
 run
 write startup.raw
 .endc

@@ -5,6 +5,7 @@
 .param freq=1e6 amp=0 ramp=1u ton=1
 VEN ENS 0 pwl(0 0 {ramp} {vdd})
 xdut VDD 0 INP OUT OUT IBIAS EN ibastil
+.include $ROOT/benches/core_probes.inc
 
 .option method=gear reltol=1e-4
 .tran 10n 30u 0 50n
@@ -12,7 +13,7 @@ xdut VDD 0 INP OUT OUT IBIAS EN ibastil
 .control
 set num_threads=1
 save v(out) v(inp) i(vdd)
-save @n.xdut.xcore.xms1.nsg13_hv_nmos[ids] @n.xdut.xcore.xms2.nsg13_hv_nmos[ids]
+save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
 run
 write supply.raw
 .endc

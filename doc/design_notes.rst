@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause
-and the fix that was taken. Every figure is from a simulation of the schematic
-at typical (tt, 3.3 V, 27 C), and each entry names the run.
+Each entry is a failure met while the design was built, with its cause and the
+fix that was taken. Every figure is from a simulation of the schematic at
+typical (tt, 3.3 V, 27 C) unless the entry names another corner or the extracted
+core, and each entry names the run.
 
 First-stage gain short by 7 dB
 ------------------------------
@@ -66,3 +67,37 @@ figure, and signoff counted that as an error, not a caught fault. A run
 whose sinks are not live at its end has not started within the run, so the
 bench now prints the run's length after the ramp (60 us), a lower bound that
 fails the row.
+
+Noise with no margin at ss_hot
+------------------------------
+
+The first cut met the noise row by 1.8 % at ss_hot (24.56 nV/rtHz in the
+noise bench of the first sign-off run). The device budget below comes from
+``make noise-budget`` (a .noise run with a per-device summary at 100 kHz,
+ss_hot, schematic), referred to the input, in nV/rtHz. The mirror came first
+because its gm at a Vov of 0.2 V was larger than the pair's at 0.32 V.
+
+============  ==========================  ==========================
+Device        First cut (total, thermal)  Now (total, thermal)
+============  ==========================  ==========================
+M3, M4        11.9, 9.4 each              7.6, 6.1 each
+MP1, MP2      10.8, 8.2 each              9.4, 7.4 each
+MF1, MF2      5.2, 2.9 each               5.2, 2.9 each
+MS1, MS2      3.8, 2.5 each               3.8, 2.5 each
+Total         24.56                       19.35
+============  ==========================  ==========================
+
+The mirror went from 225 um / 5 um to 100 um / 8 um, which raises its Vov to
+about 0.3 V and lowers its gm, and the pair went from 100 um / 2 um to
+150 um / 2 um, which raises its gm and keeps its linear range at ss_cold
+(square root of 2 times Vov_P, 367 mV against the 360 mV needed). The cost is
+headroom. D1 sits about 0.1 V higher, and MP1's least margin at the 3 MHz
+trough fell to 27 mV at ss_hot (emi_3mhz, ``signoff sim`` at each corner).
+M6 was narrowed from 160 um to 64 um to follow D1, which cost gm6, and Rz was
+lengthened from 8 um to 18 um (about 2.3 kOhm) to move the zero past the
+output pole, which took the phase margin from 54 to 74 degrees at ff_hot. CT
+was resized from the operating-point values to 27 um square (1.09 pF), because
+the wider pair adds gate capacitance at G1 and G2. The worst figures of the
+sign-off run after the change (schematic, four corners) are 19.35 nV/rtHz,
+70.0 dB, 7.03 MHz and 74.5 degrees, and the 100 MHz and 800 MHz EMI offsets rose
+from 3.4 and 3.7 mV to 5.3 and 5.2 mV.

@@ -12,7 +12,7 @@ ALIVE_LIMIT = 5e-3
 SUPPLY_RANGE = (0.3e-3, 1.2e-3)
 SINK_TOLERANCE = 0.20
 SOURCE_TOLERANCE = 0.01
-SETTLE_FLOOR = 1e-3
+SETTLE_FLOOR = 5e-5
 SETTLE_FRACTION = 0.10
 POINTS_PER_PERIOD = 8
 
@@ -112,6 +112,7 @@ def emi_offset(
     supply=None,
     sinks=(),
     sink_expect=None,
+    sink_tolerance=SINK_TOLERANCE,
 ):
     # Check the arguments
     if not freq > 0 or not amplitude > 0:
@@ -192,11 +193,11 @@ def emi_offset(
     # Check every sink current against its expected value
     for index, sink in enumerate(sinks):
         current = mean(sink, before)
-        if abs(current - sink_expect) > SINK_TOLERANCE * abs(sink_expect):
+        if abs(current - sink_expect) > sink_tolerance * abs(sink_expect):
             raise NoFigure(
                 "sink",
                 f"sink {index} carries {current * 1e6:.2f} uA, expected "
-                f"{sink_expect * 1e6:.2f} uA within {SINK_TOLERANCE:.0%}",
+                f"{sink_expect * 1e6:.2f} uA within {sink_tolerance:.0%}",
             )
 
     # Check the generator is quiet before t_on. The bench passes t_on apart

@@ -71,33 +71,47 @@ def test_peak_error_refuses_outside_window():
         peak_error(time, time, 0.5, 1.5)
 
 
-def test_live_sinks_accepted_and_stuck_refused():
+def sink_run(first, second=80e-6):
     time = np.linspace(0, 10e-6, 1001)
-    live_current = np.full_like(time, 79e-6)
-    stuck = np.full_like(time, 0.2e-6)
-    data = {"time": time, live.SINKS[0]: live_current, live.SINKS[1]: live_current}
-    live.check_sinks(data, 5e-6, 10e-6, expect=79.8e-6)
-    data[live.SINKS[1]] = stuck
+    return {"time": time, live.SINKS[0]: np.full_like(time, first), live.SINKS[1]: np.full_like(time, second)}
+
+
+def test_live_sinks_accepted_and_stuck_refused():
+    live.check_sinks(sink_run(79e-6, 79e-6), 5e-6, 10e-6, corner="tt")
     with pytest.raises(live.Dead):
-        live.check_sinks(data, 5e-6, 10e-6, expect=79.8e-6)
+        live.check_sinks(sink_run(79e-6, 0.2e-6), 5e-6, 10e-6, corner="tt")
 
 
 def test_live_sinks_window_both_sides():
-    time = np.linspace(0, 10e-6, 1001)
+    # 79.7 uA at tt, within 20 %
     for current, accepted in ((63e-6, False), (65e-6, True), (95e-6, True), (97e-6, False)):
-        data = {"time": time, live.SINKS[0]: np.full_like(time, current), live.SINKS[1]: np.full_like(time, 80e-6)}
         if accepted:
-            live.check_sinks(data, 5e-6, 10e-6, expect=80e-6)
+            live.check_sinks(sink_run(current), 5e-6, 10e-6, corner="tt")
         else:
             with pytest.raises(live.Dead):
-                live.check_sinks(data, 5e-6, 10e-6, expect=80e-6)
+                live.check_sinks(sink_run(current), 5e-6, 10e-6, corner="tt")
 
 
 def test_expected_sink_for_every_corner():
     for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
-        assert 30e-6 < live.expected_sink(corner) < 200e-6
+        expect, tolerance = live.sink_window(corner)
+        assert 30e-6 < expect < 200e-6
+        assert tolerance == pytest.approx(0.20)
 
 
-def test_expected_sink_unknown_corner_fails():
+def test_crossing_corner_takes_the_broad_window():
+    expect, tolerance = live.sink_window("nocorner")
+    assert expect * (1 - tolerance) == pytest.approx(40e-6)
+    assert expect * (1 + tolerance) == pytest.approx(160e-6)
+    for current, accepted in ((35e-6, False), (45e-6, True), (150e-6, True), (170e-6, False), (0.2e-6, False)):
+        if accepted:
+            live.check_sinks(sink_run(current), 5e-6, 10e-6, corner="nocorner")
+        else:
+            with pytest.raises(live.Dead):
+                live.check_sinks(sink_run(current), 5e-6, 10e-6, corner="nocorner")
+
+
+def test_missing_corner_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(SystemExit):
-        live.expected_sink("nocorner")
+        live.sink_window()

@@ -326,6 +326,19 @@ def test_unsettled_mean():
     assert caught.value.rule == "settled"
 
 
+@pytest.mark.parametrize("drift, settled", [(0.1e-3, False), (0.02e-3, True)])
+def test_settle_floor_on_small_shift(drift, settled):
+    # A 0.3 mV shift leaves the 0.05 mV floor as the only allowance
+    run = follower_run(shift_after=1.3e-3, drift=drift)
+    if settled:
+        ramp = drift * (T_END - SPAN / 2 - T_ON) / SPAN
+        assert extract(run).shift_mv == pytest.approx((0.3e-3 + ramp) * 1e3, abs=0.005)
+        return
+    with pytest.raises(NoFigure) as caught:
+        extract(run)
+    assert caught.value.rule == "settled"
+
+
 def test_wrong_source_amplitude():
     with pytest.raises(NoFigure) as caught:
         extract(follower_run(src_amplitude=0.38))
