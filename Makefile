@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 EMI := emi_3mhz emi_100mhz emi_800mhz
 
-.PHONY: all netlist emi check test signoff crossings emi-mismatch cw-sensitivity noise-budget clean
+.PHONY: all netlist layout emi check test rules signoff crossings emi-mismatch cw-sensitivity noise-budget clean
 
 all: emi
 
@@ -19,14 +19,46 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@tail -n 1 $@ | grep -qx '.end' || { echo "netlist $@ is cut off"; rm -f $@; exit 1; }
 
+# Draw emi_core. Magic exits 0 after a script error, so demand a fresh GDS.
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/emi_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/emi_core.tcl < /dev/null
+	@test -s build/layout/emi_core.gds || { echo "layout: no build/layout/emi_core.gds"; exit 1; }
+
+# Run the three EMI benches at typical and tabulate their offsets
+emi: netlist layout
+	@mkdir -p build/emi
+	@for bench in $(EMI); do \
+	  echo "running $$bench at tt"; \
+	  signoff sim signoff/ibastil.toml $$bench --corner tt > build/emi/$$bench.log 2>&1 || { cat build/emi/$$bench.log; exit 1; }; \
+	done
+	@python3 benches/emi_table.py $(EMI:%=build/emi/%.log)
+
+check: netlist layout test rules signoff
+
+# Measure LU.b and the wide-metal spaces on the drawn core
+rules: layout
+	python3 layout/rule_check.py build/layout/emi_core.gds emi_core
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlist layout
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
 # Runs outside CI, recorded in doc/crossings.rst
-crossings: netlist
+crossings: netlist layout
 	python3 crossings/run.py crossings
 
-emi-mismatch: netlist
+emi-mismatch: netlist layout
 	python3 crossings/run.py mismatch
 
-cw-sensitivity: netlist
+cw-sensitivity: netlist layout
 	python3 crossings/run.py cw
 
 # Device names are lost in an extracted core, so the budget reads the schematic

@@ -6,6 +6,18 @@
 
 xdut VDD 0 INP OUT OUT IBIAS EN ibastil
 
+* Copy of the core with every port but INP held at the operating point, so
+* that TAIL is quiet and the balance is measured as it is sized, wiring
+* included once the core is extracted
+EC_INP c_inp_dc 0 inp 0 1
+VC_AC c_inp c_inp_dc dc 0 ac 0
+EC_INN c_inn 0 out 0 1
+EC_NS c_ns 0 xdut.ns 0 1
+EC_TAIL c_tail 0 xdut.tail 0 1
+EC_D1 c_d1 0 xdut.d1 0 1
+EC_D2 c_d2 0 xdut.d2 0 1
+xcopy VDD 0 c_inp c_inn c_ns c_tail c_d1 c_d2 c_g1 c_g2 emi_core
+
 .control
 set num_threads=1
 op
@@ -21,21 +33,28 @@ let follower = mag(v(xdut.g2) / v(inp))
 meas ac h_low find follower at=1e6
 meas ac h_high find follower at=800e6
 let flatness = h_high / h_low
+print flatness
 
-* Extrinsic capacitance across MF2 (CB2 and the overlap)
+* Transfer of the copy, driven alone
+alter @vcm[acmag] = 0
+alter @vc_ac[acmag] = 1
+ac dec 40 1e5 1e9
+let copy = mag(v(c_g2) / v(c_inp))
+meas ac h_dc find copy at=1e5
+meas ac h_rf find copy at=1e9
+
+* Residual of gm CT = gmb CB, from the two ends of the copy's transfer:
+* gmb / gm is 1 / h_dc - 1 and CT / CB is 1 / h_rf - 1
+let residual_pct = 100 * ((1 / h_rf - 1) / (1 / h_dc - 1) - 1)
+
+* Same residual from the devices' operating-point values, without wiring
 let c_across = @c.xprobe_cb2.c1[capacitance] + @n.xprobe_mf2.nsg13_hv_nmos[cgsol]
-
-* Extrinsic capacitance at G2 (CT2, pair gate, sink drain, follower source junction)
 let c_gate = @c.xprobe_ct2.c1[capacitance] + @n.xprobe_mp2.nsg13_hv_pmos[cgg]
 let c_gate = c_gate + @n.xprobe_ms2.nsg13_hv_nmos[cjd] + @n.xprobe_ms2.nsg13_hv_nmos[cgdol]
 let c_gate = c_gate + @n.xprobe_mf2.nsg13_hv_nmos[cjs]
-
-* Residual of gm CT = gmb CB
 let gm = @n.xprobe_mf2.nsg13_hv_nmos[gm]
 let gmb = @n.xprobe_mf2.nsg13_hv_nmos[gmb]
-let residual_pct = 100 * (gm * c_gate / (gmb * c_across) - 1)
-let ct_pf = c_gate * 1e12
-let cb_pf = c_across * 1e12
-print flatness residual_pct ct_pf cb_pf
+let device_residual_pct = 100 * (gm * c_gate / (gmb * c_across) - 1)
+print residual_pct device_residual_pct h_dc h_rf
 .endc
 .end

@@ -17,10 +17,10 @@ T {8x NS ref, Vdsat 0.15 V} 40 230 0 0 0.2 0.2 {}
 T {8x NS ref, Vdsat 0.15 V} 340 230 0 0 0.2 0.2 {}
 T {Vov 0.28 V, wide for noise} 740 -290 0 0 0.2 0.2 {}
 T {Vov 0.28 V, wide for noise} 1040 -290 0 0 0.2 0.2 {}
-T {1.09 pF, gm CT = gmb CB in all} 720 -140 0 0 0.2 0.2 {}
-T {1.09 pF, gm CT = gmb CB in all} 1020 -140 0 0 0.2 0.2 {}
-T {Vov 0.3 V, low gm for noise} 740 230 0 0 0.2 0.2 {}
-T {Vov 0.3 V, low gm for noise} 1040 230 0 0 0.2 0.2 {}
+T {1.0 pF, gm CT = gmb CB in all, extracted} 720 -140 0 0 0.2 0.2 {}
+T {1.0 pF, gm CT = gmb CB in all, extracted} 1020 -140 0 0 0.2 0.2 {}
+T {W/L 17.5, low gm for noise} 740 230 0 0 0.2 0.2 {}
+T {W/L 17.5, low gm for noise} 1040 230 0 0 0.2 0.2 {}
 T {row ends of each quad} 1300 -350 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=VSS}
@@ -68,18 +68,18 @@ C {devices/lab_pin.sym} 1020 -290 0 1 {name=l25 lab=TAIL}
 C {devices/lab_pin.sym} 980 -260 0 0 {name=l26 lab=G2}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l27 lab=D2}
 C {devices/lab_pin.sym} 1020 -260 0 1 {name=l28 lab=TAIL}
-C {sg13g2_pr/cap_cmim.sym} 700 -120 0 0 {name=CT1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -120 0 0 {name=CT1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -150 0 0 {name=l29 lab=TAIL}
 C {devices/lab_pin.sym} 700 -90 0 0 {name=l30 lab=G1}
-C {sg13g2_pr/cap_cmim.sym} 1000 -120 0 0 {name=CT2 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -120 0 0 {name=CT2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -150 0 0 {name=l31 lab=TAIL}
 C {devices/lab_pin.sym} 1000 -90 0 0 {name=l32 lab=G2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 260 0 0 {name=M3 l=8u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 260 0 0 {name=M3 l=8u w=140u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l33 lab=D1}
 C {devices/lab_pin.sym} 680 260 0 0 {name=l34 lab=D1}
 C {devices/lab_pin.sym} 720 290 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 720 260 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 260 0 0 {name=M4 l=8u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 260 0 0 {name=M4 l=8u w=140u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l37 lab=D2}
 C {devices/lab_pin.sym} 980 260 0 0 {name=l38 lab=D1}
 C {devices/lab_pin.sym} 1020 290 0 1 {name=l39 lab=VSS}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1320 -290 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 1280 -260 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1320 -260 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -260 0 0 {name=MDP l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -260 0 0 {name=MDP l=2u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -290 0 1 {name=l45 lab=TAIL}
 C {devices/lab_pin.sym} 1480 -260 0 0 {name=l46 lab=TAIL}
 C {devices/lab_pin.sym} 1520 -230 0 1 {name=l47 lab=TAIL}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 1320 -150 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1280 -120 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 1320 -90 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1320 -120 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -120 0 0 {name=MDM l=5u w=45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -120 0 0 {name=MDM l=8u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -150 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 1480 -120 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 1520 -90 0 1 {name=l55 lab=VSS}

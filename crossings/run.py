@@ -27,7 +27,8 @@ CW_SCALES = (0.5, 1.0, 2.0)
 def run(job):
     bench, corner, extra, tag = job
     log = LOGS / f"{tag}.log"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra]
+    out = Path("build/signoff/crossings") / tag
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out), *extra]
     print(f"running {' '.join(command)}", flush=True)
     completed = subprocess.run(command, capture_output=True, text=True)
     log.write_text(completed.stdout + completed.stderr)

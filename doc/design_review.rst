@@ -26,18 +26,18 @@ First review
      - A MIM from the follower source to ground leaves the follower flat at
        0.71 instead of 0.83 above 30 MHz, so it rectifies about 4 mV.
      - high
-     - CB (10 pF) is placed across each follower, and CT (1.39 pF) from each
+     - CB (10 pF) is placed across each follower, and CT (1.0 pF) from each
        pair gate to TAIL is sized at typical so that gm CT equals gmb CB, with
-       CT and CB taken in all from operating-point values.
+       CT and CB taken in all, wiring included, from a copy of the extracted
+       core with its ports held at the operating point.
      - ct_balance at every corner (residual and measured flatness);
        model_agreement still to come
    * - R2
      - D2 sits 0.4 V below D1, which needs 3.4 mV of systematic offset and
        pushes M4 towards triode at ff_hot.
      - high
-     - The mirror runs at a Vov of 0.2 V, M6 is sized to the mirror's
-       Vgs at its own current, and the tail and M7 share the PB line from
-       IBIAS.
+     - M6 is sized near the mirror's Vgs at its own current, and the tail
+       and M7 share the PB line from IBIAS.
      - follower (function_tt, function); loopgain at ss_hot and ff_hot
    * - R3
      - Pair wells are in no netlist, so Hc is about 0.15 and extracted
@@ -160,4 +160,95 @@ Second review
      - medium
      - M3 and M4 are part of ``emi_core``, and ``conv_pair`` carries an
        equal mirror. ``stage1_load`` holds the tail source alone.
-     - the layout of emi_core, still to come
+     - LVS of the drawn core in ``signoff/emi_core.toml``
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read and partly rerun, and the plan for the drawn
+core and the model was read by one reviewer who had no part in it. The figures
+in the failing cases are the reviewer's, from the first cut's sign-off run or
+by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - T1
+     - Noise is met by 1.8 % at ss_hot (24.56 nV/rtHz), with the mirror
+       first in the budget, so extraction is likely to fail the row.
+     - high
+     - The mirror is narrowed and lengthened (100 um / 8 um, then
+       140 um / 8 um for the sf cold trough) and the pair widened
+       (150 um / 2 um). The worst corner is at most 20 nV/rtHz, with the
+       budget before and after in the design notes.
+     - noise_100khz at every corner; ``make noise-budget``
+   * - T2
+     - Every bench that probes a device inside the core by name stops on an
+       unknown vector once the core is extracted, which voids the run.
+     - high
+     - Device values come from copies of the core's devices outside it,
+       driven by ideal copies of the nets (``benches/core_probes.inc``), and
+       the balance from a copy of the whole core with its ports held. The
+       copies' sizes are compared with the schematic by a test.
+     - every bench on the extracted core in CI; the stuck_beta_multiplier
+       fault; ``tests/test_core_probes.py``
+   * - T3
+     - The swapped-drain fault patches the core's schematic, which no longer
+       reaches the simulation once the core is drawn, so the faults check
+       fails.
+     - high
+     - The swapped drains are now a patch to the layout script, caught by LVS.
+     - the faults check of ``signoff/emi_core.toml``
+   * - T4
+     - The core's schematic holds ideal wire-load capacitors, which LVS
+       refuses.
+     - medium
+     - The estimates moved to ``spice/ibastil.spice`` and were dropped when
+       the core was drawn.
+     - LVS in ``signoff/emi_core.toml``
+   * - T5
+     - G1 and G2 are inner nets, so under a layout fault every probe of them
+       voids the run.
+     - medium
+     - G1 and G2 are ports of emi_core, labelled on metal in the top cell.
+     - LVS; the layout fault in the faults check
+   * - T6
+     - The model must match a residual of cancelling terms (about 0.74 mV at
+       200 mV and 100 MHz), and a ratio of magnitudes passes a model of the
+       wrong sign. The offset script accepted 1 mV of drift between windows.
+     - high
+     - The settle floor is now 0.05 mV. The model's transfers come from AC
+       runs of the extracted netlist and its agreement compares signed
+       shifts.
+     - the settle tests in ``tests/test_offset.py``; model_agreement, still
+       to come with the model
+   * - T7
+     - The crossings left out the sf cold trough, slow cold transistors with
+       low-ohmic resistors and a live gate that knows crossing corners.
+     - medium
+     - ``make crossings`` runs the six crossings, with headroom also at the
+       common-mode trough and emi_3mhz with its trough margins. A crossing
+       corner is judged against a sink window that covers every corner.
+       The sf cold trough failed by 4 mV and was mended with the mirror.
+     - ``make crossings``, recorded in ``doc/crossings.rst``
+   * - T8
+     - A bias slip as the model fault moves the model with the transistors,
+       or trips the live gates and gives no figure.
+     - medium
+     - A unit slip in CW at the SPICE level is planned as the model fault.
+     - emi_100mhz and a model figure under that fault, still to come with
+       the model
+   * - T9
+     - CW is an estimate that no kit document fixes, and the pair term
+       follows it.
+     - medium
+     - CW is computed from the drawn wells' area and perimeter with stated
+       figures and bounds, and emi_100mhz and emi_800mhz are run with CW
+       halved and doubled.
+     - ``make cw-sensitivity``, recorded in ``doc/crossings.rst``

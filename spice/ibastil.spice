@@ -1,9 +1,14 @@
 * Ibastil amplifier
 
 * pair n-wells to substrate, estimate
-* Two wells of about 28 um x 13 um. Neither the MOS models nor Magic's extraction
-* carry this junction, so it stays after the core is drawn.
-.param c_well=120f
+* Neither the MOS models nor Magic's extraction carry this junction, so it is
+* added here. The drawn wells have 1200 um2 and 348 um (make layout prints
+* them). The kit models no plain n-well junction, so the figures are those of
+* its isolation-box n-well to substrate diode (ddnwpsub in the kit's diode
+* models) at zero bias, 0.0701 fF/um2 and 0.4713 fF/um, which gives 248 fF.
+* Reverse bias lowers this to about 0.6 times, and a plain well's bottom may
+* be up to twice as heavy, so CW is known to within 0.5 to 2 times.
+.param c_well=248f
 
 .subckt ibastil VDD VSS INP INN OUT IBIAS EN
 
@@ -27,12 +32,5 @@ cw_enb ENB VSS 20f
 cw_tail TAIL VSS 20f
 cw_d2 D2 VSS 20f
 cw_out OUT VSS 30f
-
-* wire-load estimates inside emi_core, dropped once the core is drawn
-cw_g1 G1 VSS 20f
-cw_g2 G2 VSS 20f
-cw_d1 D1 VSS 15f
-cw_d2_core D2 VSS 15f
-cw_tail_core TAIL VSS 15f
 
 .ends ibastil

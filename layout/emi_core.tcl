@@ -1,0 +1,440 @@
+# emi_core layout
+
+# Set the device sizes (w is the total over all fingers, um)
+set follower {w 400 l 1 nf 20}
+set sink     {w 200 l 2 nf 8}
+set pair     {w 150 l 2 nf 10}
+set mirror   {w 140 l 8 nf 10}
+
+# Set the MIM capacitors (area per device in um2, units per device in multiples of four)
+set balance_area [expr {80.0 * 84.0}]
+set balance_units 24
+set tail_cap_area [expr {25.8 * 25.8}]
+set tail_cap_units 4
+
+# Set the spacings
+set row_gap 3.0
+set well_gap 3.6
+set cap_gap 2.0
+set bar_pitch 2.6
+
+# Place the Metal3 trunks
+set trunk_x {VSS 0 G1 -2.25 G2 2.25 INN -4.25 INP 4.25 D1 -12 D2 12}
+set trunk_half {VSS 0.75}
+
+# Round to the 5 nm grid. Magic already has a snap command, so this helper has another name.
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc draw {layer x1 y1 x2 y2} {
+    box values [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
+        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Keep Via1 in the lower half of a strap and Via2 in the upper half, so that they never stack
+proc lower_half {span} {
+    lassign $span y1 y2
+    return [list [expr {$y1 + 0.1}] [expr {($y1 + $y2) / 2.0 - 0.1}]]
+}
+
+proc upper_half {span} {
+    lassign $span y1 y2
+    return [list [expr {($y1 + $y2) / 2.0 + 0.1}] [expr {$y2 - 0.1}]]
+}
+
+proc half_width {net} {
+    global trunk_half
+    return [expr {[dict exists $trunk_half $net] ? [dict get $trunk_half $net] : 0.5}]
+}
+
+# Draw a row of finger groups centred on x = 0, with Metal2 straps across it. Each group
+# is {role fingers} with role A, B or dummy, and roles gives the nets and gate side of A and B.
+proc fet_row {name kind size groups gap y roles tracks tie} {
+    set wf [expr {[dict get $size w] / double([dict get $size nf])}]
+    set l [dict get $size l]
+    set pitch [expr {$l + 0.38}]
+
+    set total [expr {$gap * ([llength $groups] - 1)}]
+    foreach group $groups {
+        set total [expr {$total + [lindex $group 1] * $pitch + 1.02}]
+    }
+    set x [on_grid [expr {-$total / 2.0}]]
+
+    # Place the finger groups
+    set placed {}
+    set index 0
+    foreach group $groups {
+        lassign $group role fingers
+        box values $x $y $x $y
+        magic::gencell sg13g2::sg13_hv_$kind ${name}_$index w $wf l $l nf $fingers \
+            guard 1 viasrc 0 viadrn 0 viagate 0
+        select cell ${name}_$index
+        lassign [instance list abutment] x1 y1 x2 y2
+        if {abs($x1 - $x) > 0.006 || abs($x2 - $x1 - $fingers * $pitch - 1.02) > 0.006} {
+            error "$name group $index is not where it was planned"
+        }
+        lappend placed [list $role $x1 $x2 $fingers ${name}_$index]
+        set x [on_grid [expr {$x2 + $gap}]]
+        incr index
+    }
+    select clear
+    set left [lindex $placed 0 1]
+    set right [lindex $placed end 2]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set pad [expr {$wf / 2.0 + 0.22}]
+
+    # Draw the source and drain straps
+    set inner [expr {$wf / 2.0 - 0.4}]
+    set count [llength $tracks]
+    set width [expr {(2.0 * $inner - 0.6 * ($count - 1)) / $count}]
+    set spans {}
+    set top [expr {$cy + $inner}]
+    foreach net $tracks {
+        set span [list [expr {$top - $width}] $top]
+        draw metal2 [expr {$left - 0.4}] [lindex $span 0] [expr {$right + 0.4}] [lindex $span 1]
+        dict lappend spans $net $span
+        set top [expr {$top - $width - 0.6}]
+    }
+
+    # Tie the dummies and the guard rings
+    set edges {}
+    foreach group $placed {
+        lassign $group role x1 x2
+        lappend edges $x1 $x2
+        if {$role eq "dummy"} {
+            draw metal1 $x1 $y1 $x2 $y2
+            foreach span [dict get $spans $tie] {
+                lassign [lower_half $span] v1 v2
+                draw via1 [expr {$x1 + 0.5}] $v1 [expr {$x2 - 0.5}] $v2
+            }
+        }
+    }
+    foreach edge [lsort -real -unique $edges] {
+        foreach span [dict get $spans $tie] {
+            lassign [lower_half $span] v1 v2
+            draw metal1 [expr {$edge - 0.15}] $v1 [expr {$edge + 0.15}] $v2
+            draw via1 [expr {$edge - 0.1}] $v1 [expr {$edge + 0.1}] $v2
+        }
+    }
+
+    # Connect sources and drains
+    foreach group $placed {
+        lassign $group role x1 x2 fingers
+        if {$role eq "dummy"} continue
+        set centre [expr {($x1 + $x2) / 2.0}]
+        for {set column 0} {$column <= $fingers} {incr column} {
+            set net [dict get $roles $role [expr {$column % 2 ? "S" : "D"}]]
+            set cx [expr {$centre + ($column - $fingers / 2.0) * $pitch}]
+            foreach span [dict get $spans $net] {
+                lassign [lower_half $span] v1 v2
+                draw via1 [expr {$cx - 0.1}] $v1 [expr {$cx + 0.1}] $v2
+            }
+        }
+    }
+
+    # Connect the gates on each side that has a strap. The generator leaves its gate
+    # pads 0.16 um tall when it draws no via, so each is widened to 0.21 um for Via1.
+    set gates {}
+    foreach side {top bottom} sign {1 -1} {
+        set py [expr {$cy + $sign * $pad}]
+        set used 0
+        foreach group $placed {
+            lassign $group role x1 x2 fingers
+            if {$role eq "dummy" || [dict get $roles $role gate] ni [list $side both]} continue
+            set used 1
+            set centre [expr {($x1 + $x2) / 2.0}]
+            for {set finger 0} {$finger < $fingers} {incr finger} {
+                set gx [expr {$centre + ($finger + 0.5 - $fingers / 2.0) * $pitch}]
+                draw metal1 [expr {$gx - 0.35}] [expr {$py - 0.105}] [expr {$gx + 0.35}] [expr {$py + 0.105}]
+                draw via1 [expr {$gx - 0.3}] [expr {$py - 0.1}] [expr {$gx + 0.3}] [expr {$py + 0.1}]
+            }
+        }
+        if {$used} {
+            draw metal2 [expr {$left - 0.4}] [expr {$py - 0.15}] [expr {$right + 0.4}] [expr {$py + 0.15}]
+            dict set gates $side $py
+        }
+    }
+
+    puts [format "%s row: x %.2f to %.2f, y %.2f to %.2f" $name $left $right $y1 $y2]
+    return [dict create left $left right $right bottom $y1 top $y2 spans $spans gates $gates \
+        groups $placed]
+}
+
+# Drop a strap onto its trunk
+proc strap_tap {row net {x ""}} {
+    global trunk_x
+    if {$x eq ""} {set x [dict get $trunk_x $net]}
+    set half [half_width $net]
+    foreach span [dict get $row spans $net] {
+        lassign [upper_half $span] v1 v2
+        draw via2 [expr {$x - $half}] $v1 [expr {$x + $half}] $v2
+    }
+}
+
+# Run a spur from a gate strap out past the guard ring to its trunk
+proc gate_tap {row side net} {
+    global trunk_x
+    set x [dict get $trunk_x $net]
+    set py [dict get $row gates $side]
+    if {$side eq "top"} {
+        set edge [expr {[dict get $row top] + 0.15}]
+        set sign 1
+    } else {
+        set edge [expr {[dict get $row bottom] - 0.15}]
+        set sign -1
+    }
+    draw metal2 [expr {$x - 0.5}] $py [expr {$x + 0.5}] [expr {$edge + $sign * 1.3}]
+    draw via2 [expr {$x - 0.5}] [expr {$edge + $sign * 0.5}] [expr {$x + 0.5}] [expr {$edge + $sign * 1.2}]
+    return [expr {$edge + $sign * 0.85}]
+}
+
+# Draw an array of equal cap_cmim units in columns A B B A B A A B. The pattern is common
+# centroid, and its mirror image about x = 0 swaps A and B, so both devices see the same
+# edges and neighbours. Each column's plates leave one edge through Metal3 stubs to
+# Metal4 bars, one per net, in the given order outward. With exit 1 the stubs leave the
+# top edge at y, with exit -1 the bottom edge.
+proc cap_array {name area units y exit nets order} {
+    global cap_gap bar_pitch
+    set pattern {A B B A B A A B}
+    set columns [llength $pattern]
+    if {(2 * $units) % $columns} {
+        error "$name needs a multiple of [expr {$columns / 2}] units per device"
+    }
+    set rows [expr {2 * $units / $columns}]
+    set unit [expr {$area / $units}]
+    set w [on_grid [expr {sqrt($unit)}]]
+    set l [on_grid [expr {$unit / $w}]]
+    set pitch_x [expr {$w + 1.2 + $cap_gap}]
+    set pitch_y [expr {$l + 1.2 + $cap_gap}]
+
+    # Place the units and join each column
+    set stubs {}
+    set column 0
+    foreach role $pattern {
+        set cx [expr {($column - ($columns - 1) / 2.0) * $pitch_x}]
+        set inward [expr {$cx < 0 ? 1 : -1}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set cy [expr {$y - $exit * (($l + 1.2) / 2.0 + $row * $pitch_y)}]
+            set x1 [on_grid [expr {$cx - $w / 2.0 - 0.6}]]
+            set y1 [on_grid [expr {$cy - $l / 2.0 - 0.6}]]
+            box values $x1 $y1 $x1 $y1
+            magic::gencell sg13g2::cap_cmim ${name}_${column}_$row w $w l $l
+            if {$row > 0} {
+                draw metal5 [expr {$cx - 2}] $cy [expr {$cx + 2}] [expr {$cy + $exit * $pitch_y}]
+                draw metal6 [expr {$cx - 2}] $cy [expr {$cx + 2}] [expr {$cy + $exit * $pitch_y}]
+            }
+        }
+
+        # Take the top plate through TopMetal1 and TopVia1 down to Metal5
+        set cy [expr {$y - $exit * ($l + 1.2) / 2.0}]
+        set xt [expr {$cx + $inward * 3}]
+        draw metal6 [expr {$xt - 1.3}] $cy [expr {$xt + 1.3}] [expr {$y + $exit * 4.0}]
+        draw via5 [expr {$xt - 0.8}] [expr {$y + $exit * 2.2}] [expr {$xt + 0.8}] [expr {$y + $exit * 3.4}]
+        draw metal5 [expr {$xt - 0.8}] [expr {$y + $exit * 2.2}] [expr {$xt + 0.8}] [expr {$y + $exit * 6.0}]
+
+        # Take the bottom plate out on Metal5
+        set xb [expr {$cx - $inward * 3}]
+        draw metal5 [expr {$xb - 0.8}] $cy [expr {$xb + 0.8}] [expr {$y + $exit * 6.0}]
+
+        # Step both down to Metal3
+        foreach x [list $xt $xb] plate {top bottom} {
+            draw via4 [expr {$x - 0.8}] [expr {$y + $exit * 4.4}] [expr {$x + 0.8}] [expr {$y + $exit * 5.8}]
+            draw metal4 [expr {$x - 0.8}] [expr {$y + $exit * 4.4}] [expr {$x + 0.8}] [expr {$y + $exit * 8.0}]
+            draw via3 [expr {$x - 0.8}] [expr {$y + $exit * 6.4}] [expr {$x + 0.8}] [expr {$y + $exit * 7.8}]
+            lappend stubs [list [dict get $nets $role$plate] $x]
+        }
+        incr column
+    }
+
+    # Draw the bars, all as long as the outermost stubs
+    set reach [expr {($columns - 1) / 2.0 * $pitch_x + 3.5}]
+    set bars {}
+    set bar_y [expr {$y + $exit * 10.0}]
+    foreach net $order {
+        dict set bars $net $bar_y
+        draw metal4 -$reach [expr {$bar_y - 0.7}] $reach [expr {$bar_y + 0.7}]
+        set bar_y [expr {$bar_y + $exit * $bar_pitch}]
+    }
+    set last [expr {$bar_y - $exit * $bar_pitch}]
+
+    # Run every stub to the last bar, so that all have one length
+    foreach stub $stubs {
+        lassign $stub net x
+        set end [dict get $bars $net]
+        draw metal3 [expr {$x - 0.5}] [expr {$y + $exit * 6.4}] [expr {$x + 0.5}] [expr {$last + $exit * 0.7}]
+        draw via3 [expr {$x - 0.5}] [expr {$end - 0.6}] [expr {$x + 0.5}] [expr {$end + 0.6}]
+    }
+
+    puts [format "%s array: %d units of %.3f x %.3f um, %.2f um2 per device" $name \
+        [expr {2 * $units}] $w $l [expr {$units * $w * $l}]]
+    return [dict create bars $bars edge [expr {$last + $exit * 0.7}] pitch $pitch_x]
+}
+
+# Drop a trunk onto a channel bar
+proc bar_tap {array net x} {
+    set bar_y [dict get $array bars $net]
+    set half [half_width $net]
+    draw via3 [expr {$x - $half}] [expr {$bar_y - 0.6}] [expr {$x + $half}] [expr {$bar_y + 0.6}]
+    return $bar_y
+}
+
+proc trunk {net x y1 y2} {
+    set half [half_width $net]
+    draw metal3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.7}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.7}]
+}
+
+# Label drawn metal as a port
+proc pin {name layer x1 y1 x2 y2} {
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    label $name c $layer
+    port make
+}
+
+proc groups_of {template size} {
+    return [string map [list half [expr {[dict get $size nf] / 2}]] $template]
+}
+
+# Start the cell
+drc off
+snap internal
+load emi_core
+cellname delete (UNNAMED)
+select top cell
+select area
+delete
+
+# Draw the balance capacitors, stubs leaving upward from y = 0
+set balance [cap_array balance $balance_area $balance_units 0 1 \
+    {Atop G1 Btop G2 Abottom INN Bbottom INP} {INN G1 G2 INP}]
+
+# Split B in two groups as well as A, so both devices have the same number of drain
+# columns and the same columns beside a guard ring
+set quad {{dummy 1} {A half} {B half} {B half} {A half} {dummy 1}}
+
+# Draw the sinks
+set y [expr {[dict get $balance edge] + $row_gap}]
+set sinks [fet_row sink nmos $sink [groups_of $quad $sink] 0 $y \
+    {A {D G1 S VSS G NS gate both} B {D G2 S VSS G NS gate both}} {G1 VSS G2} VSS]
+
+# Draw the followers
+set y [expr {[dict get $sinks top] + $row_gap}]
+set followers [fet_row follower nmos $follower [groups_of $quad $follower] 0 $y \
+    {A {D VDD S G1 G INN gate top} B {D VDD S G2 G INP gate bottom}} {G1 VDD VSS VDD G2} VSS]
+
+# Draw the mirror as a cross-coupled quad, B A under A B
+set mirror_roles {A {D D1 S VSS G D1 gate top} B {D D2 S VSS G D1 gate top}}
+set y [expr {[dict get $followers top] + $row_gap}]
+set mirrors_low [fet_row mirror_low nmos $mirror [groups_of {{dummy 1} {B half} {A half} {dummy 1}} $mirror] \
+    0 $y $mirror_roles {D1 VSS D2} VSS]
+set y [expr {[dict get $mirrors_low top] + $row_gap}]
+set mirrors [fet_row mirror_high nmos $mirror [groups_of {{dummy 1} {A half} {B half} {dummy 1}} $mirror] \
+    0 $y $mirror_roles {D1 VSS D2} VSS]
+
+# Draw the pair, each half in a well of its own, with a dummy well at each end
+set y [expr {[dict get $mirrors top] + $row_gap + 0.8}]
+set pairs [fet_row pair pmos $pair [groups_of $quad $pair] $well_gap $y \
+    {A {D D1 S TAIL G G1 gate top} B {D D2 S TAIL G G2 gate bottom}} {D1 TAIL D2} TAIL]
+
+# Draw the tail capacitors above the pair, stubs leaving downward
+set tail_order {G1 TAIL G2}
+set y [expr {[dict get $pairs top] + 0.8 + $row_gap + 10.0 + ([llength $tail_order] - 1) * $bar_pitch + 0.7}]
+set tail_caps [cap_array tail_cap $tail_cap_area $tail_cap_units $y -1 \
+    {Atop TAIL Btop TAIL Abottom G1 Bbottom G2} $tail_order]
+
+# Connect VSS
+foreach row [list $sinks $followers $mirrors_low $mirrors] {
+    strap_tap $row VSS
+}
+trunk VSS 0 [dict get $sinks bottom] [dict get $mirrors top]
+
+# Connect G1 and G2, both trunks from the outer gate bar of one channel to that of the other
+set balance_bars [dict get $balance bars]
+set tail_bars [dict get $tail_caps bars]
+set low [expr {min([dict get $balance_bars G1], [dict get $balance_bars G2])}]
+set high [expr {max([dict get $tail_bars G1], [dict get $tail_bars G2])}]
+foreach net {G1 G2} side {top bottom} {
+    set x [dict get $trunk_x $net]
+    strap_tap $sinks $net
+    strap_tap $followers $net
+    bar_tap $balance $net $x
+    bar_tap $tail_caps $net $x
+    gate_tap $pairs $side $net
+    trunk $net $x $low $high
+}
+
+# Connect the inputs, both trunks across the whole follower row
+foreach net {INN INP} side {top bottom} {
+    set x [dict get $trunk_x $net]
+    gate_tap $followers $side $net
+    trunk $net $x [bar_tap $balance $net $x] [expr {[dict get $followers top] + 1.0}]
+}
+
+# Connect the drains of the pair and the mirror
+foreach net {D1 D2} {
+    strap_tap $pairs $net
+    strap_tap $mirrors $net
+    strap_tap $mirrors_low $net
+    trunk $net [dict get $trunk_x $net] [dict get $mirrors_low bottom] [dict get $pairs top]
+}
+gate_tap $mirrors_low top D1
+gate_tap $mirrors top D1
+
+# Connect TAIL, both trunks across the whole pair row
+set tail_x [dict get $tail_caps pitch]
+foreach x [list -$tail_x $tail_x] {
+    strap_tap $pairs TAIL $x
+    trunk TAIL $x [dict get $pairs bottom] [bar_tap $tail_caps TAIL $x]
+}
+
+# Label the ports
+set mid [expr {[dict get $sinks top] + 1.5}]
+foreach net {VSS G1 G2} {
+    set x [dict get $trunk_x $net]
+    set half [half_width $net]
+    pin $net metal3 [expr {$x - $half}] [expr {$mid - 0.5}] [expr {$x + $half}] [expr {$mid + 0.5}]
+}
+set y [expr {[dict get $sinks bottom] - 1.0}]
+foreach net {INN INP} {
+    set x [dict get $trunk_x $net]
+    pin $net metal3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+}
+set y [expr {[dict get $mirrors top] + 2.3}]
+foreach net {D1 D2} {
+    set x [dict get $trunk_x $net]
+    pin $net metal3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+}
+set y [expr {[dict get $pairs top] + 2.0}]
+pin TAIL metal3 [expr {$tail_x - 0.5}] [expr {$y - 0.5}] [expr {$tail_x + 0.5}] [expr {$y + 0.5}]
+lassign [lindex [dict get $followers spans VDD] 0] y1 y2
+set x [expr {[dict get $followers left] + 0.5}]
+pin VDD metal2 $x $y1 [expr {$x + 1.0}] $y2
+set y [dict get $sinks gates top]
+set x [expr {[dict get $sinks left] + 0.5}]
+pin NS metal2 $x [expr {$y - 0.15}] [expr {$x + 1.0}] [expr {$y + 0.15}]
+
+# Measure the pair wells, dummy wells included, as drawn by the generator
+set area 0.0
+set perimeter 0.0
+foreach group [dict get $pairs groups] {
+    select cell [lindex $group 4]
+    set cell [instance list celldef]
+    load $cell
+    select top cell
+    select area nwell
+    lassign [select bbox] x1 y1 x2 y2
+    set area [expr {$area + ($x2 - $x1) * ($y2 - $y1)}]
+    set perimeter [expr {$perimeter + 2.0 * ($x2 - $x1 + $y2 - $y1)}]
+    load emi_core
+}
+puts [format "pair wells area_um2 = %.2f" $area]
+puts [format "pair wells perimeter_um = %.2f" $perimeter]
+
+# Report the size and write the cell
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "cell size_um = %.2f x %.2f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+writeall force
+gds write emi_core
+quit -noprompt
