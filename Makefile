@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 EMI := emi_3mhz emi_100mhz emi_800mhz
 
-.PHONY: all netlist layout emi check test rules signoff crossings emi-mismatch cw-sensitivity noise-budget clean
+.PHONY: all netlist layout emi check test rules signoff crossings emi-mismatch cw-sensitivity noise-budget layout-png clean
 
 all: emi
 
@@ -65,6 +65,10 @@ cw-sensitivity: netlist layout
 noise-budget: netlist
 	signoff sim crossings/crossings.toml noise_budget --corner ss_hot --schematic
 	@cat build/signoff/crossings.sim.noise_budget/spec/noise_budget/ss_hot/post.log
+
+# Render the drawn core for the docs
+layout-png: layout
+	python3 layout/render.py $(PDK_ROOT) build/layout/emi_core.gds doc/emi_core_layout.png
 
 clean:
 	rm -rf build

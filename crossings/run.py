@@ -28,7 +28,8 @@ def run(job):
     bench, corner, extra, tag = job
     log = LOGS / f"{tag}.log"
     out = Path("build/signoff/crossings") / tag
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out), *extra]
+    cores = "4" if "--samples" in extra else "1"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", cores, "--out", str(out), *extra]
     print(f"running {' '.join(command)}", flush=True)
     completed = subprocess.run(command, capture_output=True, text=True)
     log.write_text(completed.stdout + completed.stderr)
@@ -68,11 +69,66 @@ def nominal_c_well():
     return float(found.group(1)) * 1e-15
 
 
+def print_samples(results):
+    # List each mismatch sample's offset from its own post log
+    for (bench, corner, extra, tag), code, output in results:
+        folder = Path("build/signoff/crossings") / tag / "spec" / bench
+        samples = sorted(folder.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+        if not samples:
+            print(f"   {tag}: no sample folders in {folder}")
+        for sample in samples:
+            found = re.search(r"^offset_mv = (\S+)", (sample / "post.log").read_text(), re.M)
+            figure = found.group(1) if found else "no figure"
+            print(f"   {bench} sample {sample.name.split('_')[-1]}: offset_mv = {figure}")
+
+
+def figures(tag):
+    # Read the bench's first line, "bench corner: name=value, ..."
+    path = LOGS / f"{tag}.log"
+    if not path.exists():
+        return None
+    first = path.read_text().splitlines()[0]
+    if ": " not in first:
+        return {"error": first}
+    pairs = first.split(": ", 1)[1].split(", ")
+    return dict(pair.split("=", 1) for pair in pairs if "=" in pair)
+
+
+def report():
+    # Print the crossing figures as a table for the records
+    columns = (
+        ("follower", "", "error_mv", "Follower error (mV)"),
+        ("startup", "", "settle_us", "Start-up, 1 us ramp (us)"),
+        ("loopgain", "", "gain_db", "DC gain (dB)"),
+        ("loopgain", "", "gbw_mhz", "GBW (MHz)"),
+        ("loopgain", "", "pm_deg", "Phase margin (deg)"),
+        ("headroom", "", "sat_margin_mv", "Least margin (mV)"),
+        ("headroom", "_trough", "sat_margin_mv", "Least margin at trough (mV)"),
+        ("emi_3mhz", "", "offset_mv", "EMI 3 MHz (mV)"),
+        ("emi_3mhz", "", "trough_margin_mv", "Trough margin, 3 MHz run (mV)"),
+        ("emi_100mhz", "", "offset_mv", "EMI 100 MHz (mV)"),
+    )
+    print(".. list-table::\n   :header-rows: 1\n")
+    print("   * - Figure")
+    for corner in CROSSINGS:
+        print(f"     - {corner}")
+    for bench, suffix, name, title in columns:
+        print(f"   * - {title}")
+        for corner in CROSSINGS:
+            found = figures(f"{bench}_{corner}{suffix}")
+            value = "not run" if found is None else found.get(name, "no figure")
+            print(f"     - {value}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="runs outside CI")
-    parser.add_argument("what", choices=("crossings", "mismatch", "cw"))
+    parser.add_argument("what", choices=("crossings", "mismatch", "cw", "report"))
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
+
+    if args.what == "report":
+        report()
+        return 0
 
     LOGS.mkdir(parents=True, exist_ok=True)
     jobs = {"crossings": crossing_jobs, "mismatch": mismatch_jobs, "cw": lambda: cw_jobs(nominal_c_well())}[args.what]()
@@ -88,6 +144,8 @@ def main():
         for line in lines or output.splitlines()[-3:]:
             print(f"   {line}")
         failures += code != 0
+    if args.what == "mismatch":
+        print_samples(results)
     print(f"{len(results)} runs, {failures} exited non-zero, logs in {LOGS}")
 
 

@@ -87,17 +87,49 @@ MS1, MS2      3.8, 2.5 each               3.8, 2.5 each
 Total         24.56                       19.35
 ============  ==========================  ==========================
 
-The mirror went from 225 um / 5 um to 100 um / 8 um, which raises its Vov to
-about 0.3 V and lowers its gm, and the pair went from 100 um / 2 um to
-150 um / 2 um, which raises its gm and keeps its linear range at ss_cold
-(square root of 2 times Vov_P, 367 mV against the 360 mV needed). The cost is
-headroom. D1 sits about 0.1 V higher, and MP1's least margin at the 3 MHz
-trough fell to 27 mV at ss_hot (emi_3mhz, ``signoff sim`` at each corner).
-M6 was narrowed from 160 um to 64 um to follow D1, which cost gm6, and Rz was
-lengthened from 8 um to 18 um (about 2.3 kOhm) to move the zero past the
-output pole, which took the phase margin from 54 to 74 degrees at ff_hot. CT
-was resized from the operating-point values to 27 um square (1.09 pF), because
-the wider pair adds gate capacitance at G1 and G2. The worst figures of the
-sign-off run after the change (schematic, four corners) are 19.35 nV/rtHz,
-70.0 dB, 7.03 MHz and 74.5 degrees, and the 100 MHz and 800 MHz EMI offsets rose
-from 3.4 and 3.7 mV to 5.3 and 5.2 mV.
+The mirror went from 225 um / 5 um to 100 um / 8 um, which raises its Vov and
+lowers its gm, and the pair went from 100 um / 2 um to 150 um / 2 um, which
+raises its gm and keeps its linear range at ss_cold (square root of 2 times
+Vov_P, 367 mV against the 360 mV needed). The cost is headroom, because D1
+sits about 0.1 V higher. M6 was narrowed from 160 um to 64 um to follow D1,
+which cost gm6, and Rz was lengthened from 8 um to 18 um (about 2.3 kOhm) to
+move the zero past the output pole, which took the phase margin at ff_hot from
+54 to 74 degrees in ``signoff sim`` runs of loopgain. CT was resized from the
+operating-point values, because the wider pair adds gate capacitance at G1
+and G2. The first ``make crossings`` run then missed the headroom row at
+sf_cold with INP at the trough (``doc/crossings.rst``), so the mirror was
+widened to 140 um / 8 um, which cost 0.3 nV/rtHz. The table's last column is
+``make noise-budget`` at 100 um / 8 um. With 140 um / 8 um the worst corner
+gives 19.68 nV/rtHz on the schematic (``signoff sim`` of noise at ss_hot) and
+19.40 nV/rtHz on the extracted core in the sign-off run named in the README.
+
+The extracted core doubled the 100 MHz offset
+---------------------------------------------
+
+On the schematic with the new sizes the 100 MHz offset was 5.2 mV at tt. In the
+first sign-off run on the extracted core it was 11.6 mV at tt, and the
+800 MHz offset 9.7 mV, against 50 mV. Two changes came together. CW, which had
+been an estimate of 120 fF, was computed from the drawn wells as 248 fF
+(``spice/ibastil.spice`` gives the figures), and the wiring adds about 360 fF
+to each of G1 and G2, of which 63 fF goes to TAIL. With CW at 248 fF the
+schematic gives 7.7 mV (``signoff sim --schematic``), so the wiring gives the
+rest. CT was resized so that the balance measured on a copy of the extracted
+core is met at tt (25.8 um square, residual 0.7 %).
+
+The binding rows keep a margin of more than four times, but the stretch row
+against the conventional pair is missed on the extracted core. Two attempts
+and one measurement were recorded, each a ``signoff sim`` run of emi_100mhz
+or emi_compare on the extracted core.
+
+#. CT of 22, 25.8, 30 and 34 um square gave 11.56, 11.65, 12.05 and 12.79 mV,
+   so CT is not the lever, and a larger CT makes it worse.
+#. The conventional pair still had the old 120 fF estimate for its wells,
+   although its pair has the same sizes and wells. With the same CW for both,
+   the ratio at ff_hot fell from 0.60 to 0.40 (emi_compare at ff_hot).
+#. CW is the lever. Halving it gives 8.5 mV at tt (``make cw-sensitivity``).
+   The two dummy wells at the ends of the pair are tied to TAIL and carry a
+   third of CW. Tying them to VDD needs a VDD strap through the pair row and
+   was not tried.
+
+The row stays printed as missed, with its best figure (0.40 at ff_hot), and
+stands in ``signoff/pending``.

@@ -12,8 +12,10 @@ xtail VDD PB TAIL stage1_load
 * output stage
 xout VDD VSS D2 OUT PB ENB stage2
 
-* pair n-wells to substrate, estimate
-cwell TAIL VSS 120f
+* pair n-wells to substrate
+* Its pair has the drawn core's sizes and wells, so it takes the same c_well,
+* which spice/ibastil.spice defines and must be included first.
+cwell TAIL VSS {c_well}
 
 * wire-load estimates between leaves
 cw_pb PB VSS 40f
