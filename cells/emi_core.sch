@@ -90,10 +90,10 @@ C {devices/lab_pin.sym} 1280 -260 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1320 -260 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -260 0 0 {name=MDP l=2u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -290 0 1 {name=l45 lab=TAIL}
-C {devices/lab_pin.sym} 1480 -260 0 0 {name=l46 lab=TAIL}
-C {devices/lab_pin.sym} 1520 -230 0 1 {name=l47 lab=TAIL}
-C {devices/lab_pin.sym} 1520 -260 0 1 {name=l48 lab=TAIL}
+C {devices/lab_pin.sym} 1520 -290 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 1480 -260 0 0 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 1520 -230 0 1 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 1520 -260 0 1 {name=l48 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -120 0 0 {name=MDS l=2u w=50u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -150 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1280 -120 0 0 {name=l50 lab=VSS}

@@ -51,7 +51,8 @@ proc half_width {net} {
 
 # Draw a row of finger groups centred on x = 0, with Metal2 straps across it. Each group
 # is {role fingers} with role A, B or dummy, and roles gives the nets and gate side of A and B.
-proc fet_row {name kind size groups gap y roles tracks tie} {
+proc fet_row {name kind size groups gap y roles tracks tie {dummy_tie ""}} {
+    if {$dummy_tie eq ""} {set dummy_tie $tie}
     set wf [expr {[dict get $size w] / double([dict get $size nf])}]
     set l [dict get $size l]
     set pitch [expr {$l + 0.38}]
@@ -102,20 +103,22 @@ proc fet_row {name kind size groups gap y roles tracks tie} {
     set edges {}
     foreach group $placed {
         lassign $group role x1 x2
-        lappend edges $x1 $x2
+        set net [expr {$role eq "dummy" ? $dummy_tie : $tie}]
+        lappend edges [list $x1 $net] [list $x2 $net]
         if {$role eq "dummy"} {
             draw metal1 $x1 $y1 $x2 $y2
-            foreach span [dict get $spans $tie] {
+            foreach span [dict get $spans $net] {
                 lassign [lower_half $span] v1 v2
                 draw via1 [expr {$x1 + 0.5}] $v1 [expr {$x2 - 0.5}] $v2
             }
         }
     }
-    foreach edge [lsort -real -unique $edges] {
-        foreach span [dict get $spans $tie] {
+    foreach edge [lsort -unique -real -index 0 $edges] {
+        lassign $edge x net
+        foreach span [dict get $spans $net] {
             lassign [lower_half $span] v1 v2
-            draw metal1 [expr {$edge - 0.15}] $v1 [expr {$edge + 0.15}] $v2
-            draw via1 [expr {$edge - 0.1}] $v1 [expr {$edge + 0.1}] $v2
+            draw metal1 [expr {$x - 0.15}] $v1 [expr {$x + 0.15}] $v2
+            draw via1 [expr {$x - 0.1}] $v1 [expr {$x + 0.1}] $v2
         }
     }
 
@@ -332,10 +335,11 @@ set y [expr {[dict get $mirrors_low top] + $row_gap}]
 set mirrors [fet_row mirror_high nmos $mirror [groups_of {{dummy 1} {A half} {B half} {dummy 1}} $mirror] \
     0 $y $mirror_roles {D1 VSS D2} VSS]
 
-# Draw the pair, each half in a well of its own, with a dummy well at each end
+# Draw the pair, each half in a well of its own, with a dummy well at each end. The
+# dummy wells sit on VDD, because on TAIL their junction would add to CW.
 set y [expr {[dict get $mirrors top] + $row_gap + 0.8}]
 set pairs [fet_row pair pmos $pair [groups_of $quad $pair] $well_gap $y \
-    {A {D D1 S TAIL G G1 gate top} B {D D2 S TAIL G G2 gate bottom}} {D1 TAIL D2} TAIL]
+    {A {D D1 S TAIL G G1 gate top} B {D D2 S TAIL G G2 gate bottom}} {VDD D1 TAIL D2 VDD} TAIL VDD]
 
 # Draw the tail capacitors above the pair, stubs leaving downward
 set tail_order {G1 TAIL G2}
@@ -388,6 +392,13 @@ foreach x [list -$tail_x $tail_x] {
     trunk TAIL $x [dict get $pairs bottom] [bar_tap $tail_caps TAIL $x]
 }
 
+# Take VDD from the follower row to the dummy wells
+foreach x {-20 20} {
+    strap_tap $followers VDD $x
+    strap_tap $pairs VDD $x
+    trunk VDD $x [dict get $followers bottom] [dict get $pairs top]
+}
+
 # Label the ports
 set mid [expr {[dict get $sinks top] + 1.5}]
 foreach net {VSS G1 G2} {
@@ -414,10 +425,11 @@ set y [dict get $sinks gates top]
 set x [expr {[dict get $sinks left] + 0.5}]
 pin NS metal2 $x [expr {$y - 0.15}] [expr {$x + 1.0}] [expr {$y + 0.15}]
 
-# Measure the pair wells, dummy wells included, as drawn by the generator
+# Measure the pair wells on TAIL, as drawn by the generator
 set area 0.0
 set perimeter 0.0
 foreach group [dict get $pairs groups] {
+    if {[lindex $group 0] eq "dummy"} continue
     select cell [lindex $group 4]
     set cell [instance list celldef]
     load $cell
