@@ -9,8 +9,9 @@ IIB VB IBIAS 10u
 RIB VB IBIAS 10meg
 CIB IBIAS 0 1p
 
-* enable through its pad resistance
+* enable through its pad resistance and capacitance
 REN ENS EN 1k
+CEN EN 0 1p
 
 * signal or interferer through 50 Ohm at mid-supply
 VCM CM 0 {vdd/2}

@@ -133,3 +133,15 @@ or emi_compare on the extracted core.
 
 The row stays printed as missed, with its best figure (0.40 at ff_hot), and
 stands in ``signoff/pending``.
+
+Start-up stopped at a crossing
+------------------------------
+
+In the ``make crossings`` run after the dummy wells were moved to VDD, the
+startup bench at fs_cold with the 1 ms supply ramp stopped with a timestep too
+small at the bench's EN node, with the core extracted and with its schematic
+alike. EN was fed through its 1 kOhm pad resistance into gate capacitance
+alone, a time constant of picoseconds that the solver could not follow while
+the EN inverter crossed its threshold. The rig now gives EN a pad capacitance
+of 1 pF, as IBIAS already had, and the same run settles (0 us after the ramp,
+``signoff sim`` at fs_cold).
