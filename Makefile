@@ -51,7 +51,7 @@ signoff: netlist layout
 	  signoff run $$config || exit 1; \
 	done
 
-# Runs outside CI, recorded in doc/crossings.rst
+# Runs outside CI, recorded in the Crossings document
 crossings: netlist layout
 	python3 crossings/run.py crossings
 

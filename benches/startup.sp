@@ -10,7 +10,9 @@ xdut VDD 0 INP OUT OUT IBIAS EN ibastil
 .include $ROOT/benches/core_probes.inc
 
 .option method=gear reltol=1e-4
-.tran 10n {ramp + 60u} 0 {max(20n, ramp / 2000)}
+* Hold the step under a 20000th of the ramp. At 2000 the slow cold crossings
+* stopped with a timestep too small at the EN node.
+.tran 10n {ramp + 60u} 0 {max(20n, ramp / 20000)}
 
 .control
 set num_threads=1

@@ -124,6 +124,7 @@ def main():
     parser = argparse.ArgumentParser(description="runs outside CI")
     parser.add_argument("what", choices=("crossings", "mismatch", "cw", "report"))
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--only", help="run this bench alone")
     args = parser.parse_args()
 
     if args.what == "report":
@@ -132,6 +133,10 @@ def main():
 
     LOGS.mkdir(parents=True, exist_ok=True)
     jobs = {"crossings": crossing_jobs, "mismatch": mismatch_jobs, "cw": lambda: cw_jobs(nominal_c_well())}[args.what]()
+    if args.only:
+        jobs = [job for job in jobs if job[0] == args.only]
+        if not jobs:
+            raise SystemExit(f"no {args.what} run of bench {args.only}")
 
     # Run every job, then list what each printed
     failures = 0

@@ -97,7 +97,7 @@ move the zero past the output pole, which took the phase margin at ff_hot from
 54 to 74 degrees in ``signoff sim`` runs of loopgain. CT was resized from the
 operating-point values, because the wider pair adds gate capacitance at G1
 and G2. The first ``make crossings`` run then missed the headroom row at
-sf_cold with INP at the trough (``doc/crossings.rst``), so the mirror was
+sf_cold with INP at the trough (the crossings record), so the mirror was
 widened to 140 um / 8 um, which cost 0.3 nV/rtHz. The table's last column is
 ``make noise-budget`` at 100 um / 8 um. With 140 um / 8 um the worst corner
 gives 19.68 nV/rtHz on the schematic (``signoff sim`` of noise at ss_hot) and
@@ -117,19 +117,22 @@ rest. CT was resized so that the balance measured on a copy of the extracted
 core is met at tt (25.8 um square, residual 0.7 %).
 
 The binding rows keep a margin of more than four times, but the stretch row
-against the conventional pair is missed on the extracted core. Two attempts
+against the conventional pair is missed on the extracted core. Three attempts
 and one measurement were recorded, each a ``signoff sim`` run of emi_100mhz
 or emi_compare on the extracted core.
 
-#. CT of 22, 25.8, 30 and 34 um square gave 11.56, 11.65, 12.05 and 12.79 mV,
-   so CT is not the lever, and a larger CT makes it worse.
+#. CT of 22, 25.8, 30 and 34 um square gave 11.56, 11.65, 12.05 and 12.79 mV
+   at tt, so CT is not the lever, and a larger CT makes it worse.
 #. The conventional pair still had the old 120 fF estimate for its wells,
    although its pair has the same sizes and wells. With the same CW for both,
    the ratio at ff_hot fell from 0.60 to 0.40 (emi_compare at ff_hot).
-#. CW is the lever. Halving it gives 8.5 mV at tt (``make cw-sensitivity``).
-   The two dummy wells at the ends of the pair are tied to TAIL and carry a
-   third of CW. Tying them to VDD needs a VDD strap through the pair row and
-   was not tried.
+#. CW is the lever for Ibastil's own offset. Halving it gives 8.5 mV at tt
+   (``make cw-sensitivity`` before the next step).
+#. The two dummy wells at the ends of the pair were tied to TAIL and carried
+   a fifth of CW, so they were moved to VDD, with a VDD trunk from the
+   follower row. CW fell from 248 fF to 193 fF and the 100 MHz offset at tt
+   from 11.65 to 10.00 mV. The reference pair, drawn the same way, gains as
+   much, so the ratio at ff_hot stayed at 0.40 (9.10 mV against 22.5 mV).
 
 The row stays printed as missed, with its best figure (0.40 at ff_hot), and
 stands in ``signoff/pending``.
@@ -143,5 +146,9 @@ small at the bench's EN node, with the core extracted and with its schematic
 alike. EN was fed through its 1 kOhm pad resistance into gate capacitance
 alone, a time constant of picoseconds that the solver could not follow while
 the EN inverter crossed its threshold. The rig now gives EN a pad capacitance
-of 1 pF, as IBIAS already had, and the same run settles (0 us after the ramp,
-``signoff sim`` at fs_cold).
+of 1 pF, as IBIAS already had, and the same run settled (0 us after the ramp,
+``signoff sim`` at fs_cold). The next ``make crossings`` run stopped in the
+same way at ss_cold_bcs, so the startup bench now holds its step under a
+20000th of the ramp (50 ns for the 1 ms ramp) instead of a 2000th. Every
+crossing then settles, and the 1 us ramp, which catches the stuck
+beta-multiplier, keeps its 20 ns step.

@@ -236,7 +236,7 @@ by hand.
        common-mode trough and emi_3mhz with its trough margins. A crossing
        corner is judged against a sink window that covers every corner.
        The sf cold trough failed by 4 mV and was mended with the mirror.
-     - ``make crossings``, recorded in ``doc/crossings.rst``
+     - ``make crossings``, recorded in Crossings
    * - T8
      - A bias slip as the model fault moves the model with the transistors,
        or trips the live gates and gives no figure.
@@ -251,4 +251,4 @@ by hand.
      - CW is computed from the drawn wells' area and perimeter with stated
        figures and bounds, and emi_100mhz and emi_800mhz are run with CW
        halved and doubled.
-     - ``make cw-sensitivity``, recorded in ``doc/crossings.rst``
+     - ``make cw-sensitivity``, recorded in Crossings
