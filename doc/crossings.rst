@@ -50,10 +50,12 @@ scale as one over R squared.
 Results on the extracted core
 -----------------------------
 
-Every figure below is from ``make crossings`` of 2026-12-24 on the tree of
-the commit that drew the core, with the extracted emi_core (capacitance only)
-and the other cells as schematics. All 42 runs gave a figure and every row is
-met at every crossing. The least margin at the trough is the headroom bench
+Every figure below is from ``make crossings`` of 2026-12-24, with the
+extracted emi_core (capacitance only) and the other cells as schematics, on
+the tree in which the rig's EN pin has its pad capacitance. The startup runs
+were repeated with ``make crossings`` (``--only startup``) after the bench's
+step was lowered, and their figures are from that run. All 42 runs gave a
+figure and every row is met at every crossing. The least margin at the trough is the headroom bench
 with INP at VDD/2 - 0.45 V. The trough margin of the 3 MHz run is the least
 Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer runs.
 
@@ -75,12 +77,12 @@ Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer runs.
      - 0.275
      - 0.365
    * - Start-up, 1 us ramp (us)
-     - 1.144
-     - 0.574
-     - 0.731
-     - 0.691
-     - 0.768
-     - 0.914
+     - 1.142
+     - 0.575
+     - 0.73
+     - 0.7
+     - 0.769
+     - 0.913
    * - DC gain (dB)
      - 70.821
      - 76.658
@@ -89,19 +91,19 @@ Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer runs.
      - 74.975
      - 72.493
    * - GBW (MHz)
-     - 7.6912
-     - 13.092
-     - 12.43
-     - 12.413
-     - 11.55
-     - 7.7227
+     - 7.6933
+     - 13.098
+     - 12.435
+     - 12.418
+     - 11.554
+     - 7.7248
    * - Phase margin (deg)
-     - 71.214
-     - 91.177
-     - 85.535
-     - 86.178
-     - 78.7
-     - 85.21
+     - 71.328
+     - 91.338
+     - 85.683
+     - 86.327
+     - 78.838
+     - 85.327
    * - Least margin (mV)
      - 475.73
      - 703.94
@@ -117,12 +119,12 @@ Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer runs.
      - 89.019
      - 343.46
    * - EMI 3 MHz (mV)
-     - 1.0622
-     - 0.6704
-     - 0.6449
-     - 0.7009
-     - 0.6924
-     - 1.0602
+     - 0.9948
+     - 0.6222
+     - 0.5978
+     - 0.6534
+     - 0.6464
+     - 0.9905
    * - Trough margin, 3 MHz run (mV)
      - 96.6
      - 362.8
@@ -131,50 +133,55 @@ Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer runs.
      - 111.6
      - 352.4
    * - EMI 100 MHz (mV)
-     - 9.2943
-     - 12.976
-     - 12.918
-     - 14.013
-     - 13.554
-     - 9.0209
+     - 7.8871
+     - 11.118
+     - 10.957
+     - 12.102
+     - 11.651
+     - 7.6693
 
 The least margin at the trough is 57 mV at sf_cold (MP2), and the largest
-100 MHz offset is 14.0 mV at fs_cold, against the 50 mV of the specification.
+100 MHz offset is 12.1 mV at fs_cold, against the 50 mV of the specification.
 
-A failure met at the crossings
-------------------------------
+Failures met at the crossings
+-----------------------------
 
 The first ``make crossings`` run, on the schematic with the mirror at
-100 um / 8 um, missed the headroom row at sf_cold with INP at the trough:
+100 um / 8 um, missed the headroom row at sf_cold with INP at the trough.
 MP1's margin was -4.2 mV. The mirror was widened to 140 um / 8 um, which
 lowers D1 by about 25 mV, and the same run then gave 57 mV. The worst noise
-rose from 19.35 to 19.68 nV/rtHz on the schematic. The design notes carry the
-noise budget.
+rose from 19.35 to 19.68 nV/rtHz on the schematic.
+
+Later runs on the extracted core stopped the startup bench with the 1 ms ramp
+at fs_cold and then at ss_cold_bcs, with a timestep too small at the bench's
+EN node. The rig's EN pin got a pad capacitance of 1 pF and the bench a step
+of at most a 20000th of the ramp, and every crossing then settles. The design
+notes give both failures with their fixes.
 
 EMI offset over mismatch
 ------------------------
 
 From ``make emi-mismatch`` of 2026-12-24 (tt, extracted core, 10 fixed-seed
-samples, the same tree as above). The offset is the shift of OUT's mean, so the
-amplifier's own DC offset does not enter it.
+samples, the same tree as the crossings above). The offset is the shift of
+OUT's mean, so the amplifier's own DC offset does not enter it.
 
 ======  ===========================  ===========================
 Sample  emi_100mhz offset (mV)       emi_800mhz offset (mV)
 ======  ===========================  ===========================
-1       11.60                        9.61
-2       11.45                        9.53
-3       11.71                        9.69
-4       11.60                        9.64
-5       11.75                        9.72
-6       11.52                        9.55
-7       11.74                        9.72
-8       11.74                        9.71
-9       11.20                        9.35
-10      11.91                        9.84
-Worst   11.91                        9.84
+1       9.95                         8.37
+2       9.82                         8.29
+3       10.05                        8.44
+4       9.97                         8.40
+5       10.08                        8.46
+6       9.88                         8.31
+7       10.08                        8.46
+8       10.08                        8.45
+9       9.60                         8.13
+10      10.23                        8.58
+Worst   10.23                        8.58
 ======  ===========================  ===========================
 
-Without mismatch the same benches give 11.65 and 9.65 mV, so mismatch moves
+Without mismatch the same benches give 10.00 and 8.40 mV, so mismatch moves
 the EMI offset by less than 0.5 mV.
 
 CW sensitivity
@@ -182,16 +189,16 @@ CW sensitivity
 
 CW, the pair wells' junction to the substrate, is an estimate, because neither
 the kit's MOS models nor Magic's extraction carry it. It is computed in
-``spice/ibastil.spice`` from the drawn wells (1200 um2 and 348 um, printed by
-``make layout``). From ``make cw-sensitivity`` of 2026-12-24 (tt, extracted
-core, the same tree as above):
+``spice/ibastil.spice`` from the four drawn wells on TAIL (1025 um2 and 257 um,
+printed by ``make layout``) as 193 fF. From ``make cw-sensitivity`` of
+2026-12-24 (tt, extracted core, the same tree as the crossings above):
 
 ==========  ======================  ======================
 CW          emi_100mhz (mV)         emi_800mhz (mV)
 ==========  ======================  ======================
-124 fF      8.52                    6.60
-248 fF      11.65                   9.65
-496 fF      17.54                   15.07
+96.5 fF     7.52                    5.96
+193 fF      10.00                   8.40
+386 fF      14.73                   12.84
 ==========  ======================  ======================
 
 The offset grows with CW because the tail then follows the gates less, so
