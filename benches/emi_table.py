@@ -19,13 +19,23 @@ def figures(log):
     return match.group(1), values
 
 
+def netlist(log):
+    # Name the core's netlist from signoff's note of the cells it took as schematics
+    match = re.search(r"^Not a sign-off\. Schematic of ([^;]*);", Path(log).read_text(), re.MULTILINE)
+    if not match:
+        raise SystemExit(f"{log}: no note of the simulated netlists")
+    return "schematic core" if "emi_core" in match.group(1) else "extracted core"
+
+
 def main(logs):
     print(f"{'bench':<12} {'offset mV':>10} {'shift mV':>10} {'INP ampl mV':>12}")
+    kinds = set()
     for log in logs:
         bench, values = figures(log)
+        kinds.add(netlist(log))
         print(f"{bench:<12} {float(values['offset_mv']):>10.2f} {float(values['shift_mv']):>10.2f} "
               f"{float(values['inp_amplitude_mv']):>12.1f}")
-    print("schematic, typical corner (tt, 3.3 V, 27 C), 400 mV interferer through 50 Ohm")
+    print(f"{' and '.join(sorted(kinds))}, typical corner (tt, 3.3 V, 27 C), 400 mV interferer through 50 Ohm")
 
 
 if __name__ == "__main__":

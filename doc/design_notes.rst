@@ -144,8 +144,8 @@ In the ``make crossings`` run after the dummy wells were moved to VDD, the
 startup bench at fs_cold with the 1 ms supply ramp stopped with a timestep too
 small at the bench's EN node, with the core extracted and with its schematic
 alike. EN was fed through its 1 kOhm pad resistance into gate capacitance
-alone, a time constant of picoseconds that the solver could not follow while
-the EN inverter crossed its threshold. The rig now gives EN a pad capacitance
+alone, a time constant of picoseconds, and the stop came about 0.4 ms into the
+ramp, as the bias came up. The cause inside the solver was not traced further. The rig now gives EN a pad capacitance
 of 1 pF, as IBIAS already had, and the same run settled (0 us after the ramp,
 ``signoff sim`` at fs_cold). The next ``make crossings`` run stopped in the
 same way at ss_cold_bcs, so the startup bench now holds its step under a

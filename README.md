@@ -7,9 +7,10 @@ followers. A MIM capacitor across each follower (CB) matches the follower's
 capacitive divider to its transconductance divider, and a MIM from each pair
 gate to the tail (CT) makes the tail follow the mean of the two gates. A 400 mV
 interferer on the input pin then shifts the output of the unity-gain follower
-by a few millivolts, where a plain PMOS pair of the same size shifts by
-several times as much. The second stage is a class-A NMOS common-source stage
-with a PMOS current-source load and RC Miller compensation.
+by about 10 mV at most, against a limit of 50 mV. The second stage is a class-A
+NMOS common-source stage with a PMOS current-source load and RC Miller
+compensation. The input stage (emi_core) is drawn in Magic, and every row is
+simulated on its extracted layout.
 
 ## Block diagram
 
@@ -18,10 +19,10 @@ with a PMOS current-source load and RC Miller compensation.
                         |
                  MT tail source (PB)            stage1_load
                         |
-                      TAIL ---- CW (wells, estimate)
+                      TAIL ---- CW (pair wells, from the drawn wells)
              CT2 ______/ \______ CT1
                 |                 |
-  INP -> MF2 -> G2 -> MP2   MP1 <- G1 <- MF1 <- INN       emi_core
+  INP -> MF2 -> G2 -> MP2   MP1 <- G1 <- MF1 <- INN       emi_core (drawn)
    CB2 across MF2   |         |         CB1 across MF1
    MS2 sink (NS)    D2       D1        MS1 sink (NS)
                     |         |
@@ -38,7 +39,7 @@ with a PMOS current-source load and RC Miller compensation.
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | ground | 0 V and p-substrate |
-| INP, INN | input | common mode at VDD/2, signal DC to 100 kHz |
+| INP, INN | input | common mode at VDD/2, signal DC to 100 kHz; the input stage stays saturated down to VDD/2 - 0.45 V |
 | OUT | output | drives 20 pF in parallel with 10 kOhm to VDD/2 |
 | IBIAS | input | 10 uA sunk to VSS, about one NMOS Vgs above it |
 | EN | input | high enables; low turns every branch off and leaves OUT high impedance |
@@ -46,50 +47,85 @@ with a PMOS current-source load and RC Miller compensation.
 ## Results
 
 All figures come from the sign-off run that `.ci/run` made on a clean clone
-on 2026-12-24 (`signoff run signoff/ibastil.toml` inside `make check`), on
-the schematic, with estimated wire loads. The typical corner is tt, 3.3 V, 27 C.
-The worst corner is the worst of tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
-125 C) and ff_hot (3.6 V, 125 C). Nothing is extracted yet.
+on 2026-12-24 (`signoff run` on `signoff/ibastil.toml` and
+`signoff/emi_core.toml` inside `make check`). The input core (emi_core) is
+its extracted layout with wiring capacitance. bias_gen, stage1_load and
+stage2 are schematics with estimated wire loads, which is why signoff's
+status reads "on the schematic". The typical corner is tt, 3.3 V, 27 C. The
+worst corner is the worst of tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
+125 C) and ff_hot (3.6 V, 125 C). Every binding row holds at its worst corner
+with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
 
 | Row | Limit | Typical | Worst | Worst at | Bench |
 |---|---|---|---|---|---|
-| EMI offset, 400 mV, 3 MHz | at most 50 mV | 0.82 mV | 0.99 mV | ff_hot | emi_3mhz |
-| EMI offset, 400 mV, 100 MHz | at most 50 mV | 2.94 mV | 3.37 mV | ff_hot | emi_100mhz |
-| EMI offset, 400 mV, 800 MHz | at most 50 mV | 3.32 mV | 3.67 mV | ff_hot | emi_800mhz |
-| EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 26.1 mV | 26.1 mV | tt | emi_800mv |
-| Worst EMI offset over the conventional pair's (stretch) | at most 0.333 | 0.152 | 0.206 | ff_hot | emi_compare |
-| Input noise at 100 kHz | at most 25 nV/rtHz | 18.6 nV/rtHz | 24.6 nV/rtHz | ss_hot | noise |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.09 mV | | tt only | offset |
-| Open-loop DC gain, rated load | at least 65 dB | 71.6 dB | 68.8 dB | ss_hot | loopgain |
-| Gain-bandwidth | at least 4 MHz | 7.71 MHz | 5.45 MHz | ss_hot | loopgain |
-| Follower phase margin | at least 55 deg | 76.6 deg | 69.0 deg | ff_hot | loopgain |
-| Supply current | at most 1.0 mA | 0.80 mA | | tt only | supply |
-| Least saturation margin, input stage | at least 0 mV | 585 mV | 437 mV | ff_hot | headroom |
-| Follower tracking error, 10 kHz | at most 5 mV | 0.42 mV | 0.68 mV | ss_hot | follower |
-| Start-up after a 1 us or 1 ms ramp | at most 20 us | 0.73 us | 1.20 us | ss_hot, 1 us | startup |
-| CT residual (reported) | none | 0.03 % | -15.6 % | ss_hot | ct_balance |
+| EMI offset, 400 mV, 3 MHz | at most 50 mV | 0.78 mV | 1.04 mV | ff_hot | emi_3mhz |
+| EMI offset, 400 mV, 100 MHz | at most 50 mV | 10.0 mV | 10.0 mV | tt | emi_100mhz |
+| EMI offset, 400 mV, 800 MHz | at most 50 mV | 8.40 mV | 8.40 mV | tt | emi_800mhz |
+| EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 36.5 mV | 39.6 mV | ff_hot | emi_800mv |
+| Worst EMI offset over the conventional pair's (stretch, missed) | at most 0.333 | 0.364 | 0.404 | ff_hot | emi_compare |
+| Input noise at 100 kHz | at most 25 nV/rtHz | 14.7 nV/rtHz | 19.4 nV/rtHz | ss_hot | noise |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV | 0.98 mV | | tt only | offset |
+| Open-loop DC gain, rated load | at least 65 dB | 74.4 dB | 69.9 dB | ss_hot | loopgain |
+| Gain-bandwidth | at least 4 MHz | 9.95 MHz | 6.74 MHz | ss_hot | loopgain |
+| Follower phase margin | at least 55 deg | 83.4 deg | 71.3 deg | ff_hot | loopgain |
+| Supply current | at most 1.0 mA | 0.798 mA | | tt only | supply |
+| Least saturation margin, input stage | at least 0 mV | 604 mV | 405 mV | ss_hot | headroom |
+| Follower tracking error, 10 kHz | at most 5 mV | 0.28 mV | 0.43 mV | ss_hot | follower |
+| Start-up after a 1 us or 1 ms ramp | at most 20 us | 0.74 us | 1.21 us | ss_hot, 1 us | startup |
+| CT residual (reported) | none | 0.77 % | -16.0 % | ss_hot | ct_balance |
+| Core follower flatness, 800 MHz over 1 MHz (emi_core alone) | 1.05 to 1.2 | 1.092 | 1.078, 1.126 | ff_hot, ss_hot | core_flatness |
+
+The drawn core passes the kit's DRC with no error and matches its schematic
+in LVS (`signoff/emi_core.toml`, which ends in SIGNOFF PASS). It measures
+157.5 um by 279.6 um. The project's own measurement of LU.b and of the
+wide-metal spacing rules finds the farthest N+ area 7.4 um from a substrate
+tie and no violation (`layout/rule_check.py` in `make check`).
+
+The ratio to the conventional pair is a stretch row and is missed on the
+extracted core (0.40 at ff_hot against 0.333). The conventional pair is a
+schematic with the same CW as the drawn core. Three recorded attempts did not
+bring the ratio down, and `signoff/pending` lists the row with its best
+figure. CW, the pair wells' junction, is an estimate from the drawn wells
+(193 fF), because neither the kit's models nor Magic's extraction carry it.
+Halving or doubling it moves the 100 MHz offset from 10.0 mV to 7.5 or
+14.7 mV.
 
 The model's agreement with the transistors is not measured yet, because the
 model is not built. `signoff/pending` lists it with every other part of the
-specification that is still to come, and CI prints that list.
+specification that is still to come, and CI prints that list. Ibastil has no
+clocked logic (EN acts through transistor inverters in bias_gen), so no logic
+bench or flow applies.
 
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice
-45, xschem, Python 3 with numpy and pytest, and the sign-off command
-`signoff`, which judges every row of the specification. Only a last line of
-`SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`. The model will add scipy
-and matplotlib, which PyPI serves, so no stand-in is needed.
+45, xschem, Magic, Python 3 with numpy, pytest and the klayout module, and the
+sign-off command `signoff`, which judges every row of the specification. Only
+a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`. The model will
+add scipy and matplotlib, which PyPI serves, so no stand-in is needed.
 
 ```
-make          # netlist the leaf cells and print the three EMI offsets at typical
-make check    # run the tests and signoff run on every configuration in signoff/
+make          # netlist the cells, draw the core and print the three EMI offsets at typical
+make check    # run the tests, the rule measurements and signoff run on every configuration in signoff/
 ```
 
-`make` writes the netlists to `build/netlist/` and runs emi_3mhz, emi_100mhz
-and emi_800mhz at tt through `signoff sim`. While you work on one bench, run
-`signoff sim signoff/ibastil.toml BENCH --corner tt`.
+`make` writes the netlists to `build/netlist/` and the core's GDS to
+`build/layout/`, and runs emi_3mhz, emi_100mhz and emi_800mhz at tt on the
+extracted core through `signoff sim`. While you work on one bench, run
+`signoff sim signoff/ibastil.toml BENCH --corner tt`, with `--schematic` to
+simulate the core's schematic instead.
+
+These targets are not part of CI. Their results are recorded in the
+Crossings and Design notes documents under `doc/`.
+
+| Target | Runs |
+|---|---|
+| `make crossings` | the shortest benches at six crossings of process, supply, temperature and passives |
+| `make emi-mismatch` | emi_100mhz and emi_800mhz over 10 fixed-seed mismatch samples |
+| `make cw-sensitivity` | emi_100mhz and emi_800mhz with CW halved and doubled |
+| `make noise-budget` | the input noise by device at ss_hot |
+| `make layout-png` | `doc/emi_core_layout.png`, the drawn core |
 
 ## Files
 
@@ -97,16 +133,22 @@ and emi_800mhz at tt through `signoff sim`. While you work on one bench, run
 |---|---|
 | `cells/` | leaf cells as xschem schematics (bias_gen, emi_core, stage1_load, stage2, conv_pair); `bias_gen.sch` is typed out by `bias_gen_sch.py` |
 | `spice/` | the IP (`ibastil.spice`) and the conventional reference (`conv_amp.spice`) |
-| `benches/` | ngspice decks, their post scripts and the expected live bias currents per corner |
+| `layout/` | the Magic script that draws emi_core, the LU.b and wide-metal spacing measurement, and the PNG renderer |
+| `benches/` | ngspice decks, their post scripts, the copies of the core's devices that the benches read, and the expected live bias currents per corner |
 | `model/` | the offset extraction (raw reader, EMI offset, time-domain measurements) |
+| `crossings/` | the configuration and driver of the runs outside CI |
 | `tests/` | pytest cases; their inputs are written to `tests/cases/`; planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the sign-off configurations (`ibastil.toml`, `emi_core.toml`), the locked limits and the pending list |
+| `doc/` | the design review table, the design notes, the crossings and the picture of the drawn core |
+
+![emi_core layout](doc/emi_core_layout.png)
 
 ## Continuous integration
 
 `.ci/run` installs the Debian and Python packages that the project uses,
-checks that ngspice, xschem, signoff and the kit are there, prints the pending
-list and runs `make check`. On a clean clone with an empty HOME it took 3 min
-39 s on 8 cores on 2026-12-24, of which `make check` took 216 s, within the
+checks that ngspice, xschem, Magic, signoff and the kit are there, prints the
+pending list and runs `make check`, which netlists the cells, draws and
+measures the core, runs the tests and runs `signoff run` on both
+configurations. On a clean clone with an empty HOME it took 16 min 54 s on
+8 cores on 2026-12-24, of which `make check` took 1009 s, within the
 20 minutes that a whole sign-off run may take.
