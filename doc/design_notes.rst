@@ -106,8 +106,9 @@ gives 19.68 nV/rtHz on the schematic (``signoff sim`` of noise at ss_hot) and
 The extracted core doubled the 100 MHz offset
 ---------------------------------------------
 
-On the schematic with the new sizes the 100 MHz offset was 5.2 mV at tt. In the
-first sign-off run on the extracted core it was 11.6 mV at tt, and the
+On the schematic with the new sizes the 100 MHz offset was 5.2 mV at tt (the
+sign-off run after the noise change, schematic core). In the first sign-off
+run on the extracted core it was 11.6 mV at tt, and the
 800 MHz offset 9.7 mV, against 50 mV. Two changes came together. CW, which had
 been an estimate of 120 fF, was computed from the drawn wells as 248 fF
 (``spice/ibastil.spice`` gives the figures), and the wiring adds about 360 fF

@@ -16,6 +16,8 @@ SCRIPT = ROOT / "layout" / "rule_check.py"
 CASES = Path(__file__).resolve().parent / "cases"
 KLAYOUT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
 
+# Layers typed in again rather than taken from the script, so that a wrong layer
+# in the script fails a test
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -154,19 +156,26 @@ def test_lu_b_p_plus_in_nwell_is_no_tie(capsys):
 
 # Wide-metal space, lines wider than 0.3 or 0.39 um
 
-@pytest.mark.parametrize("layer, space, code", [
-    ("metal1", 0.21, 1),
-    ("metal1", 0.23, 0),
-    ("metal3", 0.23, 1),
-    ("metal3", 0.25, 0),
+@pytest.mark.parametrize("layer, wide, space, code, rule", [
+    ("metal1", 0.5, 0.21, 1, "e"),
+    ("metal1", 0.5, 0.23, 0, "e"),
+    ("metal3", 0.5, 0.23, 1, "e"),
+    ("metal3", 0.5, 0.25, 0, "e"),
+    ("metal1", 12.0, 0.55, 1, "f"),
+    ("metal1", 12.0, 0.65, 0, "f"),
+    ("metal4", 12.0, 0.55, 1, "f"),
+    ("metal4", 12.0, 0.65, 0, "f"),
 ])
-def test_wide_space(capsys, layer, space, code):
-    path = build(f"wide_{layer}_{space}", line_pair(METALS[layer], 0.5, space, 2.0))
+def test_wide_space(capsys, layer, wide, space, code, rule):
+    # A 0.5 um line over a 2 um run is wide (.e), a 12 um line over 12 um very wide (.f)
+    run = 2.0 if rule == "e" else 12.0
+    path = build(f"wide_{rule}_{layer}_{space}", line_pair(METALS[layer], wide, space, run))
     result, figures, _ = check(capsys, path)
     assert result == code
     number = layer[-1]
-    assert figures[f"{layer} M{number}.e violations"] == str(code)
-    assert figures[f"{layer} M{number}.f violations"] == "0"
+    other = "f" if rule == "e" else "e"
+    assert figures[f"{layer} M{number}.{rule} violations"] == str(code)
+    assert figures[f"{layer} M{number}.{other} violations"] == "0"
     assert float(figures[f"{layer} wide_space_min_um"]) == pytest.approx(space, abs=0.0005)
     assert figures[f"{layer} wide_violations"] == str(code)
     assert_quiet_except(figures, layer)
@@ -215,23 +224,6 @@ def test_metal1_threshold_below_metal2(capsys):
 
 
 # Wide-metal space, lines and runs above 10 um
-
-@pytest.mark.parametrize("layer, space, code", [
-    ("metal1", 0.55, 1),
-    ("metal1", 0.65, 0),
-    ("metal4", 0.55, 1),
-    ("metal4", 0.65, 0),
-])
-def test_very_wide_space(capsys, layer, space, code):
-    path = build(f"very_wide_{layer}_{space}", line_pair(METALS[layer], 12.0, space, 12.0))
-    result, figures, _ = check(capsys, path)
-    assert result == code
-    number = layer[-1]
-    assert figures[f"{layer} M{number}.e violations"] == "0"
-    assert figures[f"{layer} M{number}.f violations"] == str(code)
-    assert float(figures[f"{layer} wide_space_min_um"]) == pytest.approx(space, abs=0.0005)
-    assert_quiet_except(figures, layer)
-
 
 @pytest.mark.parametrize("name, wide, run", [("narrow", 9.0, 12.0), ("short_run", 12.0, 8.0)])
 def test_very_wide_space_not_flagged(capsys, name, wide, run):

@@ -87,8 +87,9 @@ schematic with the same CW as the drawn core. Three recorded attempts did not
 bring the ratio down, and `signoff/pending` lists the row with its best
 figure. CW, the pair wells' junction, is an estimate from the drawn wells
 (193 fF), because neither the kit's models nor Magic's extraction carry it.
-Halving or doubling it moves the 100 MHz offset from 10.0 mV to 7.5 or
-14.7 mV.
+Halving or doubling it moves the 100 MHz offset at tt from 10.0 mV to 7.5 or
+14.7 mV (`make cw-sensitivity` on the extracted core, recorded in the
+Crossings document).
 
 The model's agreement with the transistors is not measured yet, because the
 model is not built. `signoff/pending` lists it with every other part of the
