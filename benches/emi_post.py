@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from benches import live
-from model.offset import NoFigure, emi_offset, report
-from model.raw import RawError, vector
+from measure.offset import NoFigure, emi_offset, report
+from measure.raw import RawError, vector
 
 TROUGH_DEVICES = (
     "@n.xprobe_ms1.nsg13_hv_nmos",

@@ -3,9 +3,9 @@
 import sys
 
 from benches import live
-from model.measure import peak_error
-from model.offset import window_mean
-from model.raw import RawError, vector
+from measure.measure import peak_error
+from measure.offset import window_mean
+from measure.raw import RawError, vector
 
 FREQ = 10e3
 ENABLES = ((20e-6, 30e-6), (50e-6, 60e-6))

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.offset import window_mean
-from model.raw import read_raw, vector
+from measure.offset import window_mean
+from measure.raw import read_raw, vector
 
 SINK_TOLERANCE = 0.20
 SINKS = (

@@ -6,9 +6,9 @@ import sys
 import numpy as np
 
 from benches import live
-from model.measure import NotSettled, band_violation, settle_time
-from model.offset import window_mean
-from model.raw import RawError, vector
+from measure.measure import NotSettled, band_violation, settle_time
+from measure.offset import window_mean
+from measure.raw import RawError, vector
 
 OUT_BAND = 5e-3
 FINAL_SPAN = 5e-6

@@ -3,8 +3,8 @@
 import sys
 
 from benches import live
-from model.offset import window_mean
-from model.raw import RawError, vector
+from measure.offset import window_mean
+from measure.raw import RawError, vector
 
 WINDOW = (20e-6, 30e-6)
 ALIVE_LIMIT = 5e-3

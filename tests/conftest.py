@@ -3,5 +3,5 @@
 import sys
 from pathlib import Path
 
-# Put the repository root first so the model package imports from any directory
+# Put the repository root first so the project packages import from any directory
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))

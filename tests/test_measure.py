@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import live
-from model.measure import NotSettled, band_violation, peak_error, settle_time
+from measure.measure import NotSettled, band_violation, peak_error, settle_time
 
 
 def jittered(end, step, seed=3):

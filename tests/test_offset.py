@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.offset import NoFigure, emi_offset, main, report, sine_amplitude, window_mean, worst
-from model.raw import RawError, read_raw, vector
+from measure.offset import NoFigure, emi_offset, main, report, sine_amplitude, window_mean, worst
+from measure.raw import RawError, read_raw, vector
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -117,7 +117,7 @@ def extract(run, **options):
 
 def run_cli(raw, *extra):
     command = [
-        sys.executable, "-m", "model.offset", str(raw),
+        sys.executable, "-m", "measure.offset", str(raw),
         "--freq", str(FREQ), "--t-on", str(T_ON), "--amplitude", str(AMPLITUDE),
         "--window-periods", str(WINDOW_PERIODS), *extra,
     ]
@@ -468,7 +468,7 @@ def test_real_ngspice_run():
     assert result.supply_current == pytest.approx(0.66e-3, rel=1e-3)
 
     completed = subprocess.run(
-        [sys.executable, "-m", "model.offset", str(raw), "--freq", "100e6", "--t-on", "200e-9",
+        [sys.executable, "-m", "measure.offset", str(raw), "--freq", "100e6", "--t-on", "200e-9",
          "--amplitude", "0.4", "--window-periods", "10", "--supply", "i(vdd)"],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )

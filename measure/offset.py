@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.raw import RawError, read_raw, vector
+from measure.raw import RawError, read_raw, vector
 
 ALIVE_LIMIT = 5e-3
 SUPPLY_RANGE = (0.3e-3, 1.2e-3)
@@ -267,7 +267,7 @@ def report(result, prefix=""):
 
 def _arguments(argv):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.offset",
+        prog="python3 -m measure.offset",
         description="Extract the EMI-induced offset of a follower from an ngspice raw file.",
     )
     parser.add_argument("raw", help="ngspice raw file of the EMI transient")
