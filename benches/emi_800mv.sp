@@ -2,8 +2,8 @@
 .include $ROOT/spice/ibastil.spice
 .include $ROOT/benches/follower_rig.inc
 
-.param freq=3e6 amp=0.8 ramp=1u ton=4u
-VEN ENS 0 pwl(0 0 {ramp} {vdd})
+.param freq=3e6 amp=0.8 ramp=1u ton=1.2u powered=1
+VEN ENS 0 pwl(0 {powered * vdd} {ramp} {vdd})
 xdut VDD 0 INP OUT OUT IBIAS EN ibastil
 .include $ROOT/benches/core_probes.inc
 
@@ -15,26 +15,28 @@ set num_threads=1
 
 * Save lists are cleared by reset, so each run names its own
 
-* 3 MHz, 4 + 2 x 3 periods
+* 3 MHz, 4 + 2 x 3 periods after 1.2 us at the operating point
 save v(out) v(inp) v(src) i(vdd)
 save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
-tran 0.8333n 7.3333u 0 0.8333n
+tran 0.8333n 4.5333u 0 0.8333n
 write emi_3mhz.raw
 
-* 100 MHz, 20 + 2 x 10 periods
+* 100 MHz, 20 + 2 x 10 periods after 0.3 us
 alterparam freq=100e6
+alterparam ton=0.3u
 reset
 save v(out) v(inp) v(src) i(vdd)
 save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
-tran 0.1n 4.4u 0 0.1n
+tran 0.1n 0.7u 0 0.1n
 write emi_100mhz.raw
 
-* 800 MHz, 320 + 2 x 40 periods
+* 800 MHz, 320 + 2 x 40 periods after 0.1 us
 alterparam freq=800e6
+alterparam ton=0.1u
 reset
 save v(out) v(inp) v(src) i(vdd)
 save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
-tran 31.25p 4.5u 0 31.25p
+tran 31.25p 0.6u 0 31.25p
 write emi_800mhz.raw
 .endc
 .end

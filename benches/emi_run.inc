@@ -2,7 +2,7 @@
 
 .param tstop={ton + (settle_periods + 2 * window_periods) / freq}
 
-VEN ENS 0 pwl(0 0 {ramp} {vdd})
+VEN ENS 0 pwl(0 {powered * vdd} {ramp} {vdd})
 xdut VDD 0 INP OUT OUT IBIAS EN ibastil
 .include $ROOT/benches/core_probes.inc
 

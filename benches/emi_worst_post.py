@@ -4,18 +4,17 @@ import argparse
 import sys
 
 from benches import live
-from model.offset import NoFigure, emi_offset, report, worst
-from model.raw import RawError, vector
+from measure.offset import NoFigure, emi_offset, report, worst
+from measure.raw import RawError, vector
 
-T_ON = 4e-6
 RUNS = (
-    ("emi_3mhz", 3e6, 3),
-    ("emi_100mhz", 100e6, 10),
-    ("emi_800mhz", 800e6, 40),
+    ("emi_3mhz", 3e6, 3, 1.2e-6),
+    ("emi_100mhz", 100e6, 10, 0.3e-6),
+    ("emi_800mhz", 800e6, 40, 0.1e-6),
 )
 
 
-def offset(raw, freq, window, amplitude, sinks=live.SINKS, prefix=""):
+def offset(raw, freq, window, t_on, amplitude, sinks=live.SINKS, prefix=""):
     data = live.load(raw)
     sink_expect, sink_tolerance = live.sink_window() if sinks else (None, live.SINK_TOLERANCE)
     return emi_offset(
@@ -24,7 +23,7 @@ def offset(raw, freq, window, amplitude, sinks=live.SINKS, prefix=""):
         vector(data, f"v({prefix}inp)"),
         vector(data, f"v({prefix}src)"),
         freq,
-        T_ON,
+        t_on,
         amplitude,
         window,
         supply=vector(data, f"i(v{prefix}dd)"),
@@ -43,14 +42,14 @@ def main():
     offsets = {}
     conventional = {}
     try:
-        for name, freq, window in RUNS:
+        for name, freq, window, t_on in RUNS:
             suffix = "_compare" if args.compare else ""
-            result = offset(f"{name}{suffix}.raw", freq, window, args.amplitude)
+            result = offset(f"{name}{suffix}.raw", freq, window, t_on, args.amplitude)
             offsets[name] = result.offset_mv
             for line in report(result, prefix=f"{name}_"):
                 print(line)
             if args.compare:
-                result = offset(f"{name}{suffix}.raw", freq, window, args.amplitude, sinks=(), prefix="c")
+                result = offset(f"{name}{suffix}.raw", freq, window, t_on, args.amplitude, sinks=(), prefix="c")
                 conventional[name] = result.offset_mv
                 for line in report(result, prefix=f"conv_{name}_"):
                     print(line)

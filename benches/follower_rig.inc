@@ -1,8 +1,11 @@
 * Follower rig
 
 * supply ramp, and the bench's own supply for the bias source
-VDD VDD 0 pwl(0 0 {ramp} {vdd})
-VBENCH VB 0 pwl(0 0 {ramp} {vdd})
+* With powered=1 both start at full supply, so the run starts from the
+* operating point and needs no start-up time.
+.param powered=0
+VDD VDD 0 pwl(0 {powered * vdd} {ramp} {vdd})
+VBENCH VB 0 pwl(0 {powered * vdd} {ramp} {vdd})
 
 * bias current with its source impedance
 IIB VB IBIAS 10u
