@@ -153,3 +153,48 @@ same way at ss_cold_bcs, so the startup bench now holds its step under a
 20000th of the ramp (50 ns for the 1 ms ramp) instead of a 2000th. Every
 crossing then settles, and the 1 us ramp, which catches the stuck
 beta-multiplier, keeps its 20 ns step.
+
+The model's follower term was a third low
+-----------------------------------------
+
+The first model bench took each device's second derivatives by central
+differences with a 10 mV step. At tt it gave -1.68 mV at 200 mV and 100 MHz,
+against -2.35 mV from the transistors (``signoff sim`` of the 200 mV
+transient on the extracted core at the four corners, before the model was
+written: -2.35, -2.18, -1.03 and -2.19 mV at tt, ss_cold, ss_hot and ff_hot).
+The miss was found by averaging each device's current over one period of its
+actual drive, which needs no derivatives. That average agreed with the
+transistors, and device by device it matched the derivatives everywhere but
+at MF2, whose term came out at 0.66 of it. The follower's gate and source
+swing almost together, so its term is the small difference of large
+second-derivative products, and the step's truncation error, about 1 % in
+each derivative of a weakly inverted device, grew to a third of the term. The
+step is now 1 mV with tight solver tolerances in the device deck, and MF2's
+term is within 2 % of the period average at 50 mV. The model then gave
+-2.28 mV at tt, 0.25 dB from the transistors (``signoff sim`` of the model
+bench at tt).
+
+Device sweeps as separate instances were slow
+---------------------------------------------
+
+The period averages for the datasheet's sweep were first written as one
+device instance for every drive point, about 11 000 instances in one
+operating point. ngspice ran for more than 15 minutes before it was stopped.
+Each device is now one instance whose nets follow a table through one DC
+sweep, and the same deck runs in under a second.
+
+EMI benches spent their time starting up
+----------------------------------------
+
+Every EMI bench ramped the supply, waited 4 us for the start-up and the loop,
+and ran the whole wait at the interferer's time step. That wait was more than
+nine tenths of the CPU time at 100 and 800 MHz, and the three-frequency
+benches took up to 10 minutes a corner in the sign-off run of the drawn core.
+The benches now start from the operating point (``powered=1`` in the rig),
+with one averaging window before the interferer. The start-up itself is
+shown by the start-up and follower benches, and the EMI benches still print
+no figure unless the sinks, the supply current and OUT are live before the
+interferer starts. At tt, the five EMI benches gave the same offsets to
+0.01 mV as in the sign-off run of the drawn core (for example 9.9991 mV at
+100 MHz, ``signoff sim`` of each at tt). The simulated time fell from 4.4 to
+0.7 us at 100 MHz and from 4.5 to 0.6 us at 800 MHz.

@@ -31,7 +31,8 @@ First review
        CT and CB taken in all, wiring included, from a copy of the extracted
        core with its ports held at the operating point.
      - ct_balance at every corner (residual and measured flatness);
-       model_agreement still to come
+       model_agreement at every corner, whose model carries the follower
+       term
    * - R2
      - D2 sits 0.4 V below D1, which needs 3.4 mV of systematic offset and
        pushes M4 towards triode at ff_hot.
@@ -45,7 +46,8 @@ First review
      - medium
      - CW (120 fF, an estimate for two wells) sits on TAIL in ``ibastil`` and
        ``conv_amp``, and CT ties the tail to the gates.
-     - emi_100mhz, emi_800mhz; the layout's well report still to come
+     - emi_100mhz, emi_800mhz; CW from the drawn wells, which ``make layout``
+       prints; ``make cw-sensitivity``; the cw_unit_slip fault
    * - R4
      - With equal pair, tail and Hc, the ratio to the conventional pair
        stops at 0.69.
@@ -60,7 +62,7 @@ First review
      - Followers in weak inversion, sinks with a Vdsat of 0.15 V, the mirror
        at a low Vov.
      - headroom and headroom_all; trough margins printed by emi_3mhz; the
-       sf-cold crossing still to come
+       sf_cold crossing in ``make crossings``, recorded in Crossings
    * - R6
      - With a constant-gm tail the pair sits 0.31 V in triode at ss_hot.
      - high
@@ -224,10 +226,12 @@ by hand.
        wrong sign. The offset script accepted 1 mV of drift between windows.
      - high
      - The settle floor is now 0.05 mV. The model's transfers come from AC
-       runs of the extracted netlist and its agreement compares signed
-       shifts.
-     - the settle tests in ``tests/test_offset.py``; model_agreement, still
-       to come with the model
+       runs of the extracted netlist at the corner and its second
+       derivatives from each device alone at the operating point. The
+       agreement compares signed shifts, a model of the other sign gives no
+       figure, and the model bench's transient must settle to 0.02 mV.
+     - the settle tests in ``tests/test_offset.py``; model_agreement at
+       every corner; ``tests/test_model_emi.py``
    * - T7
      - The crossings left out the sf cold trough, slow cold transistors with
        low-ohmic resistors and a live gate that knows crossing corners.
@@ -241,9 +245,10 @@ by hand.
      - A bias slip as the model fault moves the model with the transistors,
        or trips the live gates and gives no figure.
      - medium
-     - A unit slip in CW at the SPICE level is planned as the model fault.
-     - emi_100mhz and a model figure under that fault, still to come with
-       the model
+     - The model fault is a unit slip in CW at the SPICE level (193p typed
+       for 193f in ``spice/ibastil.spice``).
+     - the cw_unit_slip fault, caught by emi_100mhz; the model's pair term
+       under that fault, recorded in the README
    * - T9
      - CW is an estimate that no kit document fixes, and the pair term
        follows it.

@@ -1,0 +1,1 @@
+# Ibastil error and noise model

@@ -1,0 +1,3 @@
+* model noise test header
+.temp 27
+.param vdd=3.3
