@@ -72,3 +72,21 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# Datasheet
+
+.PHONY: datasheet datasheet-curves datasheet-table
+
+# Make the curves and the table, and time both
+datasheet:
+	@start=$$(date +%s); \
+	$(MAKE) datasheet-curves datasheet-table || exit 1; \
+	echo "datasheet made in $$(( $$(date +%s) - start )) s"
+
+# Simulate the curves, the model and the transistors, into doc/
+datasheet-curves: netlist layout
+	python3 -m datasheet.curves
+
+# Tabulate the rows of the last whole sign-off run, which make check leaves
+datasheet-table:
+	python3 datasheet/table.py build/signoff/ibastil/spec/values.csv

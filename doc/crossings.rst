@@ -23,6 +23,11 @@ Target                     Runs
 ``make noise-budget``      the input noise by device at ss_hot (schematic)
 =========================  ====================================================
 
+The EMI benches in the runs recorded here still started from a supply ramp
+and waited 4 us before the interferer. They now start from the operating
+point (Design notes, "EMI benches spent their time starting up"), which gave
+the same offsets at tt to 0.01 mV.
+
 The live gates of the benches know the sink current of the four sign-off
 corners only. At a crossing they accept any sink current from 40 to 160 uA,
 which covers every live corner and rejects a reference stuck at leakage.

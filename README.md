@@ -46,10 +46,10 @@ simulated on its extracted layout.
 
 ## Results
 
-All figures come from the sign-off run that `.ci/run` made on a clean clone
-on 2026-12-24 (`signoff run` on `signoff/ibastil.toml` and
-`signoff/emi_core.toml` inside `make check`). The input core (emi_core) is
-its extracted layout with wiring capacitance. bias_gen, stage1_load and
+All figures come from `signoff run` on `signoff/ibastil.toml` and
+`signoff/emi_core.toml`, inside `make check` of the `.ci/run` that the last
+section names. The input core (emi_core) is its extracted layout with wiring
+capacitance. bias_gen, stage1_load and
 stage2 are schematics with estimated wire loads, which is why signoff's
 status reads "on the schematic". The typical corner is tt, 3.3 V, 27 C. The
 worst corner is the worst of tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
@@ -74,6 +74,7 @@ with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
 | Start-up after a 1 us or 1 ms ramp | at most 20 us | 0.74 us | 1.21 us | ss_hot, 1 us | startup |
 | CT residual (reported) | none | 0.77 % | -16.0 % | ss_hot | ct_balance |
 | Core follower flatness, 800 MHz over 1 MHz (emi_core alone) | 1.05 to 1.2 | 1.092 | 1.078, 1.126 | ff_hot, ss_hot | core_flatness |
+| Model against transistors, 200 mV at 100 MHz | at most 3 dB | 0.25 dB | 0.34 dB | ss_cold | model |
 
 The drawn core passes the kit's DRC with no error and matches its schematic
 in LVS (`signoff/emi_core.toml`, which ends in SIGNOFF PASS). It measures
@@ -91,20 +92,68 @@ Halving or doubling it moves the 100 MHz offset at tt from 10.0 mV to 7.5 or
 14.7 mV (`make cw-sensitivity` on the extracted core, recorded in the
 Crossings document).
 
-The model's agreement with the transistors is not measured yet, because the
-model is not built. `signoff/pending` lists it with every other part of the
-specification that is still to come, and CI prints that list. Ibastil has no
-clocked logic (EN acts through transistor inverters in bias_gen), so no logic
-bench or flow applies.
+The datasheet (`doc/datasheet.rst`) gives the electrical characteristics
+over the four corners and the main curves, for you as the integrator.
+
+## Error and noise model
+
+The model (`model/`) computes the EMI offset as a sum of signed terms. Each
+transistor of the input stage, the tail and the output stage carries a DC
+current of A^2/4 Re(H^H G H), where H are the transfers from the generator to
+its nets and G its second derivatives against those nets, and the loop turns
+that current into a shift of OUT through the DC transfer from a current
+across the device. The transfers come from AC runs of the follower with the
+extracted core at the corner, and the second derivatives from each device
+alone at the operating point read from the nets. The model bench
+(`benches/model_bench.py`, the `model` bench) also computes the offset sigma
+from the kit's mismatch figures and the input noise device by device, and
+runs a 200 mV, 100 MHz transient of the whole amplifier, which must settle to
+0.02 mV, to compare.
+
+| Corner | Pair | Mirror | Follower | Output stage | Model | Transistors | Agreement | A^2 law holds to |
+|---|---|---|---|---|---|---|---|---|
+| tt | -2.48 mV | -0.01 mV | +0.24 mV | -0.03 mV | -2.28 mV | -2.35 mV | 0.25 dB | 611 mV |
+| ss_cold | -2.77 mV | -0.01 mV | +0.74 mV | -0.05 mV | -2.09 mV | -2.18 mV | 0.34 dB | 438 mV |
+| ss_hot | -2.14 mV | -0.01 mV | +1.15 mV | -0.02 mV | -1.02 mV | -1.03 mV | 0.08 dB | 458 mV |
+| ff_hot | -2.14 mV | -0.01 mV | +0.02 mV | -0.02 mV | -2.14 mV | -2.19 mV | 0.18 dB | 888 mV |
+
+The pair term is the sum of MP1 (+5.5 mV at tt) and MP2 (-8.0 mV), and the
+follower term of MF1 (-0.9 mV) and MF2 (+1.2 mV), so the terms cancel in part
+and each must be right to a few percent. The last column is the generator
+amplitude at 100 MHz where the devices' currents, averaged over one period of
+their drive, leave the A^2 law by 10 % of the terms' summed magnitude. The
+same run gives an offset sigma of 0.954 mV at tt from the kit's mismatch
+figures (0.979 mV from the 30 samples of the offset bench) and an input noise
+of 14.9 nV/rtHz at tt and 19.7 nV/rtHz at ss_hot (14.7 and 19.4 nV/rtHz from
+the noise bench). All figures of this section are from the model bench of
+the same run.
+
+## Planted faults
+
+| Fault | Planted in | Caught by |
+|---|---|---|
+| stuck_beta_multiplier: the start-up injector's drain on NS | `cells/bias_gen_sch.py` | startup |
+| cw_unit_slip: CW typed as 193p for 193f | `spice/ibastil.spice` | emi_100mhz (103.7 mV at tt against 50 mV) |
+| swapped_pair_drains: MP1 and MP2 drains swapped in the drawn core | `layout/emi_core.tcl` | LVS in `signoff/emi_core.toml` |
+
+The CW slip holds TAIL at ground for the interferer. In the model bench at tt
+its pair term grows from -2.48 to -25.0 mV at 200 mV (`signoff sim` of the
+model bench at tt on a patched copy), and the bench's own transient no longer
+settles within its windows, so it gives no agreement figure.
+
+Ibastil has no clocked logic (EN acts through transistor inverters in
+bias_gen), so no logic bench, flow or logic fault applies.
 
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice
-45, xschem, Magic, Python 3 with numpy, pytest and the klayout module, and the
+45, xschem, Magic, Python 3 with numpy, matplotlib, pytest and the klayout
+module, and the
 sign-off command `signoff`, which judges every row of the specification. Only
 a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`. The model will
-add scipy and matplotlib, which PyPI serves, so no stand-in is needed.
+means that everything that failed stands in `signoff/pending`. The model
+needs numpy alone, and the datasheet's curves need matplotlib. All of them
+come from PyPI, and `.ci/run` installs them.
 
 ```
 make          # netlist the cells, draw the core and print the three EMI offsets at typical
@@ -127,6 +176,7 @@ Crossings and Design notes documents under `doc/`.
 | `make cw-sensitivity` | emi_100mhz and emi_800mhz with CW halved and doubled |
 | `make noise-budget` | the input noise by device at ss_hot |
 | `make layout-png` | `doc/emi_core_layout.png`, the drawn core |
+| `make datasheet` | the datasheet's curves (PNG files in `doc/`) and its table of characteristics |
 
 ## Files
 
@@ -136,11 +186,13 @@ Crossings and Design notes documents under `doc/`.
 | `spice/` | the IP (`ibastil.spice`) and the conventional reference (`conv_amp.spice`) |
 | `layout/` | the Magic script that draws emi_core, the LU.b and wide-metal spacing measurement, and the PNG renderer |
 | `benches/` | ngspice decks, their post scripts, the copies of the core's devices that the benches read, and the expected live bias currents per corner |
-| `model/` | the offset extraction (raw reader, EMI offset, time-domain measurements) |
+| `model/` | the error and noise model (EMI terms, mismatch, noise budget) |
+| `measure/` | the offset extraction (raw reader, EMI offset, time-domain measurements) |
+| `datasheet/` | the generators of the datasheet's curves and table, and their decks |
 | `crossings/` | the configuration and driver of the runs outside CI |
 | `tests/` | pytest cases; their inputs are written to `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`ibastil.toml`, `emi_core.toml`), the locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the crossings and the picture of the drawn core |
+| `doc/` | the datasheet with its curves, the design review table, the design notes, the crossings and the picture of the drawn core |
 
 ![emi_core layout](doc/emi_core_layout.png)
 
