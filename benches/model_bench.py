@@ -1,6 +1,7 @@
 # Model bench: block simulations, model and agreement
 
 import argparse
+import cmath
 import json
 import math
 import os
@@ -483,6 +484,14 @@ def agreement(args):
     for name, shift in result.devices.items():
         print(f"{name}_mv = {shift * 1e3:.4f}")
     print(f"offset_mv = {result.offset * 1e3:.4f}")
+
+    # Transfers behind the terms, at 100 MHz
+    follower_inp, follower_inn = emi.follower_transfer(params, FREQ)
+    print(f"hf_g2_mag = {abs(follower_inp):.4f}")
+    print(f"hf_g2_deg = {math.degrees(cmath.phase(follower_inp)):.2f}")
+    for name, value in emi.pair_transfers(params, FREQ).items():
+        print(f"{name}_mag = {abs(value):.4f}")
+        print(f"{name}_deg = {math.degrees(cmath.phase(value)):.2f}")
 
     # Mismatch and noise from the same parameters
     try:
