@@ -181,23 +181,24 @@ def loop_deck(devices, nets, sweeps):
     return "\n".join(lines)
 
 
-def read_columns(name, columns):
-    """Columns of a wrdata file, by name, with frequency first."""
+def read_columns(name, columns, scale="frequency"):
+    """Columns of a wrdata file, by name, with its scale first."""
     path = live.run_dir() / name
     try:
         rows = path.read_text().split("\n")
     except FileNotFoundError:
         raise BenchError(f"ngspice wrote no {name}") from None
     header = rows[0].split()
-    if header[:1] != ["frequency"] or any(column not in header for column in columns):
-        raise BenchError(f"{name} lacks the columns {', '.join(columns)}")
+    missing = [column for column in columns if column not in header[1:]]
+    if header[:1] != [scale] or missing:
+        raise BenchError(f"{name} lacks the columns {', '.join([scale, *missing][:4])}")
     try:
         table = np.array([[float(value) for value in row.split()] for row in rows[1:] if row.strip()])
     except ValueError:
         raise BenchError(f"{name} holds an unparsed value") from None
     if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] != len(header):
         raise BenchError(f"{name} holds no complete rows")
-    return {column: table[:, header.index(column)] for column in ["frequency", *columns]}
+    return {column: table[:, header.index(column)] for column in [scale, *columns]}
 
 
 def stencil(count):
@@ -385,7 +386,8 @@ def quasi_static(params, devices, dc, freqs):
                     turn = complex(math.cos(2 * math.pi * step / PHASES), math.sin(2 * math.pi * step / PHASES))
                     drives[name].append(np.array([(amplitude * phasors[net] * turn).real for net in moving]))
     run_ngspice("ladder.sp", sweep_deck(devices, dc, drives))
-    table = read_sweep("sweep.txt", [f"i(vm{name}_{devices[name]['terminals']['d']})" for name in devices])
+    table = read_columns("sweep.txt", [f"i(vm{name}_{devices[name]['terminals']['d']})" for name in devices],
+                         scale="v-sweep")
     block = 1 + len(LADDER) * PHASES
     shifts = []
     for index in range(len(freqs)):
@@ -396,26 +398,6 @@ def quasi_static(params, devices, dc, freqs):
             per_device[name] = (params["devices"][name]["z_out"] * means).tolist()
         shifts.append(per_device)
     return shifts
-
-
-def read_sweep(name, columns):
-    """Columns of a DC-sweep wrdata file, by name."""
-    path = live.run_dir() / name
-    try:
-        rows = path.read_text().split("\n")
-    except FileNotFoundError:
-        raise BenchError(f"ngspice wrote no {name}") from None
-    header = rows[0].split()
-    missing = [column for column in columns if column not in header]
-    if missing:
-        raise BenchError(f"{name} lacks the columns {', '.join(missing[:3])}")
-    try:
-        table = np.array([[float(value) for value in row.split()] for row in rows[1:] if row.strip()])
-    except ValueError:
-        raise BenchError(f"{name} holds an unparsed value") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise BenchError(f"{name} holds no complete rows")
-    return {column: table[:, header.index(column)] for column in columns}
 
 
 def square_law(params, freq):

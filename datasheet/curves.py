@@ -448,6 +448,20 @@ def emi_compare_runs():
     return points
 
 
+def finish_frequency_plot(figure, axis, dashed, name):
+    """Frequency axis, grid, footnote and file of a model_sweep plot with emi_compare points."""
+    axis.set_xscale("log")
+    axis.set_xlim(1e6, 1e9)
+    axis.set_xlabel("interferer frequency (Hz)")
+    axis.grid(True, which="major", linewidth=0.4)
+    figure.subplots_adjust(left=0.11, right=0.97, top=0.92, bottom=0.24)
+    inside = "" if dashed else ", 400 mV lies inside the model's A^2 range everywhere"
+    footnote(figure, f"lines: signoff sim {CONFIG} model_sweep{inside}\n"
+                     f"points: signoff sim {SIGNOFF_CONFIG} emi_compare, corners {corner_text()}",
+             RUNS / "model_sweep", RUNS / "emi_compare")
+    save(figure, name)
+
+
 def emi_vs_frequency(records, points):
     figure, axis = plt.subplots(figsize=FIGURE_INCHES)
     warnings = []
@@ -475,21 +489,12 @@ def emi_vs_frequency(records, points):
     handles.append(Line2D([], [], color="black", linewidth=0.8, label=f"limit {EMI_LIMIT_MV:g} mV"))
 
     # Label the axes
-    axis.set_xscale("log")
     axis.set_yscale("log")
-    axis.set_xlim(1e6, 1e9)
     axis.set_ylim(0.03, 100)
-    axis.set_xlabel("interferer frequency (Hz)")
     axis.set_ylabel("EMI offset magnitude (mV)")
     axis.set_title("EMI offset, 400 mV through 50 Ohm on INP", fontsize=10)
-    axis.grid(True, which="major", linewidth=0.4)
     axis.legend(handles=handles, fontsize=7, ncol=2, loc="lower right")
-    figure.subplots_adjust(left=0.11, right=0.97, top=0.92, bottom=0.24)
-    inside = "" if dashed else ", 400 mV lies inside the model's A^2 range everywhere"
-    footnote(figure, f"lines: signoff sim {CONFIG} model_sweep{inside}\n"
-                     f"points: signoff sim {SIGNOFF_CONFIG} emi_compare, corners {corner_text()}",
-             RUNS / "model_sweep", RUNS / "emi_compare")
-    save(figure, "emi_vs_frequency.png")
+    finish_frequency_plot(figure, axis, dashed, "emi_vs_frequency.png")
     return warnings
 
 
@@ -580,20 +585,11 @@ def emirr(records, points):
                           label=f"{EMI_LIMIT_MV:g} mV limit, {floor:.1f} dB"))
 
     # Label the axes
-    axis.set_xscale("log")
-    axis.set_xlim(1e6, 1e9)
     axis.set_ylim(20, 100)
-    axis.set_xlabel("interferer frequency (Hz)")
     axis.set_ylabel("EMIRR (dB)")
     axis.set_title("EMIRR from 400 mV, referred to 100 mV peak", fontsize=10)
-    axis.grid(True, which="major", linewidth=0.4)
     axis.legend(handles=handles, fontsize=7, ncol=2, loc="upper right")
-    figure.subplots_adjust(left=0.11, right=0.97, top=0.92, bottom=0.24)
-    inside = "" if dashed else ", 400 mV lies inside the model's A^2 range everywhere"
-    footnote(figure, f"lines: signoff sim {CONFIG} model_sweep{inside}\n"
-                     f"points: signoff sim {SIGNOFF_CONFIG} emi_compare, corners {corner_text()}",
-             RUNS / "model_sweep", RUNS / "emi_compare")
-    save(figure, "emirr.png")
+    finish_frequency_plot(figure, axis, dashed, "emirr.png")
 
 
 def main():

@@ -172,7 +172,7 @@ each derivative of a weakly inverted device, grew to a third of the term. The
 step is now 1 mV with tight solver tolerances in the device deck, and MF2's
 term is within 2 % of the period average at 50 mV. The model then gave
 -2.28 mV at tt, 0.25 dB from the transistors (``signoff sim`` of the model
-bench at tt).
+bench at tt, model against the extracted core).
 
 Device sweeps as separate instances were slow
 ---------------------------------------------
@@ -196,5 +196,5 @@ shown by the start-up and follower benches, and the EMI benches still print
 no figure unless the sinks, the supply current and OUT are live before the
 interferer starts. At tt, the five EMI benches gave the same offsets to
 0.01 mV as in the sign-off run of the drawn core (for example 9.9991 mV at
-100 MHz, ``signoff sim`` of each at tt). The simulated time fell from 4.4 to
+100 MHz, ``signoff sim`` of each at tt on the extracted core). The simulated time fell from 4.4 to
 0.7 us at 100 MHz and from 4.5 to 0.6 us at 800 MHz.

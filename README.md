@@ -126,7 +126,9 @@ same run gives an offset sigma of 0.954 mV at tt from the kit's mismatch
 figures (0.979 mV from the 30 samples of the offset bench) and an input noise
 of 14.9 nV/rtHz at tt and 19.7 nV/rtHz at ss_hot (14.7 and 19.4 nV/rtHz from
 the noise bench). All figures of this section are from the model bench of
-the same run.
+the same run. The model's columns come from the model, whose parameters are
+block simulations of the extracted core, and the transistors' column from
+the extracted layout.
 
 ## Planted faults
 
