@@ -15,11 +15,14 @@ import numpy as np
 from benches import live
 from measure.offset import NoFigure, emi_offset
 from measure.raw import RawError, vector
-from model import emi, mismatch, noise, params as model_params
+from model import emi, mismatch, netlist, noise, params as model_params, smallsignal
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXED = {"vdd", "vss"}
 NODES = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "out", "out": "out"}
+SOURCE_OHMS = 50
+SOLVED = ("inp", "g1", "g2", "tail")
+TRANSFER_FREQS = (100e6, 800e6)
 CELLS = {
     "emi_core": ("MF1", "MF2", "MS1", "MS2", "MP1", "MP2", "M3", "M4"),
     "stage1_load": ("MT",),
@@ -40,7 +43,7 @@ TRANSFER_SWEEP = "dec 5 1e-3 1e7"
 SWEEP = "dec 20 1e6 1e9"
 NOISE_FREQ = 1e5
 LIMIT_EVERY = 5
-OP_VALUES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "vds", "vgs")
+OP_VALUES = tuple(dict.fromkeys(("ids", "gm", "gds", "gmb", "vth", "vdss", "vds", "vgs") + smallsignal.DEVICE_VALUES))
 
 # Agreement transient, 200 mV at 100 MHz
 FREQ = 100e6
@@ -279,6 +282,37 @@ def transient_deck():
     ))
 
 
+def mim_values(sizes):
+    """Capacitance of one kit MIM of each (w, l) at the corner."""
+    lines = [deck_head("MIM capacitors alone")]
+    for index, (width, length) in enumerate(sizes):
+        lines.append(f"xcap{index} ncap{index} 0 cap_cmim w={width:.6g} l={length:.6g}")
+    lines += [".control", "set num_threads=1", "set numdgt=15", "op"]
+    names = []
+    for index in range(len(sizes)):
+        lines.append(f"let mim_{index} = @c.xcap{index}.c1[capacitance]")
+        lines.append(f"print mim_{index}")
+        names.append(f"mim_{index}")
+    lines += ["quit 0", ".endc", ".end", ""]
+    values = printed(run_ngspice("mims.sp", "\n".join(lines)), names)
+    return {size: values[name] for size, name in zip(sizes, names)}
+
+
+def linear_elements():
+    """Capacitors and resistors of the core, of the IP's own level and of the rig's source."""
+    _, core = netlist.subcircuit(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "emi_core")
+    text = (ROOT / "spice" / "ibastil.spice").read_text()
+    _, level = netlist.subcircuit(text, "ibastil")
+    elements = netlist.passives(core) + netlist.passives(level, netlist.parameters(text))
+    mims = mim_values(sorted({value[:2] for kind, _, _, value in elements if kind == "cap_cmim"}))
+    capacitors = [[first, second, value] for kind, first, second, value in elements if kind == "c"]
+    capacitors += [[first, second, mims[value[:2]] * value[2]]
+                   for kind, first, second, value in elements if kind == "cap_cmim"]
+    resistors = [[first, second, value] for kind, first, second, value in elements if kind == "r"]
+    resistors.append(["src", "inp", SOURCE_OHMS])
+    return capacitors, resistors
+
+
 def block_parameters(sweeps):
     devices = read_devices()
     nets = sorted({net for device in devices.values() for net in moving_nets(device)})
@@ -334,11 +368,14 @@ def block_parameters(sweeps):
                 "imag": transfers[name]["im_out"].tolist(),
             },
         }
+    capacitors, resistors = linear_elements()
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
         "freqs": freqs.tolist(),
         "nets": phasors,
         "devices": table,
+        "capacitors": capacitors,
+        "resistors": resistors,
         "closed_loop": {
             "freqs": closed["frequency"].tolist(),
             "real": closed["re_out"].tolist(),
@@ -451,7 +488,7 @@ def arguments():
 
 def agreement(args):
     try:
-        params, devices, dc = block_parameters([f"lin 1 {freq:g} {freq:g}" for freq in (3e6, FREQ, 800e6)])
+        params, devices, dc = block_parameters([f"lin 1 {freq:g} {freq:g}" for freq in (1e6, 3e6, FREQ, 800e6)])
         model_params.save(params, live.run_dir() / "model_params.json")
         result = emi.terms(params, FREQ, AMPLITUDE)
         ladder = quasi_static(params, devices, dc, [FREQ])[0]
@@ -466,6 +503,22 @@ def agreement(args):
     for name, shift in result.devices.items():
         print(f"{name}_mv = {shift * 1e3:.4f}")
     print(f"offset_mv = {result.offset * 1e3:.4f}")
+
+    # H_F and hc from the AC runs and from the equations
+    try:
+        for freq in TRANSFER_FREQS:
+            tag = f"{freq / 1e6:g}mhz"
+            follower_eq, tail_eq = smallsignal.transfers(params, freq, SOLVED)
+            follower_ac, _ = emi.follower_transfer(params, freq)
+            tail_ac = emi.pair_transfers(params, freq)["hc"]
+            for name, value in (("hf_ac", follower_ac), ("hf_eq", follower_eq),
+                                ("hc_ac", tail_ac), ("hc_eq", tail_eq)):
+                print(f"{name}_{tag} = {abs(value):.4f}")
+                print(f"{name}_{tag}_deg = {math.degrees(cmath.phase(value)):.2f}")
+            print(f"hf_eq_error_{tag}_pct = {100 * abs(follower_eq / follower_ac - 1):.3f}")
+            print(f"hc_eq_error_{tag}_pct = {100 * abs(tail_eq / tail_ac - 1):.3f}")
+    except model_params.ModelError as error:
+        live.fail(str(error))
 
     # Transfers behind the terms, at 100 MHz
     follower_inp, follower_inn = emi.follower_transfer(params, FREQ)
