@@ -7,8 +7,8 @@
 xdut VDD 0 INP OUT OUT IBIAS EN ibastil
 
 * Copy of the core with every port but INP held at the operating point, so
-* that TAIL is quiet and the balance is measured as it is sized, wiring
-* included once the core is extracted
+* that TAIL is quiet, for the balance with TAIL held, wiring included once the
+* core is extracted
 EC_INP c_inp_dc 0 inp 0 1
 VC_AC c_inp c_inp_dc dc 0 ac 0
 EC_INN c_inn 0 out 0 1
@@ -33,7 +33,12 @@ let follower = mag(v(xdut.g2) / v(inp))
 meas ac h_low find follower at=1e6
 meas ac h_high find follower at=800e6
 let flatness = h_high / h_low
-print flatness
+
+* Residual of gm CT = gmb CB where the follower works: gmb / gm is
+* 1 / h_low - 1 and CT / CB in all is 1 / h_high - 1, with TAIL, G1 and the
+* loop moving as they do in the follower
+let residual_pct = 100 * ((1 / h_high - 1) / (1 / h_low - 1) - 1)
+print flatness residual_pct
 
 * Transfer of the copy, driven alone
 alter @vcm[acmag] = 0
@@ -43,9 +48,8 @@ let copy = mag(v(c_g2) / v(c_inp))
 meas ac h_dc find copy at=1e5
 meas ac h_rf find copy at=1e9
 
-* Residual of gm CT = gmb CB, from the two ends of the copy's transfer:
-* gmb / gm is 1 / h_dc - 1 and CT / CB is 1 / h_rf - 1
-let residual_pct = 100 * ((1 / h_rf - 1) / (1 / h_dc - 1) - 1)
+* Same residual with TAIL held, from the two ends of the copy's transfer
+let held_residual_pct = 100 * ((1 / h_rf - 1) / (1 / h_dc - 1) - 1)
 
 * Same residual from the devices' operating-point values, without wiring
 let c_across = @c.xprobe_cb2.c1[capacitance] + @n.xprobe_mf2.nsg13_hv_nmos[cgsol]
@@ -55,6 +59,6 @@ let c_gate = c_gate + @n.xprobe_mf2.nsg13_hv_nmos[cjs]
 let gm = @n.xprobe_mf2.nsg13_hv_nmos[gm]
 let gmb = @n.xprobe_mf2.nsg13_hv_nmos[gmb]
 let device_residual_pct = 100 * (gm * c_gate / (gmb * c_across) - 1)
-print residual_pct device_residual_pct h_dc h_rf
+print held_residual_pct device_residual_pct h_dc h_rf
 .endc
 .end
