@@ -6,15 +6,17 @@
 xbias VDD VSS IBIAS EN PB NS ENB bias_gen
 
 * input stage, plain PMOS pair
-xpair VSS INP INN TAIL D1 D2 conv_pair
+xpair VDD VSS INP INN TAIL D1 D2 conv_pair
 xtail VDD PB TAIL stage1_load
 
 * output stage
 xout VDD VSS D2 OUT PB ENB stage2
 
 * pair n-wells to substrate
-* Its pair has the drawn core's sizes and wells, so it takes the same c_well,
-* which spice/ibastil.spice defines and must be included first.
+* The pair, the mirror and the dummies have emi_core's sizes, and the PMOS
+* dummies' wells sit on VDD as in the drawn core, so TAIL carries the same
+* pair wells and the same CW, c_well of spice/ibastil.spice, which must be
+* included first.
 cwell TAIL VSS {c_well}
 
 * wire-load estimates between leaves
