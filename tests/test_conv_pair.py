@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from benches.emi_worst_post import pin_ratio
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 NETLISTS = ROOT / "build" / "netlist"
@@ -129,3 +131,41 @@ def test_missing_netlist_fails():
     with pytest.raises(pytest.fail.Exception):
         read_netlist(CASES / "no_such_netlist.spice")
 
+
+# Pin-normalized ratio, offsets and pin amplitudes in mV
+
+def test_pin_ratio_with_different_worst_runs():
+    # Ibastil is worst at 800 MHz once its smaller pin amplitude counts
+    own = {"emi_100mhz": (9.0, 400.0), "emi_800mhz": (8.1, 300.0)}
+    conventional = {"emi_100mhz": (20.0, 400.0), "emi_800mhz": (16.0, 400.0)}
+    ratio, own_label, conv_label = pin_ratio(own, conventional)
+    assert ratio == pytest.approx(0.72, rel=1e-9)
+    assert (own_label, conv_label) == ("emi_800mhz", "emi_100mhz")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pin_ratio_unequal_in_both_orders(reverse):
+    own = [("emi_3mhz", (-2.0, 200.0)), ("emi_100mhz", (4.0, 400.0))]
+    conventional = [("emi_3mhz", (5.0, 500.0)), ("emi_100mhz", (10.0, 400.0))]
+    if reverse:
+        own.reverse()
+        conventional.reverse()
+    ratio, own_label, conv_label = pin_ratio(dict(own), dict(conventional))
+    assert ratio == pytest.approx(0.8, rel=1e-9)
+    assert (own_label, conv_label) == ("emi_3mhz", "emi_100mhz")
+
+
+@pytest.mark.parametrize("pin", [0.0, -400.0, float("nan")])
+def test_pin_ratio_refuses_bad_pin(pin):
+    with pytest.raises(ValueError):
+        pin_ratio({"emi_100mhz": (4.0, pin)}, {"emi_100mhz": (10.0, 400.0)})
+
+
+def test_pin_ratio_refuses_unmatched_runs():
+    with pytest.raises(ValueError):
+        pin_ratio({"emi_100mhz": (4.0, 400.0)}, {"emi_800mhz": (10.0, 400.0)})
+
+
+def test_pin_ratio_refuses_silent_reference():
+    with pytest.raises(ValueError):
+        pin_ratio({"emi_100mhz": (4.0, 400.0)}, {"emi_100mhz": (0.0, 400.0)})
