@@ -6,6 +6,8 @@ CELLS := bias_gen emi_core stage1_load stage2 conv_pair
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 EMI := emi_3mhz emi_100mhz emi_800mhz
+# EMI benches that make emi runs at once
+EMI_JOBS ?= 3
 
 .PHONY: all netlist layout emi check test rules signoff crossings emi-mismatch cw-sensitivity noise-budget layout-png clean
 
@@ -26,13 +28,27 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/emi_core.tcl < /dev/null
 	@test -s build/layout/emi_core.gds || { echo "layout: no build/layout/emi_core.gds"; exit 1; }
 
-# Run the three EMI benches at typical and tabulate their offsets
+# Run the three EMI benches side by side at typical and tabulate their offsets.
+# signoff sim gives each bench a folder of its own (build/signoff/ibastil.sim.BENCH),
+# so the runs share no files. The longest bench starts first, which keeps a
+# smaller EMI_JOBS nearly as fast.
 emi: netlist layout
 	@mkdir -p build/emi
-	@for bench in $(EMI); do \
+	@rm -f build/emi/*.rc build/emi/*.running
+	@for bench in $(filter emi_800mhz,$(EMI)) $(filter-out emi_800mhz,$(EMI)); do \
+	  while [ $$(ls build/emi | grep -c '\.running$$') -ge $(EMI_JOBS) ]; do sleep 1; done; \
 	  echo "running $$bench at tt"; \
-	  signoff sim signoff/ibastil.toml $$bench --corner tt > build/emi/$$bench.log 2>&1 || { cat build/emi/$$bench.log; exit 1; }; \
-	done
+	  touch build/emi/$$bench.running; \
+	  { signoff sim signoff/ibastil.toml $$bench --corner tt > build/emi/$$bench.log 2>&1; \
+	    echo $$? > build/emi/$$bench.rc; rm -f build/emi/$$bench.running; } & \
+	done; \
+	wait; \
+	failed=0; \
+	for bench in $(EMI); do \
+	  [ "$$(cat build/emi/$$bench.rc 2>/dev/null)" = 0 ] && continue; \
+	  echo "$$bench failed:"; cat build/emi/$$bench.log; failed=1; \
+	done; \
+	exit $$failed
 	@python3 benches/emi_table.py $(EMI:%=build/emi/%.log)
 
 check: netlist layout test rules signoff
