@@ -175,10 +175,9 @@ def test_deck_needs_the_signoff_environment(monkeypatch):
     print("a deck without SIGNOFF_HEADER is refused")
 
 
-def test_deck_runs_in_ngspice(monkeypatch):
+def test_deck_runs_in_ngspice(monkeypatch, tmp_path):
     assert shutil.which("ngspice"), "ngspice is not installed, the deck cannot be run"
-    folder = CASES / "model_noise_run"
-    folder.mkdir(exist_ok=True)
+    folder = tmp_path
     (folder / "header.spice").write_text(HEADER)
     (folder / "cells.spice").write_text(CELLS)
     monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))

@@ -1,3 +1,0 @@
-* model noise test header
-.temp 27
-.param vdd=3.3
