@@ -550,6 +550,7 @@ def sweep():
         "offset_400mv": [terms.offset for terms in at_400],
         "groups_400mv": {group: [terms.groups[group] for terms in at_400] for group in emi.GROUPS},
         "emirr_db": [emirr_db(0.4, terms.offset) for terms in at_400],
+        "pin_400mv": [0.4 * abs(model_params.net_phasors(params, freq)["inp"]) for freq in freqs],
         "limit_freqs": checked,
         "limit_v": limits,
         "amplitudes": amplitudes.tolist(),

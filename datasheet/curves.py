@@ -44,7 +44,8 @@ EMI_FREQS = {"emi_3mhz": 3e6, "emi_100mhz": 100e6, "emi_800mhz": 800e6}
 EMI_CORNER_FREQ = 100e6
 EMIRR_REFERENCE = 0.1
 AGREEMENT_DB = 6.0
-SWEEP_KEYS = ("corner", "netlist", "freqs", "offset_400mv", "groups_400mv", "emirr_db", "limit_freqs", "limit_v",
+PIN_TOLERANCE = 0.01
+SWEEP_KEYS = ("corner", "netlist", "freqs", "offset_400mv", "groups_400mv", "pin_400mv", "limit_freqs", "limit_v",
               "amplitudes", "offset_100mhz", "ladder", "quasi_static_100mhz", "limit_100mhz_v")
 
 
@@ -307,9 +308,12 @@ def model_sweep_record(path, corner):
         raise CurveError(f"{path}: the groups do not add up to offset_400mv")
     if np.any(offset == 0):
         raise CurveError(f"{path}: offset_400mv is zero at some frequency, which a log axis cannot show")
-    emirr = sweep_values(path, record, "emirr_db", freqs.size)
-    if np.max(np.abs(emirr - emirr_db(offset))) > 0.01:
-        raise CurveError(f"{path}: emirr_db does not follow from offset_400mv")
+
+    # Check the amplitude that reached INP, in volts for the 400 mV generator
+    pin = sweep_values(path, record, "pin_400mv", freqs.size)
+    if np.any(pin <= 0) or np.any(pin > EMI_AMPLITUDE * (1 + PIN_TOLERANCE)):
+        raise CurveError(f"{path}: pin_400mv spans {pin.min():g} to {pin.max():g} V, outside 0 to the "
+                         f"generator's {EMI_AMPLITUDE:g} V")
 
     # Check the square-law limits, where null means the whole ladder
     ladder = sweep_values(path, record, "ladder")
@@ -335,13 +339,15 @@ def model_sweep_record(path, corner):
     if np.any(offset_100mhz == 0):
         raise CurveError(f"{path}: offset_100mhz is zero at some amplitude, which a log axis cannot show")
     return {
-        "freqs": freqs, "offset": offset, "emirr": emirr, "limit_freqs": limit_freqs, "limit": limit,
+        "freqs": freqs, "offset": offset, "pin": pin, "emirr": emirr_db(pin, offset),
+        "limit_freqs": limit_freqs, "limit": limit,
         "amplitudes": amplitudes, "offset_100mhz": offset_100mhz, "limit_100mhz": float(limit_100mhz),
     }
 
 
-def emirr_db(offset):
-    return 20 * np.log10(EMI_AMPLITUDE**2 / (EMIRR_REFERENCE * np.abs(offset)))
+def emirr_db(pin, offset):
+    # Refer to the amplitude that reached INP, not the generator's
+    return 20 * np.log10(np.asarray(pin)**2 / (EMIRR_REFERENCE * np.abs(offset)))
 
 
 def at_frequency(record, freq):
@@ -433,19 +439,34 @@ def emi_model_runs():
     return records
 
 
+def pin_amplitude(log, name):
+    # Read the amplitude that reached the pin, in volts, and check it against the generator's
+    pin = printed(log, f"{name}_inp_amplitude_mv")
+    source = printed(log, f"{name}_src_amplitude_mv")
+    if not 0 < pin <= source * (1 + PIN_TOLERANCE):
+        raise CurveError(f"{log}: {name}_inp_amplitude_mv {pin} lies outside 0 to the generator's {source} mV")
+    return pin * 1e-3
+
+
 def emi_compare_runs():
     folder = simulate(SIGNOFF_CONFIG, "emi_compare", "emi_compare", ["--corner", ",".join(CORNERS)])
 
-    # Read the three frequencies of both pairs at each corner
+    # Read the shifts and pin amplitudes at the three frequencies of both pairs at each corner
     points = {}
+    pins = {}
     for corner in CORNERS:
         log = folder / corner / "post.log"
         points[corner] = {bench: (transistor_shift(log, bench), transistor_shift(log, f"conv_{bench}"))
                           for bench in EMI_FREQS}
+        pins[corner] = {bench: (pin_amplitude(log, bench), pin_amplitude(log, f"conv_{bench}"))
+                        for bench in EMI_FREQS}
         summary = ", ".join(f"{EMI_FREQS[bench] / 1e6:g} MHz {own:+.2f} mV (conventional {conventional:+.2f} mV)"
                             for bench, (own, conventional) in points[corner].items())
         print(f"   {corner}: {summary}", flush=True)
-    return points
+        summary = ", ".join(f"{EMI_FREQS[bench] / 1e6:g} MHz {own * 1e3:.0f} mV (conventional "
+                            f"{conventional * 1e3:.0f} mV)" for bench, (own, conventional) in pins[corner].items())
+        print(f"   {corner}: pin amplitude {summary}", flush=True)
+    return points, pins
 
 
 def finish_frequency_plot(figure, axis, dashed, name):
@@ -560,11 +581,11 @@ def emi_vs_amplitude(records, compare_points):
     return warnings
 
 
-def emirr(records, points):
+def emirr(records, points, pins):
     figure, axis = plt.subplots(figsize=FIGURE_INCHES)
     dashed = False
 
-    # Plot the model and the transistor points of each corner
+    # Plot the model and the transistor points of each corner, each from its own pin amplitude
     for corner in CORNERS:
         record = records[corner]
         outside = outside_square_law(record)
@@ -572,22 +593,27 @@ def emirr(records, points):
         split_line(axis, record["freqs"], record["emirr"], outside, COLOURS[corner])
         for bench, freq in EMI_FREQS.items():
             own, conventional = points[corner][bench]
-            axis.plot([freq], [emirr_db(own * 1e-3)], marker="o", markersize=5, color=COLOURS[corner],
+            own_pin, conventional_pin = pins[corner][bench]
+            axis.plot([freq], [emirr_db(own_pin, own * 1e-3)], marker="o", markersize=5, color=COLOURS[corner],
                       linestyle="none")
-            axis.plot([freq], [emirr_db(conventional * 1e-3)], marker="s", markersize=5, markerfacecolor="none",
-                      markeredgecolor=COLOURS[corner], linestyle="none")
+            axis.plot([freq], [emirr_db(conventional_pin, conventional * 1e-3)], marker="s", markersize=5,
+                      markerfacecolor="none", markeredgecolor=COLOURS[corner], linestyle="none")
+        model_pin = float(np.interp(np.log(EMI_FREQS["emi_800mhz"]), np.log(record["freqs"]), record["pin"]))
+        print(f"   {corner}: pin amplitude at 800 MHz, model {model_pin * 1e3:.1f} mV, transistors "
+              f"{pins[corner]['emi_800mhz'][0] * 1e3:.1f} mV", flush=True)
 
-    # Mark the EMIRR that the 50 mV limit at 400 mV amounts to
-    floor = float(emirr_db(EMI_LIMIT_MV * 1e-3))
-    axis.axhline(floor, color="black", linewidth=0.8)
+    # Mark the EMIRR at which the offset reaches the 50 mV limit, which falls with tt's pin amplitude
+    typical = records["tt"]
+    floor = emirr_db(typical["pin"], EMI_LIMIT_MV * 1e-3)
+    axis.plot(typical["freqs"], floor, color="black", linewidth=0.8)
     handles = legend_handles(dashed, conventional=True)
     handles.append(Line2D([], [], color="black", linewidth=0.8,
-                          label=f"{EMI_LIMIT_MV:g} mV limit, {floor:.1f} dB"))
+                          label=f"{EMI_LIMIT_MV:g} mV limit, {floor[0]:.1f} to {floor[-1]:.1f} dB at tt"))
 
     # Label the axes
     axis.set_ylim(20, 100)
     axis.set_ylabel("EMIRR (dB)")
-    axis.set_title("EMIRR from 400 mV, referred to 100 mV peak", fontsize=10)
+    axis.set_title("EMIRR from the pin amplitude of a 400 mV generator, referred to 100 mV peak", fontsize=10)
     axis.legend(handles=handles, fontsize=7, ncol=2, loc="upper right")
     finish_frequency_plot(figure, axis, dashed, "emirr.png")
 
@@ -605,13 +631,13 @@ def main():
         print("EMI model sweep", flush=True)
         records = emi_model_runs()
         print("EMI offset at 400 mV, both pairs", flush=True)
-        points = emi_compare_runs()
+        points, pins = emi_compare_runs()
         print("EMI offset against frequency", flush=True)
         warnings = emi_vs_frequency(records, points)
         print("EMI offset against amplitude", flush=True)
         warnings += emi_vs_amplitude(records, points)
         print("EMIRR", flush=True)
-        emirr(records, points)
+        emirr(records, points, pins)
     except (CurveError, RawError) as error:
         print(f"datasheet curves failed: {error}", file=sys.stderr)
         return 1
