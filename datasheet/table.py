@@ -16,6 +16,9 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 COLUMNS = ("Row", "Description", "Min limit", "Max limit", "Unit", "Min", "Typ (tt)", "Max", "Corners", "Source")
 WIDTHS = (12, 30, 6, 6, 7, 6, 6, 6, 10, 11)
 
+# Reported rows of the sign-off configuration that the integrator needs beside the locked ones
+PROJECT_ROWS = ("input_cap_100mhz", "input_cap_800mhz", "gain2_phase_margin")
+
 
 class TableError(Exception):
     pass
@@ -76,6 +79,22 @@ def read_limits(path):
     if not rows:
         raise TableError(f"{path}: no [[spec]] rows")
     return rows
+
+
+def project_rows(path):
+    # Take the named rows from the configuration's own [[spec]] entries
+    path = Path(path)
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except FileNotFoundError:
+        raise TableError(f"{path}: no configuration file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: garbled ({error})") from None
+    found = {row.get("name"): row for row in rows}
+    missing = [name for name in PROJECT_ROWS if name not in found]
+    if missing:
+        raise TableError(f"{path}: no [[spec]] row {', '.join(missing)}")
+    return [found[name] for name in PROJECT_ROWS]
 
 
 def read_pending(path, name):
@@ -221,11 +240,11 @@ def render(lines, values_path):
     return "\n".join(out) + "\n"
 
 
-def build(values_path, limits_path, pending_path, runs=None):
-    # Check every row of the limits against the run, then render the table
+def build(values_path, limits_path, pending_path, config_path, runs=None):
+    # Check every row of the limits and the project's reported rows against the run, then render the table
     print(f"reading {values_path}")
     values = read_values(values_path)
-    specs = read_limits(limits_path)
+    specs = read_limits(limits_path) + project_rows(config_path)
     name = Path(limits_path).name.split(".")[0]
     pending = read_pending(pending_path, name)
     runs = Path(runs) if runs else Path(values_path).parent
@@ -233,7 +252,7 @@ def build(values_path, limits_path, pending_path, runs=None):
 
     extra = sorted(set(values) - {spec["name"] for spec in specs})
     if extra:
-        print(f"   left out, not rows of {limits_path}: {', '.join(extra)}")
+        print(f"   left out, not rows of the table: {', '.join(extra)}")
     return render(lines, values_path)
 
 
@@ -242,12 +261,14 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--limits", default="signoff/ibastil.limits.toml")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--config", default="signoff/ibastil.toml",
+                        help="sign-off configuration that holds the reported rows " + ", ".join(PROJECT_ROWS))
     parser.add_argument("--runs", help="the run folders of each bench (default: beside the values file)")
     parser.add_argument("--out", default="doc/characteristics.rst")
     arguments = parser.parse_args(argv)
 
     try:
-        text = build(arguments.values, arguments.limits, arguments.pending, arguments.runs)
+        text = build(arguments.values, arguments.limits, arguments.pending, arguments.config, arguments.runs)
     except TableError as error:
         print(f"characteristics table failed: {error}", file=sys.stderr)
         return 1

@@ -8,6 +8,7 @@ from datasheet.table import TableError, build, main
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 LIMITS = CASES / "ibastil.limits.toml"
+CONFIG = CASES / "ibastil.toml"
 PENDING = CASES / "pending"
 GOOD = CASES / "good"
 
@@ -25,10 +26,10 @@ def table_rows(text):
 
 
 def test_good_values_give_known_rows():
-    rows = table_rows(build(GOOD / "values.csv", LIMITS, PENDING))
+    rows = table_rows(build(GOOD / "values.csv", LIMITS, PENDING, CONFIG))
     print(f"table has rows {', '.join(rows)}")
     assert list(rows) == ["noise_100khz", "offset_sigma", "dc_gain", "headroom", "ct_residual", "startup",
-                          "model_agreement"]
+                          "model_agreement", "input_cap_100mhz", "input_cap_800mhz", "gain2_phase_margin"]
 
     # Corners and limits
     noise = rows["noise_100khz"]
@@ -51,34 +52,72 @@ def test_good_values_give_known_rows():
     assert (residual["Min limit"], residual["Max limit"], residual["Unit"]) == ("", "", "\\%")
     assert (residual["Min"], residual["Max"]) == ("-16.1", "10.2")
 
+    # Reported rows of the configuration, with the input capacitance at 1 MHz left out
+    for name, expected in (("input_cap_100mhz", ("1.74", "1.83", "1.96", "pF")),
+                           ("input_cap_800mhz", ("1.66", "1.72", "1.85", "pF")),
+                           ("gain2_phase_margin", ("24.6", "28.3", "35.2", "deg"))):
+        row = rows[name]
+        assert (row["Min"], row["Typ (tt)"], row["Max"], row["Unit"]) == expected
+        assert (row["Min limit"], row["Max limit"], row["Corners"]) == ("", "", "all four")
+
 
 def test_sources_follow_the_run_folders():
-    rows = table_rows(build(GOOD / "values.csv", LIMITS, PENDING))
+    rows = table_rows(build(GOOD / "values.csv", LIMITS, PENDING, CONFIG))
     sources = {name: row["Source"] for name, row in rows.items()}
     print(f"sources {sources}")
     assert sources["noise_100khz"] == "schematic"
     assert sources["offset_sigma"] == "extracted layout"
     assert sources["dc_gain"] == "extracted layout"
     assert sources["model_agreement"] == "model"
+    assert sources["input_cap_800mhz"] == "extracted layout"
+    assert sources["gain2_phase_margin"] == "extracted layout"
     assert rows["model_agreement"]["Corners"] == "not measured, pending"
 
 
 def test_missing_row_is_named():
     print("values with the noise row left out")
     with pytest.raises(TableError, match=r"row noise_100khz: figure noise\.en_nv is absent"):
-        build(CASES / "missing_row.csv", LIMITS, PENDING, runs=GOOD)
+        build(CASES / "missing_row.csv", LIMITS, PENDING, CONFIG, runs=GOOD)
 
 
 def test_missing_corner_is_named():
     print("values with dc_gain at ff_hot left out")
     with pytest.raises(TableError, match=r"row dc_gain: figure loopgain\.gain_db is absent at ff_hot"):
-        build(CASES / "missing_corner.csv", LIMITS, PENDING, runs=GOOD)
+        build(CASES / "missing_corner.csv", LIMITS, PENDING, CONFIG, runs=GOOD)
+
+
+def test_missing_reported_row_is_named():
+    print("values with the gain-of-2 phase margin left out")
+    with pytest.raises(TableError, match=r"row gain2_phase_margin: figure gain2\.gain2_pm_deg is absent from"):
+        build(CASES / "missing_reported_row.csv", LIMITS, PENDING, CONFIG, runs=GOOD)
+
+
+def test_missing_reported_corner_is_named():
+    print("values with the gain-of-2 phase margin at ss_hot left out")
+    with pytest.raises(TableError, match=r"row gain2_phase_margin: figure gain2\.gain2_pm_deg is absent at ss_hot"):
+        build(CASES / "missing_corner_reported.csv", LIMITS, PENDING, CONFIG, runs=GOOD)
+
+
+def test_configuration_without_a_reported_row_fails(tmp_path):
+    print("configuration without the 800 MHz input capacitance")
+    config = tmp_path / "ibastil.toml"
+    text = CONFIG.read_text()
+    start = text.index('[[spec]]\nname = "input_cap_800mhz"')
+    config.write_text(text[:start] + text[text.index("[[spec]]", start + 1):])
+    with pytest.raises(TableError, match=r"no \[\[spec\]\] row input_cap_800mhz"):
+        build(GOOD / "values.csv", LIMITS, PENDING, config)
+
+
+def test_missing_configuration_fails(tmp_path):
+    print("configuration file that does not exist")
+    with pytest.raises(TableError, match="no configuration file"):
+        build(GOOD / "values.csv", LIMITS, PENDING, tmp_path / "ibastil.toml")
 
 
 def test_garbled_line_is_named():
     print("values with line 7 cut off")
     with pytest.raises(TableError, match=r"line 7 has 3 fields, expected 5"):
-        build(CASES / "garbled.csv", LIMITS, PENDING, runs=GOOD)
+        build(CASES / "garbled.csv", LIMITS, PENDING, CONFIG, runs=GOOD)
 
 
 def test_unmeasured_row_needs_its_pending_key(tmp_path):
@@ -86,18 +125,18 @@ def test_unmeasured_row_needs_its_pending_key(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("model  the model is not built yet\n")
     with pytest.raises(TableError, match=r"row model_agreement: figure model\.agreement_db is absent"):
-        build(GOOD / "values.csv", LIMITS, pending)
+        build(GOOD / "values.csv", LIMITS, pending, CONFIG)
 
 
 def test_missing_values_file_fails():
     print("values file that does not exist")
     with pytest.raises(TableError, match="no values file"):
-        build(CASES / "none.csv", LIMITS, PENDING, runs=GOOD)
+        build(CASES / "none.csv", LIMITS, PENDING, CONFIG, runs=GOOD)
 
 
 def test_command_writes_the_table_and_refuses_garbage(tmp_path, capsys):
     out = tmp_path / "characteristics.rst"
-    common = ["--limits", str(LIMITS), "--pending", str(PENDING), "--out", str(out)]
+    common = ["--limits", str(LIMITS), "--pending", str(PENDING), "--config", str(CONFIG), "--out", str(out)]
     assert main([str(GOOD / "values.csv"), *common]) == 0
     first = out.read_text().splitlines()[0]
     print(f"first line: {first}")
