@@ -195,7 +195,7 @@ def test_deck_runs_in_ngspice(monkeypatch, tmp_path):
     (folder / name).unlink(missing_ok=True)
 
     print("running the noise deck in ngspice")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "error" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
 

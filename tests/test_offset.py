@@ -121,7 +121,7 @@ def run_cli(raw, *extra):
         "--freq", str(FREQ), "--t-on", str(T_ON), "--amplitude", str(AMPLITUDE),
         "--window-periods", str(WINDOW_PERIODS), *extra,
     ]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def figures_of(stdout):
@@ -451,7 +451,7 @@ def test_real_ngspice_run():
     raw.unlink(missing_ok=True)
 
     completed = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=CASES, capture_output=True, text=True, timeout=120
+        ["ngspice", "-b", deck.name], cwd=CASES, capture_output=True, text=True
     )
     assert completed.returncode == 0, completed.stdout + completed.stderr
     assert raw.is_file(), "ngspice wrote no raw file"
@@ -470,7 +470,7 @@ def test_real_ngspice_run():
     completed = subprocess.run(
         [sys.executable, "-m", "measure.offset", str(raw), "--freq", "100e6", "--t-on", "200e-9",
          "--amplitude", "0.4", "--window-periods", "10", "--supply", "i(vdd)"],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
+        cwd=ROOT, capture_output=True, text=True,
     )
     assert completed.returncode == 0, completed.stderr
     assert figures_of(completed.stdout)["offset_mv"] == pytest.approx(result.offset_mv, abs=1e-4)

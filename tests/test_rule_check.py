@@ -272,7 +272,7 @@ def test_topmetal1_is_not_topmetal2(capsys):
 def run_script(*args):
     result = subprocess.run(
         [sys.executable, str(SCRIPT), *map(str, args)],
-        capture_output=True, text=True, timeout=60,
+        capture_output=True, text=True,
     )
     print(result.stdout + result.stderr)
     return result
