@@ -198,3 +198,45 @@ interferer starts. At tt, the five EMI benches gave the same offsets to
 0.01 mV as in the sign-off run of the drawn core (for example 9.9991 mV at
 100 MHz, ``signoff sim`` of each at tt on the extracted core). The simulated time fell from 4.4 to
 0.7 us at 100 MHz and from 4.5 to 0.6 us at 800 MHz.
+
+The drawn core's tail sits below the gates' mean
+------------------------------------------------
+
+On the extracted core, TAIL follows the gates' mean to only 0.91 at 100 and
+800 MHz at every corner (hc in the model bench), because TAIL's own load (CW,
+MT's drain, the pair's drain junctions and wiring, about 0.36 pF) stands
+against the gates' drive. The follower is also not flat where it works: the
+specification's balance was sized with TAIL held, while in the follower drive
+TAIL moves about half as far as G2, so CT counts only about half on G2
+(flatness 1.080 at tt, 1.065 to 1.115 over the corners, and a residual of
+-42 % in the follower drive from ct_balance at tt).
+
+The model now solves INP, G1, G2 and TAIL as coupled nodes from each device's
+small-signal values and the cells' capacitors (``model/smallsignal.py``), and
+agrees with the AC runs' H_F and hc within 0.7 % at every corner (model bench
+at the four corners on the extracted core). Its first version stamped a
+device whose terminals share a net (the pair's bulk on its source, the mirror
+diode) only once, which put TAIL at 0.45 of the gates at 1 MHz. The matrix is
+now added element by element, and a test of a diode covers it.
+
+``python3 -m model.size_balance`` on those parameter sets gives the lever that
+the transistors then confirmed. A capacitor from each pin to TAIL (CX) alone
+needs 3 to 4.7 pF to null hc in the follower drive, because INN sits at OUT
+and CX1 then loads TAIL. Raising CT by 1.5 or cutting CB to 0.7 flattens the
+follower but makes the follower term negative at every corner (the quiet
+side's G1 is pulled by TAIL through CT1), with a worst 400 mV offset of 5.7
+and 7.7 mV in the model. A capacitor from each G to VSS (CG, the follower's
+bulk, as the reference thesis' Cbs1 in section 5.2.2) counts fully on G2 and
+holds G1, so the model sized CG at +1.10 pF (flat at tt) and CX at 1.93 pF
+together, with a worst of 2.70 mV over the corners and CW from 0.5 to 2
+times. A trial with CX at 2.0 pF and CG at 1.0 pF as kit MIMs placed in the
+SPICE level beside the extracted core (``signoff sim`` of emi_100mhz,
+emi_800mhz, emi_3mhz, emi_800mv, loopgain, headroom and the model bench at the
+four corners) gave 0.38, 0.88, 2.63 and 0.49 mV at 100 MHz and 0.05, 0.31,
+1.14 and 0.03 mV at 800 MHz (tt, ss_cold, ss_hot, ff_hot), 28.5 mV worst at
+800 mV, a phase margin of 70.8 deg worst and a model agreement of 0.05 to
+0.37 dB. It costs pin amplitude: INP receives 302 mV of 400 at 800 MHz at tt
+(362 mV without). The model on the trial's own parameter sets prefers CX at
+6 units (1.51 pF) with CG at 4 units. These capacitors are not yet drawn in
+the core, so every row still runs on the core without them, and the stretch
+ratio stays missed.

@@ -257,3 +257,95 @@ by hand.
        figures and bounds, and emi_100mhz and emi_800mhz are run with CW
        halved and doubled.
      - ``make cw-sensitivity``, recorded in Crossings
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed drawn core, model and datasheet were read and partly rerun, and
+one further reviewer read the plan for the tail's balance. The figures in the
+failing cases come from those runs. The fixes that change the circuit (CX and
+CG) are sized and tried in the SPICE level but are not drawn yet, so their
+rows are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - V1
+     - TAIL follows the gates' mean to only 0.91 at 100 and 800 MHz, so the
+       pair converts the common mode (10.0 mV at 100 MHz, tt).
+     - high
+     - Open. CX from each pin to TAIL with CG from each G to VSS, sized by
+       the model and tried on the extracted core (2.63 mV worst), not drawn.
+     - hc_ac and hc_eq printed by the model bench; the trial runs in Design
+       notes
+   * - V2
+     - The conventional reference had the first cut's sizes.
+     - high
+     - conv_pair takes the core's pair, mirror and dummy sizes, with its
+       dummy wells on VDD.
+     - ``tests/test_conv_pair.py``; emi_compare
+   * - V3
+     - With TAIL balanced, the follower term sets the floor at the slow
+       corners.
+     - medium
+     - Open. CG flattens the follower in the follower drive (model), not
+       drawn.
+     - the model's follower term; emi rows at ss_cold and ss_hot
+   * - V4
+     - The crossings, mismatch and CW runs predate the benches' start from
+       the operating point.
+     - medium
+     - Open. They are to be run again once CX and CG are drawn.
+     - ``make crossings``, ``make emi-mismatch``, ``make cw-sensitivity``
+   * - V5
+     - The model could not size what it explains.
+     - medium
+     - H_F and hc come from the devices' small-signal values as coupled
+       nodes, within 0.7 % of the AC runs at every corner, and
+       ``model.size_balance`` sizes CX and CG with scipy.
+     - the model bench's hc_eq and hf_eq rows beside hc_ac and hf_ac;
+       ``tests/test_model_smallsignal.py``
+   * - V6
+     - ``make`` ran three independent benches one after another.
+     - low
+     - They run side by side.
+     - ``make``
+   * - W1
+     - Raising H_F at RF towards 1 works backwards; the balance was sized
+       with TAIL held.
+     - high
+     - ct_balance reports the residual and the flatness in the follower
+       drive (-42 % and 1.085 at tt). The model shows that a larger CT or a
+       smaller CB makes the follower term negative, and CG flattens it.
+     - ct_balance at every corner; Design notes
+   * - W2
+     - Near a null the agreement row rests on the model's absolute error.
+     - high
+     - On the trial the totals at 200 mV were 0.06 to 0.57 mV, the model's
+       error at most 0.012 mV and the transient's drift at most 0.00006 mV.
+     - model_agreement at every corner
+   * - W3
+     - Equations with CT grounded would size CX a third too small.
+     - medium
+     - G1, G2, TAIL and INP are solved together with INN at OUT.
+     - ``tests/test_model_smallsignal.py``; hf_eq and hc_eq
+   * - W4
+     - CX loads the pins, so part of the gain is the pin's attenuation.
+     - medium
+     - The EMI benches print the pin amplitude, emi_compare prints
+       ratio_pin, EMIRR uses the pin amplitude, and the input capacitance and
+       the phase margin in a gain of 2 with 100 kOhm feedback are reported
+       rows. That phase margin is 28.3 deg at tt without CX, not the 6 deg
+       loss estimated.
+     - input_cap, gain2 and emi_compare benches
+   * - W5
+     - A follower moved out of weak inversion has no room in the budgets.
+     - medium
+     - Not taken. The followers keep their bias.
+     - noise at ss_hot; ``make crossings``

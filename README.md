@@ -62,7 +62,7 @@ with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
 | EMI offset, 400 mV, 100 MHz | at most 50 mV | 10.0 mV | 10.0 mV | tt | emi_100mhz |
 | EMI offset, 400 mV, 800 MHz | at most 50 mV | 8.40 mV | 8.40 mV | tt | emi_800mhz |
 | EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 36.5 mV | 39.6 mV | ff_hot | emi_800mv |
-| Worst EMI offset over the conventional pair's (stretch, missed) | at most 0.333 | 0.364 | 0.404 | ff_hot | emi_compare |
+| Worst EMI offset over the conventional pair's (stretch, missed) | at most 0.333 | 0.392 | 0.442 | ff_hot | emi_compare |
 | Input noise at 100 kHz | at most 25 nV/rtHz | 14.7 nV/rtHz | 19.4 nV/rtHz | ss_hot | noise |
 | Offset sigma, 30 mismatch samples | at most 2.5 mV | 0.98 mV | | tt only | offset |
 | Open-loop DC gain, rated load | at least 65 dB | 74.4 dB | 69.9 dB | ss_hot | loopgain |
@@ -83,13 +83,21 @@ wide-metal spacing rules finds the farthest N+ area 7.4 um from a substrate
 tie and no violation (`layout/rule_check.py` in `make check`).
 
 The ratio to the conventional pair is a stretch row and is missed on the
-extracted core (0.40 at ff_hot against 0.333). The conventional pair is a
-schematic with the same CW as the drawn core. Three recorded attempts did not
-bring the ratio down, and `signoff/pending` lists the row with its best
-figure. CW, the pair wells' junction, is an estimate from the drawn wells
-(193 fF), because neither the kit's models nor Magic's extraction carry it.
-Halving or doubling it moves the 100 MHz offset at tt from 10.0 mV to 7.5 or
-14.7 mV (`make cw-sensitivity` on the extracted core, recorded in the
+extracted core (0.44 at ff_hot against 0.333, 0.17 to 0.44 over the corners).
+The conventional pair is a schematic with the core's pair, mirror and dummy
+sizes, the same dummy wells on VDD and the same CW, and
+`tests/test_conv_pair.py` holds the two netlists equal. Normalized to each
+amplifier's pin amplitude squared (ratio_pin) it is 0.18 to 0.44. These ratios
+come from `signoff sim signoff/ibastil.toml emi_compare` at the four corners
+on the commit that gave the pair equal sizes. The cause is TAIL's own load,
+which keeps TAIL at 0.91 of the gates' mean. The model's equations size a
+fix (capacitors from the pins to TAIL and from the gates to VSS) that brought
+the worst offset to 2.63 mV in a trial on the extracted core, and the Design
+notes record it. It is not drawn yet, so `signoff/pending` lists the row with
+its best figure. CW, the pair wells' junction, is an estimate from the drawn
+wells (193 fF), because neither the kit's models nor Magic's extraction carry
+it. Halving or doubling it moves the 100 MHz offset at tt from 10.0 mV to 7.5
+or 14.7 mV (`make cw-sensitivity` on the extracted core, recorded in the
 Crossings document).
 
 The datasheet (`doc/datasheet.rst`) gives the electrical characteristics
@@ -130,6 +138,17 @@ the same run. The model's columns come from the model, whose parameters are
 block simulations of the extracted core, and the transistors' column from
 the extracted layout.
 
+The model also solves INP, G1, G2 and TAIL as coupled nodes from each
+device's small-signal values (gm, gmb, gds, its charge matrix, overlaps,
+junctions and gate resistance) and the cells' capacitors, with INP driven
+through 50 Ohm and INN, OUT, D1, D2, NS and PB held at their AC-run phasors
+(`model/smallsignal.py`). The model bench prints H_F and hc at 100 and
+800 MHz from the AC runs (`hf_ac_100mhz`, `hc_ac_100mhz`) and from these
+equations (`hf_eq_100mhz`, `hc_eq_100mhz`). In `signoff sim` of the model
+bench at the four corners on the extracted core they agree within 0.70 % for
+H_F and 0.49 % for hc. `model/balance.py` sizes the capacitors of the tail's
+and the follower's balances from them with scipy's root finding.
+
 ## Planted faults
 
 | Fault | Planted in | Caught by |
@@ -154,7 +173,7 @@ module, and the
 sign-off command `signoff`, which judges every row of the specification. Only
 a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`. The model
-needs numpy alone, and the datasheet's curves need matplotlib. All of them
+needs numpy and scipy, and the datasheet's curves need matplotlib. All of them
 come from PyPI, and `.ci/run` installs them.
 
 ```
@@ -163,8 +182,9 @@ make check    # run the tests, the rule measurements and signoff run on every co
 ```
 
 `make` writes the netlists to `build/netlist/` and the core's GDS to
-`build/layout/`, and runs emi_3mhz, emi_100mhz and emi_800mhz at tt on the
-extracted core through `signoff sim`. While you work on one bench, run
+`build/layout/`, and runs emi_3mhz, emi_100mhz and emi_800mhz side by side at
+tt on the extracted core through `signoff sim` (`EMI_JOBS` caps how many run
+at once). While you work on one bench, run
 `signoff sim signoff/ibastil.toml BENCH --corner tt`, with `--schematic` to
 simulate the core's schematic instead.
 
@@ -179,6 +199,7 @@ Crossings and Design notes documents under `doc/`.
 | `make noise-budget` | the input noise by device at ss_hot |
 | `make layout-png` | `doc/emi_core_layout.png`, the drawn core |
 | `make datasheet` | the datasheet's curves (PNG files in `doc/`) and its table of characteristics |
+| `python3 -m model.size_balance FOLDER` | CX and CG sized from the model bench's parameter sets of the four corners in FOLDER |
 
 ## Files
 
