@@ -19,6 +19,8 @@ T {Vov 0.28 V, wide for noise} 740 -290 0 0 0.2 0.2 {}
 T {Vov 0.28 V, wide for noise} 1040 -290 0 0 0.2 0.2 {}
 T {1.0 pF, gm CT = gmb CB in all, extracted} 720 -140 0 0 0.2 0.2 {}
 T {1.0 pF, gm CT = gmb CB in all, extracted} 1020 -140 0 0 0.2 0.2 {}
+T {1.25 pF, neutralizes TAIL's load, bottom plate on the pin} 720 0 0 0 0.2 0.2 {}
+T {1.25 pF, neutralizes TAIL's load, bottom plate on the pin} 1020 0 0 0 0.2 0.2 {}
 T {W/L 17.5, low gm for noise} 740 230 0 0 0.2 0.2 {}
 T {W/L 17.5, low gm for noise} 1040 230 0 0 0.2 0.2 {}
 T {row ends of each quad} 1300 -350 0 0 0.2 0.2 {}
@@ -74,6 +76,12 @@ C {devices/lab_pin.sym} 700 -90 0 0 {name=l30 lab=G1}
 C {sg13g2_pr/cap_cmim.sym} 1000 -120 0 0 {name=CT2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -150 0 0 {name=l31 lab=TAIL}
 C {devices/lab_pin.sym} 1000 -90 0 0 {name=l32 lab=G2}
+C {sg13g2_pr/cap_cmim.sym} 700 20 0 0 {name=CX1 model=cap_cmim w=28.845e-6 l=28.845e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -10 0 0 {name=l57 lab=TAIL}
+C {devices/lab_pin.sym} 700 50 0 0 {name=l58 lab=INN}
+C {sg13g2_pr/cap_cmim.sym} 1000 20 0 0 {name=CX2 model=cap_cmim w=28.845e-6 l=28.845e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -10 0 0 {name=l59 lab=TAIL}
+C {devices/lab_pin.sym} 1000 50 0 0 {name=l60 lab=INP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 260 0 0 {name=M3 l=8u w=140u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l33 lab=D1}
 C {devices/lab_pin.sym} 680 260 0 0 {name=l34 lab=D1}

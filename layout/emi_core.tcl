@@ -6,17 +6,23 @@ set sink     {w 200 l 2 nf 8}
 set pair     {w 150 l 2 nf 10}
 set mirror   {w 140 l 8 nf 10}
 
-# Set the MIM capacitors (area per device in um2, units per device in multiples of four)
+# Set the MIM capacitors. CB is balance_area um2 per device in balance_units equal units
+# (a multiple of four). CT and CX share one array of square units tail_unit um on a side,
+# tail_cap_units per CT and neutral_cap_units per CX. The schematic's w and l must give
+# the same area per device, because LVS compares them.
 set balance_area [expr {80.0 * 84.0}]
 set balance_units 24
-set tail_cap_area [expr {25.8 * 25.8}]
+set tail_unit 12.9
 set tail_cap_units 4
+set neutral_cap_units 5
 
 # Set the spacings
 set row_gap 3.0
 set well_gap 3.6
 set cap_gap 2.0
 set bar_pitch 2.6
+set stub_pitch 2.6
+set side_gap 1.0
 
 # Place the Metal3 trunks
 set trunk_x {VSS 0 G1 -2.25 G2 2.25 INN -4.25 INP 4.25 D1 -12 D2 12}
@@ -272,7 +278,243 @@ proc cap_array {name area units y exit nets order} {
 
     puts [format "%s array: %d units of %.3f x %.3f um, %.2f um2 per device" $name \
         [expr {2 * $units}] $w $l [expr {$units * $w * $l}]]
-    return [dict create bars $bars edge [expr {$last + $exit * 0.7}] pitch $pitch_x]
+    return [dict create bars $bars edge [expr {$last + $exit * 0.7}] pitch $pitch_x reach $reach]
+}
+
+# Pick the list of all k-element subsets of items, in order
+proc combinations {items size} {
+    if {$size == 0} {return [list {}]}
+    if {[llength $items] < $size} {return {}}
+    set rest [lrange $items 1 end]
+    set result {}
+    foreach tail [combinations $rest [expr {$size - 1}]] {
+        lappend result [linsert $tail 0 [lindex $items 0]]
+    }
+    return [concat $result [combinations $rest $size]]
+}
+
+# Find the signs that balance a list of weights best, with up to eight equal answers.
+# The answer depends only on the sorted weights, so it is kept for each sorted list.
+proc best_signs {weights} {
+    global sign_memo
+    set order [lsort -integer -decreasing -indices $weights]
+    set sorted {}
+    foreach i $order {lappend sorted [lindex $weights $i]}
+    if {![info exists sign_memo($sorted)]} {
+        set best {}
+        set least ""
+        set count [llength $sorted]
+        for {set mask 0} {$mask < (1 << $count)} {incr mask 2} {
+            set sum 0
+            set signs {}
+            for {set i 0} {$i < $count} {incr i} {
+                set sign [expr {($mask >> $i) & 1 ? -1 : 1}]
+                lappend signs $sign
+                incr sum [expr {$sign * [lindex $sorted $i]}]
+            }
+            set sum [expr {abs($sum)}]
+            if {$least eq "" || $sum < $least} {
+                set least $sum
+                set best [list $signs]
+            } elseif {$sum == $least && [llength $best] < 8} {
+                lappend best $signs
+            }
+        }
+        set sign_memo($sorted) [list $least $best]
+    }
+    lassign $sign_memo($sorted) least best
+    set result {}
+    foreach signs $best {
+        set mapped [lrepeat [llength $weights] 0]
+        foreach i $order sign $signs {lset mapped $i $sign}
+        lappend result $mapped
+    }
+    return [list $least $result]
+}
+
+# Compare two cost lists, first entry first
+proc lexless {a b} {
+    foreach x $a y $b {
+        if {$x < $y} {return 1}
+        if {$x > $y} {return 0}
+    }
+    return 0
+}
+
+# Place CT1 (A), CT2 (B), CX1 (C) and CX2 (D) on a grid of rows, row 0 nearest the
+# channel. The right half is the left half mirrored with A and B, C and D swapped, so
+# each device's mirror twin sees the same edges and neighbours. The left half is then
+# searched for, in this order: the least x offset of CT's centroid, then of CX's (an odd
+# count cannot reach zero, because every column sits half a pitch off the axis), the
+# least y offset between CT's and CX's centroids, and the fewest equal neighbours.
+proc tail_pattern {ct cx rows} {
+    set cells [expr {$ct + $cx}]
+    set half [expr {$cells / $rows}]
+    set swap {A B B A C D D C}
+    set all {}
+    for {set k 0} {$k < $cells} {incr k} {lappend all $k}
+    set best ""
+    foreach chosen [combinations $all $ct] {
+        set others {}
+        set height(ct) 0
+        set height(cx) 0
+        foreach k $all {
+            if {$k in $chosen} {
+                incr height(ct) [expr {$k / $half}]
+            } else {
+                lappend others $k
+                incr height(cx) [expr {$k / $half}]
+            }
+        }
+        set skew [expr {abs($height(ct) * $cx - $height(cx) * $ct)}]
+        foreach group {chosen others} {
+            set weights {}
+            foreach k [set $group] {lappend weights [expr {2 * ($half - $k % $half) - 1}]}
+            lassign [best_signs $weights] least($group) signs($group)
+        }
+        set key [list $least(chosen) $least(others) $skew]
+        if {$best ne "" && [lexless [lrange $best 0 2] $key]} continue
+
+        # Build each balanced grid and count equal neighbours
+        foreach ct_signs $signs(chosen) {
+            foreach cx_signs $signs(others) {
+                set left {}
+                foreach k $chosen sign $ct_signs {dict set left $k [expr {$sign > 0 ? "A" : "B"}]}
+                foreach k $others sign $cx_signs {dict set left $k [expr {$sign > 0 ? "C" : "D"}]}
+                set grid {}
+                for {set r 0} {$r < $rows} {incr r} {
+                    set row {}
+                    for {set j 0} {$j < $half} {incr j} {
+                        lappend row [dict get $left [expr {$r * $half + $j}]]
+                    }
+                    for {set j [expr {$half - 1}]} {$j >= 0} {incr j -1} {
+                        lappend row [dict get $swap [dict get $left [expr {$r * $half + $j}]]]
+                    }
+                    lappend grid $row
+                }
+                set touching 0
+                for {set r 0} {$r < $rows} {incr r} {
+                    for {set c 0} {$c < 2 * $half} {incr c} {
+                        set role [lindex $grid $r $c]
+                        if {$c > 0 && [lindex $grid $r [expr {$c - 1}]] eq $role} {incr touching}
+                        if {$r > 0 && [lindex $grid [expr {$r - 1}] $c] eq $role} {incr touching}
+                    }
+                }
+                set cost [concat $key $touching]
+                if {$best eq "" || [lexless $cost [lrange $best 0 3]]} {
+                    set best [concat $cost [list $grid]]
+                }
+            }
+        }
+    }
+    return [lindex $best 4]
+}
+
+# Draw CT and CX as one array of equal cap_cmim units in the pattern above, in the number
+# of rows, four at most, that brings it nearest to square. Every top plate is on the same
+# net and is joined up its column on TopMetal1. Each bottom plate drops through Via4 to a
+# Metal4 track of its own, which runs under the units nearer the channel, so every
+# column leaves the array with one stub per row and one for the top plates. With exit
+# -1 the stubs leave the bottom edge at y. An empty entry in order leaves a bar free.
+proc tail_array {name side ct_units cx_units y exit top nets order} {
+    global cap_gap bar_pitch stub_pitch
+
+    # Choose the rows
+    set cells [expr {$ct_units + $cx_units}]
+    set rows 0
+    foreach candidate {1 2 3 4} {
+        if {$cells % $candidate} continue
+        set span [expr {max(2 * $cells / $candidate, $candidate)}]
+        if {$rows == 0 || $span < $longest} {
+            set rows $candidate
+            set longest $span
+        }
+    }
+    set columns [expr {2 * $cells / $rows}]
+    set pattern [tail_pattern $ct_units $cx_units $rows]
+    set w [on_grid $side]
+    set pitch [expr {$w + 1.2 + $cap_gap}]
+    if {$rows * $stub_pitch + 1.6 > $w + 1.2} {
+        error "$name: $rows rows need units wider than $w um for their stubs"
+    }
+
+    # Place the units and the bottom plate tracks
+    set stubs {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set cx [expr {($column - ($columns - 1) / 2.0) * $pitch}]
+        set inward [expr {$cx < 0 ? 1 : -1}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set cy [expr {$y - $exit * (($w + 1.2) / 2.0 + $row * $pitch)}]
+            set x1 [on_grid [expr {$cx - $w / 2.0 - 0.6}]]
+            set y1 [on_grid [expr {$cy - $w / 2.0 - 0.6}]]
+            box values $x1 $y1 $x1 $y1
+            magic::gencell sg13g2::cap_cmim ${name}_${column}_$row w $w l $w
+            if {$row > 0} {
+                draw metal6 [expr {$cx - 2}] $cy [expr {$cx + 2}] [expr {$cy + $exit * $pitch}]
+            }
+            set xb [expr {$cx + $inward * ($rows / 2.0 - 1 - $row) * $stub_pitch}]
+            draw via4 [expr {$xb - 0.5}] [expr {$cy - 0.5}] [expr {$xb + 0.5}] [expr {$cy + 0.5}]
+            draw metal4 [expr {$xb - 0.5}] $cy [expr {$xb + 0.5}] [expr {$y + $exit * 8.0}]
+            draw via3 [expr {$xb - 0.5}] [expr {$y + $exit * 6.4}] [expr {$xb + 0.5}] [expr {$y + $exit * 7.8}]
+            lappend stubs [list [dict get $nets [lindex $pattern $row $column]] $xb]
+        }
+
+        # Take the top plates through TopMetal1 and TopVia1 down to Metal3
+        set cy [expr {$y - $exit * ($w + 1.2) / 2.0}]
+        set xt [expr {$cx + $inward * $rows / 2.0 * $stub_pitch}]
+        draw metal6 [expr {$xt - 1.3}] $cy [expr {$xt + 1.3}] [expr {$y + $exit * 4.0}]
+        draw via5 [expr {$xt - 0.8}] [expr {$y + $exit * 2.2}] [expr {$xt + 0.8}] [expr {$y + $exit * 3.4}]
+        draw metal5 [expr {$xt - 0.8}] [expr {$y + $exit * 2.2}] [expr {$xt + 0.8}] [expr {$y + $exit * 6.0}]
+        draw via4 [expr {$xt - 0.8}] [expr {$y + $exit * 4.4}] [expr {$xt + 0.8}] [expr {$y + $exit * 5.8}]
+        draw metal4 [expr {$xt - 0.8}] [expr {$y + $exit * 4.4}] [expr {$xt + 0.8}] [expr {$y + $exit * 8.0}]
+        draw via3 [expr {$xt - 0.8}] [expr {$y + $exit * 6.4}] [expr {$xt + 0.8}] [expr {$y + $exit * 7.8}]
+        lappend stubs [list $top $xt]
+    }
+
+    # Draw the bars, all as long as the outermost stubs
+    set reach [expr {($columns - 1) / 2.0 * $pitch + $rows / 2.0 * $stub_pitch + 0.8}]
+    set bars {}
+    set bar_y [expr {$y + $exit * 10.0}]
+    foreach net $order {
+        if {$net ne ""} {
+            dict set bars $net $bar_y
+            draw metal4 -$reach [expr {$bar_y - 0.7}] $reach [expr {$bar_y + 0.7}]
+        }
+        set bar_y [expr {$bar_y + $exit * $bar_pitch}]
+    }
+    set last [expr {$bar_y - $exit * $bar_pitch}]
+
+    # Run every stub to the last bar, so that all have one length
+    foreach stub $stubs {
+        lassign $stub net x
+        set end [dict get $bars $net]
+        draw metal3 [expr {$x - 0.5}] [expr {$y + $exit * 6.4}] [expr {$x + 0.5}] [expr {$last + $exit * 0.7}]
+        draw via3 [expr {$x - 0.5}] [expr {$end - 0.6}] [expr {$x + 0.5}] [expr {$end + 0.6}]
+    }
+
+    # Report the pattern, far row first, and each device's centroid
+    set area [expr {$w * $w}]
+    puts [format "%s array: %d units of %.3f x %.3f um in %d rows of %d, %.2f um2 per CT, %.2f um2 per CX" \
+        $name [expr {2 * $cells}] $w $w $rows $columns [expr {$ct_units * $area}] [expr {$cx_units * $area}]]
+    foreach row [lreverse $pattern] {
+        puts "$name row: [string map $nets $row]"
+    }
+    foreach role {A B C D} {
+        set sum_x 0.0
+        set sum_y 0.0
+        set count 0
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                if {[lindex $pattern $row $column] ne $role} continue
+                set sum_x [expr {$sum_x + ($column - ($columns - 1) / 2.0) * $pitch}]
+                set sum_y [expr {$sum_y + ($row - ($rows - 1) / 2.0) * $pitch}]
+                incr count
+            }
+        }
+        puts [format "%s centroid of the %s units: x %+.2f um, y %+.2f um" $name \
+            [dict get $nets $role] [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
+    }
+    return [dict create bars $bars edge [expr {$last + $exit * 0.7}] pitch $pitch reach $reach]
 }
 
 # Drop a trunk onto a channel bar
@@ -341,11 +583,13 @@ set y [expr {[dict get $mirrors top] + $row_gap + 0.8}]
 set pairs [fet_row pair pmos $pair [groups_of $quad $pair] $well_gap $y \
     {A {D D1 S TAIL G G1 gate top} B {D D2 S TAIL G G2 gate bottom}} {VDD D1 TAIL D2 VDD} TAIL VDD]
 
-# Draw the tail capacitors above the pair, stubs leaving downward
-set tail_order {G1 TAIL G2}
+# Draw CT and CX above the pair, stubs leaving downward. The input bars lie beyond the
+# gate bars, so that the gate trunks never pass under them, and two free bars keep INP's
+# bar away from G1's.
+set tail_order {INN INP {} {} G1 TAIL G2}
 set y [expr {[dict get $pairs top] + 0.8 + $row_gap + 10.0 + ([llength $tail_order] - 1) * $bar_pitch + 0.7}]
-set tail_caps [cap_array tail_cap $tail_cap_area $tail_cap_units $y -1 \
-    {Atop TAIL Btop TAIL Abottom G1 Bbottom G2} $tail_order]
+set tail_caps [tail_array tail_cap $tail_unit $tail_cap_units $neutral_cap_units $y -1 TAIL \
+    {A G1 B G2 C INN D INP} $tail_order]
 
 # Connect VSS
 foreach row [list $sinks $followers $mirrors_low $mirrors] {
@@ -373,6 +617,23 @@ foreach net {INN INP} side {top bottom} {
     set x [dict get $trunk_x $net]
     gate_tap $followers $side $net
     trunk $net $x [bar_tap $balance $net $x] [expr {[dict get $followers top] + 1.0}]
+}
+
+# Take the inputs up to CX along the sides of the cell, clear of every row and bar, so
+# that neither crosses G1 or G2 on the way
+set side_x 0.0
+foreach row [list $sinks $followers $mirrors_low $mirrors $pairs] {
+    set side_x [expr {max($side_x, -[dict get $row left] + 1.2, [dict get $row right] + 1.2)}]
+}
+set side_x [on_grid [expr {max($side_x, [dict get $balance reach], [dict get $tail_caps reach]) + $side_gap + 0.5}]]
+foreach net {INN INP} sign {-1 1} {
+    set x [expr {$sign * $side_x}]
+    foreach array [list $balance $tail_caps] {
+        set bar_y [dict get $array bars $net]
+        draw metal4 [expr {$sign * [dict get $array reach]}] [expr {$bar_y - 0.7}] \
+            [expr {$x + $sign * 0.5}] [expr {$bar_y + 0.7}]
+    }
+    trunk $net $x [bar_tap $balance $net $x] [bar_tap $tail_caps $net $x]
 }
 
 # Connect the drains of the pair and the mirror
