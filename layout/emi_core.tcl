@@ -57,39 +57,101 @@ proc half_width {net} {
 
 # Draw a row of finger groups centred on x = 0, with Metal2 straps across it. Each group
 # is {role fingers} with role A, B or dummy, and roles gives the nets and gate side of A and B.
+# A group given as {role fingers bare} gets no guard ring. Its well then ends 0.62 um past
+# the diffusion, except where a tie stripe beside the outer fingers widens it, on the side
+# away from x = 0 (on both sides for the middle group). The first group needs its ring.
 proc fet_row {name kind size groups gap y roles tracks tie {dummy_tie ""}} {
     if {$dummy_tie eq ""} {set dummy_tie $tie}
     set wf [expr {[dict get $size w] / double([dict get $size nf])}]
     set l [dict get $size l]
     set pitch [expr {$l + 0.38}]
 
-    set total [expr {$gap * ([llength $groups] - 1)}]
+    # Find each group's ties and width
+    set count [llength $groups]
+    set total [expr {$gap * ($count - 1)}]
+    set shapes {}
+    set index 0
     foreach group $groups {
-        set total [expr {$total + [lindex $group 1] * $pitch + 1.02}]
+        lassign $group role fingers bare
+        set sides {}
+        if {$bare eq "bare"} {
+            if {2 * $index + 1 <= $count} {lappend sides left}
+            if {2 * $index + 1 >= $count} {lappend sides right}
+            set span [expr {$fingers * $pitch + 1.54}]
+            set outer [expr {$span + 0.51 * [llength $sides]}]
+        } else {
+            set span [expr {$fingers * $pitch + 1.02}]
+            set outer $span
+        }
+        lappend shapes [list $span $outer $sides]
+        set total [expr {$total + $outer}]
+        incr index
     }
     set x [on_grid [expr {-$total / 2.0}]]
 
-    # Place the finger groups
+    # Place the finger groups, each bare one moved onto the ringed ones' centre line
     set placed {}
+    set tied {}
     set index 0
-    foreach group $groups {
-        lassign $group role fingers
+    foreach group $groups shape $shapes {
+        lassign $group role fingers bare
+        lassign $shape span outer sides
         box values $x $y $x $y
         magic::gencell sg13g2::sg13_hv_$kind ${name}_$index w $wf l $l nf $fingers \
-            guard 1 viasrc 0 viadrn 0 viagate 0
+            guard [expr {$bare ne "bare"}] viasrc 0 viadrn 0 viagate 0
         select cell ${name}_$index
-        lassign [instance list abutment] x1 y1 x2 y2
-        if {abs($x1 - $x) > 0.006 || abs($x2 - $x1 - $fingers * $pitch - 1.02) > 0.006} {
+        lassign [instance list abutment] a1 b1 a2 b2
+        if {$index == 0} {
+            if {$bare eq "bare"} {error "$name needs a ringed group first"}
+            set cy [expr {($b1 + $b2) / 2.0}]
+            lassign [list $b1 $b2] y1 y2
+        } elseif {$bare eq "bare"} {
+            move n [on_grid [expr {$cy - ($b1 + $b2) / 2.0}]]
+        }
+        set x1 [expr {"left" in $sides ? $x + 0.51 : $x}]
+        set x2 [expr {$x1 + $span}]
+
+        # Give a bare group its ties inside its own cell, where Magic derives the thick
+        # oxide of stripe and device together. A cell that the generator shares with an
+        # earlier group already has them, and is flipped if they face the other way.
+        if {$bare eq "bare"} {
+            set cell [instance list celldef]
+            set mirrored [string map {left right right left} $sides]
+            if {![dict exists $tied $cell]} {
+                if {"left" in $sides} {move e 0.51}
+                edit
+                foreach side $sides {
+                    set tx [expr {$side eq "left" ? $x1 + 0.26 : $x2 - 0.26}]
+                    draw hvnsubdiff [expr {$tx - 0.15}] [expr {$cy - $wf / 2.0}] \
+                        [expr {$tx + 0.15}] [expr {$cy + $wf / 2.0}]
+                    draw hvnsubdiffcont [expr {$tx - 0.08}] [expr {$cy - $wf / 2.0 + 0.07}] \
+                        [expr {$tx + 0.08}] [expr {$cy + $wf / 2.0 - 0.07}]
+                    draw metal1 [expr {$tx - 0.08}] [expr {$cy - $wf / 2.0}] \
+                        [expr {$tx + 0.08}] [expr {$cy + $wf / 2.0}]
+                    draw nwell [expr {$side eq "left" ? $x1 - 0.51 : $x2}] [expr {$cy - $wf / 2.0 - 0.62}] \
+                        [expr {$side eq "left" ? $x1 : $x2 + 0.51}] [expr {$cy + $wf / 2.0 + 0.62}]
+                }
+                select top cell
+                edit
+                dict set tied $cell $sides
+            } elseif {[dict get $tied $cell] eq $mirrored && $mirrored ne $sides} {
+                sideways
+            } elseif {[dict get $tied $cell] ne $sides} {
+                error "$name group $index shares a cell whose ties face another way"
+            }
+            select cell ${name}_$index
+            lassign [instance list abutment] a1 b1 a2 b2
+        }
+        if {abs($a1 - $x) > 0.006 || abs($a2 - $a1 - $outer) > 0.006} {
             error "$name group $index is not where it was planned"
         }
-        lappend placed [list $role $x1 $x2 $fingers ${name}_$index]
-        set x [on_grid [expr {$x2 + $gap}]]
+        lappend placed [list $role $x1 $x2 $fingers ${name}_$index $sides]
+        set x [on_grid [expr {$x + $outer + $gap}]]
         incr index
     }
     select clear
     set left [lindex $placed 0 1]
     set right [lindex $placed end 2]
-    set cy [expr {($y1 + $y2) / 2.0}]
     set pad [expr {$wf / 2.0 + 0.22}]
 
     # Draw the source and drain straps
@@ -105,12 +167,25 @@ proc fet_row {name kind size groups gap y roles tracks tie {dummy_tie ""}} {
         set top [expr {$top - $width - 0.6}]
     }
 
+    # Join the tie stripes of the bare groups to their strap
+    foreach group $placed {
+        lassign $group role x1 x2 fingers cell sides
+        foreach side $sides {
+            set tx [expr {$side eq "left" ? $x1 + 0.26 : $x2 - 0.26}]
+            foreach span [dict get $spans $tie] {
+                lassign [lower_half $span] v1 v2
+                draw metal1 [expr {$tx - 0.15}] $v1 [expr {$tx + 0.15}] $v2
+                draw via1 [expr {$tx - 0.1}] $v1 [expr {$tx + 0.1}] $v2
+            }
+        }
+    }
+
     # Tie the dummies and the guard rings
     set edges {}
     foreach group $placed {
-        lassign $group role x1 x2
+        lassign $group role x1 x2 fingers cell sides
         set net [expr {$role eq "dummy" ? $dummy_tie : $tie}]
-        lappend edges [list $x1 $net] [list $x2 $net]
+        if {$sides eq ""} {lappend edges [list $x1 $net] [list $x2 $net]}
         if {$role eq "dummy"} {
             draw metal1 $x1 $y1 $x2 $y2
             foreach span [dict get $spans $net] {
@@ -538,7 +613,8 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 proc groups_of {template size} {
-    return [string map [list half [expr {[dict get $size nf] / 2}]] $template]
+    set fingers [dict get $size nf]
+    return [string map [list half [expr {$fingers / 2}] full $fingers] $template]
 }
 
 # Start the cell
@@ -577,10 +653,14 @@ set y [expr {[dict get $mirrors_low top] + $row_gap}]
 set mirrors [fet_row mirror_high nmos $mirror [groups_of {{dummy 1} {A half} {B half} {dummy 1}} $mirror] \
     0 $y $mirror_roles {D1 VSS D2} VSS]
 
-# Draw the pair, each half in a well of its own, with a dummy well at each end. The
-# dummy wells sit on VDD, because on TAIL their junction would add to CW.
+# Draw the pair as A B A, MP1's halves outside in wells of their own and MP2 whole in
+# one well between them, with a dummy well at each end. The edge of the wells on TAIL
+# carries most of CW, so there are three of them, with no guard ring and a tie stripe
+# only on the outer sides. The dummy wells sit on VDD, because on TAIL their junction
+# would add to CW.
+set pair_groups {{dummy 1} {A half bare} {B full bare} {A half bare} {dummy 1}}
 set y [expr {[dict get $mirrors top] + $row_gap + 0.8}]
-set pairs [fet_row pair pmos $pair [groups_of $quad $pair] $well_gap $y \
+set pairs [fet_row pair pmos $pair [groups_of $pair_groups $pair] $well_gap $y \
     {A {D D1 S TAIL G G1 gate top} B {D D2 S TAIL G G2 gate bottom}} {VDD D1 TAIL D2 VDD} TAIL VDD]
 
 # Draw CT and CX above the pair, stubs leaving downward. The input bars lie beyond the
@@ -686,7 +766,7 @@ set y [dict get $sinks gates top]
 set x [expr {[dict get $sinks left] + 0.5}]
 pin NS metal2 $x [expr {$y - 0.15}] [expr {$x + 1.0}] [expr {$y + 0.15}]
 
-# Measure the pair wells on TAIL, as drawn by the generator
+# Measure the pair wells on TAIL, as drawn in each device's cell
 set area 0.0
 set perimeter 0.0
 foreach group [dict get $pairs groups] {

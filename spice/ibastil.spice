@@ -2,14 +2,14 @@
 
 * pair n-wells to substrate, estimate
 * Neither the MOS models nor Magic's extraction carry this junction, so it is
-* added here. The four drawn wells on TAIL have 1025 um2 and 257 um (make
+* added here. The three drawn wells on TAIL have 881 um2 and 206 um (make
 * layout prints them). The kit models no plain n-well junction, so the figures
 * are those of its isolation-box n-well to substrate diode (ddnwpsub in the
 * kit's diode models) at zero bias, 0.0701 fF/um2 and 0.4713 fF/um, which
-* gives 193 fF.
+* gives 159 fF.
 * Reverse bias lowers this to about 0.6 times, and a plain well's bottom may
 * be up to twice as heavy, so CW is known to within 0.5 to 2 times.
-.param c_well=193f
+.param c_well=159f
 
 .subckt ibastil VDD VSS INP INN OUT IBIAS EN
 
