@@ -154,7 +154,7 @@ and the follower's balances from them with scipy's root finding.
 | Fault | Planted in | Caught by |
 |---|---|---|
 | stuck_beta_multiplier: the start-up injector's drain on NS | `cells/bias_gen_sch.py` | startup |
-| cw_unit_slip: CW typed as 193p for 193f | `spice/ibastil.spice` | emi_100mhz (103.7 mV at tt against 50 mV) |
+| cw_unit_slip: CW typed as 159p for 159f | `spice/ibastil.spice` | emi_100mhz (103.7 mV at tt against 50 mV) |
 | swapped_pair_drains: MP1 and MP2 drains swapped in the drawn core | `layout/emi_core.tcl` | LVS in `signoff/emi_core.toml` |
 
 The CW slip holds TAIL at ground for the interferer. In the model bench at tt
