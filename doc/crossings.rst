@@ -26,7 +26,9 @@ Target                     Runs
 The EMI benches in the runs recorded here still started from a supply ramp
 and waited 4 us before the interferer. They now start from the operating
 point (Design notes, "EMI benches spent their time starting up"), which gave
-the same offsets at tt to 0.01 mV.
+the same offsets at tt to 0.01 mV. The records also predate the capacitors
+from the input pins to TAIL (CX) and the tighter pair wells (CW 159 fF), so
+they describe the earlier core and are to be run again.
 
 The live gates of the benches know the sink current of the four sign-off
 corners only. At a crossing they accept any sink current from 40 to 160 uA,

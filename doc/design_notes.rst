@@ -237,6 +237,20 @@ four corners) gave 0.38, 0.88, 2.63 and 0.49 mV at 100 MHz and 0.05, 0.31,
 800 mV, a phase margin of 70.8 deg worst and a model agreement of 0.05 to
 0.37 dB. It costs pin amplitude: INP receives 302 mV of 400 at 800 MHz at tt
 (362 mV without). The model on the trial's own parameter sets prefers CX at
-6 units (1.51 pF) with CG at 4 units. These capacitors are not yet drawn in
-the core, so every row still runs on the core without them, and the stretch
-ratio stays missed.
+6 units (1.51 pF) with CG at 4 units. CX was then drawn at 1.25 pF (next
+entry), and CG is not drawn yet.
+
+The first drawn CX and the tighter pair wells
+---------------------------------------------
+
+CX1 and CX2 were drawn at 1.25 pF each (5 units of the CT unit) in one
+common-centroid array with CT1 and CT2, all top plates on TAIL and the bottom
+plates on G1, G2, INN and INP, with INN and INP taken up the sides of the core
+so that they cross neither G1 nor G2. MP2 now sits in one well, and the three
+pair wells on TAIL have no guard ring but an n-tap stripe on their outer
+sides, which takes them from 1025 to 881 um2 and from 257 to 206 um, and CW
+from 193 to 159 fF. ``signoff sim`` of emi_100mhz and emi_800mhz at tt on the
+extracted core gave 2.42 and 2.20 mV (10.0 and 8.40 mV before), with 339 mV
+reaching INP at 800 MHz. The cell grew from 157.5 um by 279.6 um to 157.5 um
+by 322.2 um, and DRC, LVS and the project's rule measurement pass. CG and the
+model's unit counts (CX at 6 to 8 units, CG at 4) are still to be drawn.

@@ -263,9 +263,9 @@ Review of the drawn core and the model
 
 The landed drawn core, model and datasheet were read and partly rerun, and
 one further reviewer read the plan for the tail's balance. The figures in the
-failing cases come from those runs. The fixes that change the circuit (CX and
-CG) are sized and tried in the SPICE level but are not drawn yet, so their
-rows are open.
+failing cases come from those runs. CX is drawn at 1.25 pF. CG and the
+model's unit counts are sized and tried in the SPICE level but not drawn, so
+their rows are open.
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +280,10 @@ rows are open.
      - TAIL follows the gates' mean to only 0.91 at 100 and 800 MHz, so the
        pair converts the common mode (10.0 mV at 100 MHz, tt).
      - high
-     - Open. CX from each pin to TAIL with CG from each G to VSS, sized by
-       the model and tried on the extracted core (2.63 mV worst), not drawn.
+     - CX from each pin to TAIL, drawn at 1.25 pF, takes hc to 0.97 and the
+       worst EMI offset to 2.72 mV (sign-off run of the README). CG from each
+       G to VSS with CX at 6 to 8 units is sized by the model and tried
+       (2.63 mV worst, more margin against CW), not drawn.
      - hc_ac and hc_eq printed by the model bench; the trial runs in Design
        notes
    * - V2
@@ -301,7 +303,7 @@ rows are open.
      - The crossings, mismatch and CW runs predate the benches' start from
        the operating point.
      - medium
-     - Open. They are to be run again once CX and CG are drawn.
+     - Open. They are to be run again on the core with CX.
      - ``make crossings``, ``make emi-mismatch``, ``make cw-sensitivity``
    * - V5
      - The model could not size what it explains.

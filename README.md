@@ -7,7 +7,7 @@ followers. A MIM capacitor across each follower (CB) matches the follower's
 capacitive divider to its transconductance divider, and a MIM from each pair
 gate to the tail (CT) makes the tail follow the mean of the two gates. A 400 mV
 interferer on the input pin then shifts the output of the unity-gain follower
-by about 10 mV at most, against a limit of 50 mV. The second stage is a class-A
+by about 2.7 mV at most, against a limit of 50 mV. The second stage is a class-A
 NMOS common-source stage with a PMOS current-source load and RC Miller
 compensation. The input stage (emi_core) is drawn in Magic, and every row is
 simulated on its extracted layout.
@@ -58,47 +58,56 @@ with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
 
 | Row | Limit | Typical | Worst | Worst at | Bench |
 |---|---|---|---|---|---|
-| EMI offset, 400 mV, 3 MHz | at most 50 mV | 0.78 mV | 1.04 mV | ff_hot | emi_3mhz |
-| EMI offset, 400 mV, 100 MHz | at most 50 mV | 10.0 mV | 10.0 mV | tt | emi_100mhz |
-| EMI offset, 400 mV, 800 MHz | at most 50 mV | 8.40 mV | 8.40 mV | tt | emi_800mhz |
-| EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 36.5 mV | 39.6 mV | ff_hot | emi_800mv |
-| Worst EMI offset over the conventional pair's (stretch, missed) | at most 0.333 | 0.392 | 0.442 | ff_hot | emi_compare |
+| EMI offset, 400 mV, 3 MHz | at most 50 mV | 0.20 mV | 0.54 mV | ss_hot | emi_3mhz |
+| EMI offset, 400 mV, 100 MHz | at most 50 mV | 2.42 mV | 2.72 mV | ff_hot | emi_100mhz |
+| EMI offset, 400 mV, 800 MHz | at most 50 mV | 2.20 mV | 2.71 mV | ff_hot | emi_800mhz |
+| EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 24.5 mV | 34.8 mV | ss_hot | emi_800mv |
+| Worst EMI offset over the conventional pair's (stretch) | at most 0.333 | 0.106 | 0.147 | ff_hot | emi_compare |
 | Input noise at 100 kHz | at most 25 nV/rtHz | 14.7 nV/rtHz | 19.4 nV/rtHz | ss_hot | noise |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV | 0.98 mV | | tt only | offset |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV | 0.86 mV | | tt only | offset |
 | Open-loop DC gain, rated load | at least 65 dB | 74.4 dB | 69.9 dB | ss_hot | loopgain |
-| Gain-bandwidth | at least 4 MHz | 9.95 MHz | 6.74 MHz | ss_hot | loopgain |
-| Follower phase margin | at least 55 deg | 83.4 deg | 71.3 deg | ff_hot | loopgain |
+| Gain-bandwidth | at least 4 MHz | 9.70 MHz | 6.58 MHz | ss_hot | loopgain |
+| Follower phase margin | at least 55 deg | 84.3 deg | 71.9 deg | ff_hot | loopgain |
 | Supply current | at most 1.0 mA | 0.798 mA | | tt only | supply |
 | Least saturation margin, input stage | at least 0 mV | 604 mV | 405 mV | ss_hot | headroom |
 | Follower tracking error, 10 kHz | at most 5 mV | 0.28 mV | 0.43 mV | ss_hot | follower |
 | Start-up after a 1 us or 1 ms ramp | at most 20 us | 0.74 us | 1.21 us | ss_hot, 1 us | startup |
-| CT residual (reported) | none | 0.77 % | -16.0 % | ss_hot | ct_balance |
-| Core follower flatness, 800 MHz over 1 MHz (emi_core alone) | 1.05 to 1.2 | 1.092 | 1.078, 1.126 | ff_hot, ss_hot | core_flatness |
-| Model against transistors, 200 mV at 100 MHz | at most 3 dB | 0.25 dB | 0.34 dB | ss_cold | model |
+| CT residual in the follower drive (reported) | none | -45.8 % | -55.0 % | ss_hot | ct_balance |
+| Input capacitance at 800 MHz (reported) | none | 2.36 pF | 2.47 pF | ss_hot | input_cap |
+| Pin amplitude at 800 MHz over the generator's (reported) | none | 0.850 | 0.840 | ss_hot | input_cap |
+| Phase margin, gain of 2 with 100 kOhm feedback (reported) | none | 24.6 deg | 21.6 deg | ff_hot | gain2 |
+| Core follower flatness, 800 MHz over 1 MHz (emi_core alone) | 1.05 to 1.2 | 1.103 | 1.089, 1.137 | ff_hot, ss_hot | core_flatness |
+| Model against transistors, 200 mV at 100 MHz | at most 3 dB | 0.34 dB | 1.06 dB | ss_cold | model |
 
 The drawn core passes the kit's DRC with no error and matches its schematic
 in LVS (`signoff/emi_core.toml`, which ends in SIGNOFF PASS). It measures
-157.5 um by 279.6 um. The project's own measurement of LU.b and of the
+157.5 um by 322.2 um. The project's own measurement of LU.b and of the
 wide-metal spacing rules finds the farthest N+ area 7.4 um from a substrate
 tie and no violation (`layout/rule_check.py` in `make check`).
 
-The ratio to the conventional pair is a stretch row and is missed on the
-extracted core (0.44 at ff_hot against 0.333, 0.17 to 0.44 over the corners).
+A cap_cmim from each input pin to TAIL (CX1 from INN, CX2 from INP, 1.25 pF
+each, bottom plates on the pins) supplies the charge that TAIL's own load
+would otherwise take from the gates, so TAIL follows the gates' mean to 0.97
+at 100 MHz (hc in the model bench, 0.91 without CX). The pair wells were
+also tightened (CW 159 fF, from 193 fF). The ratio to the conventional pair,
+a stretch row, is now met at every corner (0.025 to 0.147 against 0.333).
 The conventional pair is a schematic with the core's pair, mirror and dummy
 sizes, the same dummy wells on VDD and the same CW, and
 `tests/test_conv_pair.py` holds the two netlists equal. Normalized to each
-amplifier's pin amplitude squared (ratio_pin) it is 0.18 to 0.44. These ratios
-come from `signoff sim signoff/ibastil.toml emi_compare` at the four corners
-on the commit that gave the pair equal sizes. The cause is TAIL's own load,
-which keeps TAIL at 0.91 of the gates' mean. The model's equations size a
-fix (capacitors from the pins to TAIL and from the gates to VSS) that brought
-the worst offset to 2.63 mV in a trial on the extracted core, and the Design
-notes record it. It is not drawn yet, so `signoff/pending` lists the row with
-its best figure. CW, the pair wells' junction, is an estimate from the drawn
-wells (193 fF), because neither the kit's models nor Magic's extraction carry
-it. Halving or doubling it moves the 100 MHz offset at tt from 10.0 mV to 7.5
-or 14.7 mV (`make cw-sensitivity` on the extracted core, recorded in the
-Crossings document).
+amplifier's pin amplitude squared (ratio_pin) the ratio is 0.034 to 0.187,
+because CX loads the pin: INP receives 0.84 to 0.86 of the generator's
+amplitude at 800 MHz, against 0.98 for the conventional pair. CW is an
+estimate from the drawn wells, because neither the kit's models nor Magic's
+extraction carry it. Its sensitivity was recorded on the core before CX
+(`make cw-sensitivity`, Crossings document) and is still to be run again.
+
+The model's equations also size a further step, a capacitor from each G to
+VSS (CG) with CX at 6 to 8 units, which brought the worst offset to 2.63 mV on
+a trial with more margin against CW (Design notes). It is not drawn. In a
+gain of 2 with 100 kOhm feedback the input capacitance (2.4 to 3.2 pF) and
+the 50 kOhm of the divider leave a phase margin of only 21.6 to 27.5 deg, so
+you should put a capacitor of a few pF across the feedback resistor or use
+lower resistances. That remedy has not been simulated here.
 
 The datasheet (`doc/datasheet.rst`) gives the electrical characteristics
 over the four corners and the main curves, for you as the integrator.
@@ -120,18 +129,19 @@ runs a 200 mV, 100 MHz transient of the whole amplifier, which must settle to
 
 | Corner | Pair | Mirror | Follower | Output stage | Model | Transistors | Agreement | A^2 law holds to |
 |---|---|---|---|---|---|---|---|---|
-| tt | -2.48 mV | -0.01 mV | +0.24 mV | -0.03 mV | -2.28 mV | -2.35 mV | 0.25 dB | 611 mV |
-| ss_cold | -2.77 mV | -0.01 mV | +0.74 mV | -0.05 mV | -2.09 mV | -2.18 mV | 0.34 dB | 438 mV |
-| ss_hot | -2.14 mV | -0.01 mV | +1.15 mV | -0.02 mV | -1.02 mV | -1.03 mV | 0.08 dB | 458 mV |
-| ff_hot | -2.14 mV | -0.01 mV | +0.02 mV | -0.02 mV | -2.14 mV | -2.19 mV | 0.18 dB | 888 mV |
+| tt | -0.71 mV | -0.01 mV | +0.17 mV | -0.02 mV | -0.57 mV | -0.59 mV | 0.34 dB | 772 mV |
+| ss_cold | -0.81 mV | -0.01 mV | +0.70 mV | -0.04 mV | -0.16 mV | -0.18 mV | 1.06 dB | 455 mV |
+| ss_hot | -0.56 mV | -0.01 mV | +1.13 mV | -0.02 mV | +0.55 mV | +0.56 mV | 0.13 dB | 480 mV |
+| ff_hot | -0.58 mV | -0.01 mV | -0.05 mV | -0.01 mV | -0.65 mV | -0.67 mV | 0.26 dB | 931 mV |
 
-The pair term is the sum of MP1 (+5.5 mV at tt) and MP2 (-8.0 mV), and the
-follower term of MF1 (-0.9 mV) and MF2 (+1.2 mV), so the terms cancel in part
-and each must be right to a few percent. The last column is the generator
+The pair and follower terms are each the sum of two devices of opposite
+sign, so the terms cancel in part and each must be right to a few percent.
+At ss_cold the total comes within 0.2 mV of zero, where the agreement rests
+on the model's absolute error (0.02 mV) and the transient's settling. The last column is the generator
 amplitude at 100 MHz where the devices' currents, averaged over one period of
 their drive, leave the A^2 law by 10 % of the terms' summed magnitude. The
 same run gives an offset sigma of 0.954 mV at tt from the kit's mismatch
-figures (0.979 mV from the 30 samples of the offset bench) and an input noise
+figures (0.861 mV from the 30 samples of the offset bench) and an input noise
 of 14.9 nV/rtHz at tt and 19.7 nV/rtHz at ss_hot (14.7 and 19.4 nV/rtHz from
 the noise bench). All figures of this section are from the model bench of
 the same run. The model's columns come from the model, whose parameters are
@@ -145,8 +155,8 @@ through 50 Ohm and INN, OUT, D1, D2, NS and PB held at their AC-run phasors
 (`model/smallsignal.py`). The model bench prints H_F and hc at 100 and
 800 MHz from the AC runs (`hf_ac_100mhz`, `hc_ac_100mhz`) and from these
 equations (`hf_eq_100mhz`, `hc_eq_100mhz`). In `signoff sim` of the model
-bench at the four corners on the extracted core they agree within 0.70 % for
-H_F and 0.49 % for hc. `model/balance.py` sizes the capacitors of the tail's
+bench at the four corners on the extracted core they agree within 0.66 % for
+H_F and 0.34 % for hc (the run that the last section names). `model/balance.py` sizes the capacitors of the tail's
 and the follower's balances from them with scipy's root finding.
 
 ## Planted faults
@@ -225,8 +235,8 @@ Crossings and Design notes documents under `doc/`.
 checks that ngspice, xschem, Magic, signoff and the kit are there, prints the
 pending list and runs `make check`, which netlists the cells, draws and
 measures the core, runs the tests and runs `signoff run` on both
-configurations. On a clean clone with an empty HOME it took 5 min 23 s on
-8 cores on 2026-12-24, of which `make check` took 318 s, within the
+configurations. On a clean clone with an empty HOME it took 3 min 51 s on
+8 cores on 2026-12-24, of which `make check` took 228 s, within the
 20 minutes that a whole sign-off run may take. The results above are from
 that run, and the model's figures from its model bench.
 
