@@ -351,3 +351,66 @@ their rows are open.
      - medium
      - Not taken. The followers keep their bias.
      - noise at ss_hot; ``make crossings``
+
+One reviewer on the plan for CG
+-------------------------------
+
+One reviewer who had no part in the plan read the CX and CG change against
+the specification and the trial's parameter sets, by hand and with small
+calculations, without simulating. Its findings stand as open items for the
+step that draws CG.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - With CG doing the balancing, the held-TAIL residual would read about
+       +46 % at tt, so the specification's CT balance no longer reads as
+       written.
+     - high
+     - Open. CG is to be named as the part of CT that goes to VSS, and the
+       residual is already reported in the follower drive.
+     - ct_balance
+   * - X2
+     - A flat G2 does not remove the follower term: MF1 carries -3.79 mV at
+       tt with CG, and the total relies on an over-neutralized tail that
+       moves with CW (-3.60 mV at ss_cold with CW doubled).
+     - medium
+     - Open. Size CG and CX together on the total, and print MF1 and MF2
+       apart (the model bench prints every device).
+     - the model bench; ``make cw-sensitivity``
+   * - X3
+     - In a gain of 2 with 100 kOhm feedback the phase margin is about
+       20 deg.
+     - medium
+     - Reported (21.6 to 27.5 deg with CX at 1.25 pF). The README advises a
+       feedback capacitor or lower resistances. Not simulated.
+     - gain2
+   * - X4
+     - CX at 6 units goes against the sizing's own worst-case criterion
+       (3.60 mV against 2.58 mV at 7 units and 3.04 mV at 8) and has no
+       transistor run.
+     - low
+     - Open. The count is to be taken from the worst case and run on the
+       transistors.
+     - emi rows at every corner
+   * - X5
+     - The followers' gate resistance moves the 800 MHz balance (tt from
+       -0.93 to +1.21 mV) while abs(H_F) moves 0.2 %.
+     - low
+     - Open. The model's second derivatives are to be taken at the internal
+       gate, and the gate fingers strapped at both ends.
+     - the model bench at 800 MHz
+   * - X6
+     - The plan's INP capacitance budget (1.5 pF, 10 % loss at 800 MHz) is
+       broken (2.36 pF and 15 % at tt with CX at 1.25 pF).
+     - low
+     - The pin amplitude and the input capacitance are reported, and the
+       ratio is also normalized to the pin amplitude. The budget is not met.
+     - input_cap; emi_compare's ratio_pin
