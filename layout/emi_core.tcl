@@ -279,6 +279,29 @@ proc gate_tap {row side net} {
 # edges and neighbours. Each column's plates leave one edge through Metal3 stubs to
 # Metal4 bars, one per net, in the given order outward. With exit 1 the stubs leave the
 # top edge at y, with exit -1 the bottom edge.
+# Draw one Metal4 bar a net in order (an empty name leaves a free track), then run every
+# stub to the last bar so that all have one length. Returns the bars and the last bar's y.
+proc channel {stubs order y exit reach} {
+    global bar_pitch
+    set bars {}
+    set bar_y [expr {$y + $exit * 10.0}]
+    foreach net $order {
+        if {$net ne ""} {
+            dict set bars $net $bar_y
+            draw metal4 -$reach [expr {$bar_y - 0.7}] $reach [expr {$bar_y + 0.7}]
+        }
+        set bar_y [expr {$bar_y + $exit * $bar_pitch}]
+    }
+    set last [expr {$bar_y - $exit * $bar_pitch}]
+    foreach stub $stubs {
+        lassign $stub net x
+        set end [dict get $bars $net]
+        draw metal3 [expr {$x - 0.5}] [expr {$y + $exit * 6.4}] [expr {$x + 0.5}] [expr {$last + $exit * 0.7}]
+        draw via3 [expr {$x - 0.5}] [expr {$end - 0.6}] [expr {$x + 0.5}] [expr {$end + 0.6}]
+    }
+    return [list $bars $last]
+}
+
 proc cap_array {name area units y exit nets order} {
     global cap_gap bar_pitch
     set pattern {A B B A B A A B}
@@ -334,22 +357,7 @@ proc cap_array {name area units y exit nets order} {
 
     # Draw the bars, all as long as the outermost stubs
     set reach [expr {($columns - 1) / 2.0 * $pitch_x + 3.5}]
-    set bars {}
-    set bar_y [expr {$y + $exit * 10.0}]
-    foreach net $order {
-        dict set bars $net $bar_y
-        draw metal4 -$reach [expr {$bar_y - 0.7}] $reach [expr {$bar_y + 0.7}]
-        set bar_y [expr {$bar_y + $exit * $bar_pitch}]
-    }
-    set last [expr {$bar_y - $exit * $bar_pitch}]
-
-    # Run every stub to the last bar, so that all have one length
-    foreach stub $stubs {
-        lassign $stub net x
-        set end [dict get $bars $net]
-        draw metal3 [expr {$x - 0.5}] [expr {$y + $exit * 6.4}] [expr {$x + 0.5}] [expr {$last + $exit * 0.7}]
-        draw via3 [expr {$x - 0.5}] [expr {$end - 0.6}] [expr {$x + 0.5}] [expr {$end + 0.6}]
-    }
+    lassign [channel $stubs $order $y $exit $reach] bars last
 
     puts [format "%s array: %d units of %.3f x %.3f um, %.2f um2 per device" $name \
         [expr {2 * $units}] $w $l [expr {$units * $w * $l}]]
@@ -548,24 +556,7 @@ proc tail_array {name side ct_units cx_units y exit top nets order} {
 
     # Draw the bars, all as long as the outermost stubs
     set reach [expr {($columns - 1) / 2.0 * $pitch + $rows / 2.0 * $stub_pitch + 0.8}]
-    set bars {}
-    set bar_y [expr {$y + $exit * 10.0}]
-    foreach net $order {
-        if {$net ne ""} {
-            dict set bars $net $bar_y
-            draw metal4 -$reach [expr {$bar_y - 0.7}] $reach [expr {$bar_y + 0.7}]
-        }
-        set bar_y [expr {$bar_y + $exit * $bar_pitch}]
-    }
-    set last [expr {$bar_y - $exit * $bar_pitch}]
-
-    # Run every stub to the last bar, so that all have one length
-    foreach stub $stubs {
-        lassign $stub net x
-        set end [dict get $bars $net]
-        draw metal3 [expr {$x - 0.5}] [expr {$y + $exit * 6.4}] [expr {$x + 0.5}] [expr {$last + $exit * 0.7}]
-        draw via3 [expr {$x - 0.5}] [expr {$end - 0.6}] [expr {$x + 0.5}] [expr {$end + 0.6}]
-    }
+    lassign [channel $stubs $order $y $exit $reach] bars last
 
     # Report the pattern, far row first, and each device's centroid
     set area [expr {$w * $w}]
