@@ -68,14 +68,18 @@ def read_values(path):
     return values
 
 
-def read_limits(path):
+def spec_rows(path, kind):
     path = Path(path)
     try:
-        rows = tomllib.loads(path.read_text()).get("spec", [])
+        return tomllib.loads(path.read_text()).get("spec", [])
     except FileNotFoundError:
-        raise TableError(f"{path}: no limits file") from None
+        raise TableError(f"{path}: no {kind} file") from None
     except tomllib.TOMLDecodeError as error:
         raise TableError(f"{path}: garbled ({error})") from None
+
+
+def read_limits(path):
+    rows = spec_rows(path, "limits")
     if not rows:
         raise TableError(f"{path}: no [[spec]] rows")
     return rows
@@ -83,14 +87,7 @@ def read_limits(path):
 
 def project_rows(path):
     # Take the named rows from the configuration's own [[spec]] entries
-    path = Path(path)
-    try:
-        rows = tomllib.loads(path.read_text()).get("spec", [])
-    except FileNotFoundError:
-        raise TableError(f"{path}: no configuration file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: garbled ({error})") from None
-    found = {row.get("name"): row for row in rows}
+    found = {row.get("name"): row for row in spec_rows(path, "configuration")}
     missing = [name for name in PROJECT_ROWS if name not in found]
     if missing:
         raise TableError(f"{path}: no [[spec]] row {', '.join(missing)}")

@@ -74,28 +74,16 @@ def test_sources_follow_the_run_folders():
     assert rows["model_agreement"]["Corners"] == "not measured, pending"
 
 
-def test_missing_row_is_named():
-    print("values with the noise row left out")
-    with pytest.raises(TableError, match=r"row noise_100khz: figure noise\.en_nv is absent"):
-        build(CASES / "missing_row.csv", LIMITS, PENDING, CONFIG, runs=GOOD)
-
-
-def test_missing_corner_is_named():
-    print("values with dc_gain at ff_hot left out")
-    with pytest.raises(TableError, match=r"row dc_gain: figure loopgain\.gain_db is absent at ff_hot"):
-        build(CASES / "missing_corner.csv", LIMITS, PENDING, CONFIG, runs=GOOD)
-
-
-def test_missing_reported_row_is_named():
-    print("values with the gain-of-2 phase margin left out")
-    with pytest.raises(TableError, match=r"row gain2_phase_margin: figure gain2\.gain2_pm_deg is absent from"):
-        build(CASES / "missing_reported_row.csv", LIMITS, PENDING, CONFIG, runs=GOOD)
-
-
-def test_missing_reported_corner_is_named():
-    print("values with the gain-of-2 phase margin at ss_hot left out")
-    with pytest.raises(TableError, match=r"row gain2_phase_margin: figure gain2\.gain2_pm_deg is absent at ss_hot"):
-        build(CASES / "missing_corner_reported.csv", LIMITS, PENDING, CONFIG, runs=GOOD)
+@pytest.mark.parametrize("case, message", [
+    ("missing_row.csv", r"row noise_100khz: figure noise\.en_nv is absent"),
+    ("missing_corner.csv", r"row dc_gain: figure loopgain\.gain_db is absent at ff_hot"),
+    ("missing_reported_row.csv", r"row gain2_phase_margin: figure gain2\.gain2_pm_deg is absent from"),
+    ("missing_corner_reported.csv", r"row gain2_phase_margin: figure gain2\.gain2_pm_deg is absent at ss_hot"),
+])
+def test_missing_figure_is_named(case, message):
+    print(f"values of {case}")
+    with pytest.raises(TableError, match=message):
+        build(CASES / case, LIMITS, PENDING, CONFIG, runs=GOOD)
 
 
 def test_configuration_without_a_reported_row_fails(tmp_path):
