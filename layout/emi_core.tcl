@@ -7,14 +7,17 @@ set pair     {w 150 l 2 nf 10}
 set mirror   {w 140 l 8 nf 10}
 
 # Set the MIM capacitors. CB is balance_area um2 per device in balance_units equal units
-# (a multiple of four). CT and CX share one array of square units tail_unit um on a side,
-# tail_cap_units per CT and neutral_cap_units per CX. The schematic's w and l must give
-# the same area per device, because LVS compares them.
+# and CG gate_cap_area um2 in gate_cap_units, both multiples of four. CT and CX share one
+# array of square units tail_unit um on a side, tail_cap_units per CT and
+# neutral_cap_units per CX. The schematic's w and l must give the same area per device,
+# because LVS compares them.
 set balance_area [expr {80.0 * 84.0}]
 set balance_units 24
+set gate_cap_area [expr {4 * 13.65 * 13.65}]
+set gate_cap_units 4
 set tail_unit 12.9
 set tail_cap_units 4
-set neutral_cap_units 5
+set neutral_cap_units 6
 
 # Set the spacings
 set row_gap 3.0
@@ -23,6 +26,10 @@ set cap_gap 2.0
 set bar_pitch 2.6
 set stub_pitch 2.6
 set side_gap 1.0
+
+# Space CG's columns wider than the other arrays', so that its innermost stubs clear the
+# INN and INP trunks
+set gate_cap_gap 3.0
 
 # Place the Metal3 trunks
 set trunk_x {VSS 0 G1 -2.25 G2 2.25 INN -4.25 INP 4.25 D1 -12 D2 12}
@@ -274,11 +281,6 @@ proc gate_tap {row side net} {
     return [expr {$edge + $sign * 0.85}]
 }
 
-# Draw an array of equal cap_cmim units in columns A B B A B A A B. The pattern is common
-# centroid, and its mirror image about x = 0 swaps A and B, so both devices see the same
-# edges and neighbours. Each column's plates leave one edge through Metal3 stubs to
-# Metal4 bars, one per net, in the given order outward. With exit 1 the stubs leave the
-# top edge at y, with exit -1 the bottom edge.
 # Draw one Metal4 bar a net in order (an empty name leaves a free track), then run every
 # stub to the last bar so that all have one length. Returns the bars and the last bar's y.
 proc channel {stubs order y exit reach} {
@@ -302,8 +304,15 @@ proc channel {stubs order y exit reach} {
     return [list $bars $last]
 }
 
-proc cap_array {name area units y exit nets order} {
+# Draw an array of equal cap_cmim units in columns A B B A B A A B. The pattern is common
+# centroid, and its mirror image about x = 0 swaps A and B, so both devices see the same
+# edges and neighbours. Each column's plates leave one edge through Metal3 stubs to
+# Metal4 bars, one per net, in the given order outward. With exit 1 the stubs leave the
+# top edge at y, with exit -1 the bottom edge. The gap between columns is cap_gap unless
+# one is given.
+proc cap_array {name area units y exit nets order {gap ""}} {
     global cap_gap bar_pitch
+    if {$gap eq ""} {set gap $cap_gap}
     set pattern {A B B A B A A B}
     set columns [llength $pattern]
     if {(2 * $units) % $columns} {
@@ -313,7 +322,7 @@ proc cap_array {name area units y exit nets order} {
     set unit [expr {$area / $units}]
     set w [on_grid [expr {sqrt($unit)}]]
     set l [on_grid [expr {$unit / $w}]]
-    set pitch_x [expr {$w + 1.2 + $cap_gap}]
+    set pitch_x [expr {$w + 1.2 + $gap}]
     set pitch_y [expr {$l + 1.2 + $cap_gap}]
 
     # Place the units and join each column
@@ -359,9 +368,22 @@ proc cap_array {name area units y exit nets order} {
     set reach [expr {($columns - 1) / 2.0 * $pitch_x + 3.5}]
     lassign [channel $stubs $order $y $exit $reach] bars last
 
+    # Report the array and each device's centroid
     puts [format "%s array: %d units of %.3f x %.3f um, %.2f um2 per device" $name \
         [expr {2 * $units}] $w $l [expr {$units * $w * $l}]]
-    return [dict create bars $bars edge [expr {$last + $exit * 0.7}] pitch $pitch_x reach $reach]
+    foreach role {A B} {
+        set sum 0.0
+        set column 0
+        foreach other $pattern {
+            if {$other eq $role} {set sum [expr {$sum + ($column - ($columns - 1) / 2.0) * $pitch_x}]}
+            incr column
+        }
+        puts [format "%s centroid of the %s units: x %+.2f um" $name [dict get $nets ${role}top] \
+            [expr {$sum / ($columns / 2)}]]
+    }
+    set far [expr {$y - $exit * ($l + 1.2 + ($rows - 1) * $pitch_y)}]
+    return [dict create bars $bars edge [expr {$last + $exit * 0.7}] far $far pitch $pitch_x \
+        reach $reach]
 }
 
 # Pick the list of all k-element subsets of items, in order
@@ -621,12 +643,20 @@ delete
 set balance [cap_array balance $balance_area $balance_units 0 1 \
     {Atop G1 Btop G2 Abottom INN Bbottom INP} {INN G1 G2 INP}]
 
+# Draw CG above the balance channel, stubs leaving downward into a channel of its own.
+# The VSS bar lies between the gate bars, so that each has it on one side, and a free bar
+# keeps G2's bar away from INP's in the balance channel.
+set gate_order {G1 VSS G2 {}}
+set y [expr {[dict get $balance edge] + $row_gap + 10.0 + ([llength $gate_order] - 1) * $bar_pitch + 0.7}]
+set gate_caps [cap_array gate_cap $gate_cap_area $gate_cap_units $y -1 \
+    {Atop G1 Btop G2 Abottom VSS Bbottom VSS} $gate_order $gate_cap_gap]
+
 # Split B in two groups as well as A, so both devices have the same number of drain
 # columns and the same columns beside a guard ring
 set quad {{dummy 1} {A half} {B half} {B half} {A half} {dummy 1}}
 
 # Draw the sinks
-set y [expr {[dict get $balance edge] + $row_gap}]
+set y [expr {[dict get $gate_caps far] + $row_gap}]
 set sinks [fet_row sink nmos $sink [groups_of $quad $sink] 0 $y \
     {A {D G1 S VSS G NS gate both} B {D G2 S VSS G NS gate both}} {G1 VSS G2} VSS]
 
@@ -666,7 +696,10 @@ set tail_caps [tail_array tail_cap $tail_unit $tail_cap_units $neutral_cap_units
 foreach row [list $sinks $followers $mirrors_low $mirrors] {
     strap_tap $row VSS
 }
-trunk VSS 0 [dict get $sinks bottom] [dict get $mirrors top]
+
+# Run VSS past CG's VSS bar to its outer gate bar, so that it crosses G1 and G2 alike
+bar_tap $gate_caps VSS 0
+trunk VSS 0 [dict get $gate_caps bars G2] [dict get $mirrors top]
 
 # Connect G1 and G2, both trunks from the outer gate bar of one channel to that of the other
 set balance_bars [dict get $balance bars]
@@ -678,6 +711,7 @@ foreach net {G1 G2} side {top bottom} {
     strap_tap $sinks $net
     strap_tap $followers $net
     bar_tap $balance $net $x
+    bar_tap $gate_caps $net $x
     bar_tap $tail_caps $net $x
     gate_tap $pairs $side $net
     trunk $net $x $low $high
@@ -696,7 +730,8 @@ set side_x 0.0
 foreach row [list $sinks $followers $mirrors_low $mirrors $pairs] {
     set side_x [expr {max($side_x, -[dict get $row left] + 1.2, [dict get $row right] + 1.2)}]
 }
-set side_x [on_grid [expr {max($side_x, [dict get $balance reach], [dict get $tail_caps reach]) + $side_gap + 0.5}]]
+set reach [expr {max([dict get $balance reach], [dict get $gate_caps reach], [dict get $tail_caps reach])}]
+set side_x [on_grid [expr {max($side_x, $reach) + $side_gap + 0.5}]]
 foreach net {INN INP} sign {-1 1} {
     set x [expr {$sign * $side_x}]
     foreach array [list $balance $tail_caps] {
