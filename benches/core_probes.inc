@@ -35,3 +35,4 @@ xprobe_m4 p_d2 p_d1 0 0 sg13_hv_nmos w=140u l=8u ng=10
 * balance capacitors, for their values only
 xprobe_cb2 p_g2 p_inp cap_cmim w=80e-6 l=84e-6
 xprobe_ct2 p_tail p_g2 cap_cmim w=25.8e-6 l=25.8e-6
+xprobe_cg2 p_g2 0 cap_cmim w=25.8e-6 l=25.8e-6

@@ -53,7 +53,9 @@ let held_residual_pct = 100 * ((1 / h_rf - 1) / (1 / h_dc - 1) - 1)
 
 * Same residual from the devices' operating-point values, without wiring
 let c_across = @c.xprobe_cb2.c1[capacitance] + @n.xprobe_mf2.nsg13_hv_nmos[cgsol]
-let c_gate = @c.xprobe_ct2.c1[capacitance] + @n.xprobe_mp2.nsg13_hv_pmos[cgg]
+* CG2 is the part of CT in all that goes to VSS
+let c_gate = @c.xprobe_ct2.c1[capacitance] + @c.xprobe_cg2.c1[capacitance]
+let c_gate = c_gate + @n.xprobe_mp2.nsg13_hv_pmos[cgg]
 let c_gate = c_gate + @n.xprobe_ms2.nsg13_hv_nmos[cjd] + @n.xprobe_ms2.nsg13_hv_nmos[cgdol]
 let c_gate = c_gate + @n.xprobe_mf2.nsg13_hv_nmos[cjs]
 let gm = @n.xprobe_mf2.nsg13_hv_nmos[gm]

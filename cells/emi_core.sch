@@ -21,8 +21,8 @@ T {1.0 pF, gm CT = gmb CB in all, extracted} 720 -140 0 0 0.2 0.2 {}
 T {1.0 pF, gm CT = gmb CB in all, extracted} 1020 -140 0 0 0.2 0.2 {}
 T {1.5 pF, neutralizes TAIL's load, bottom plate on the pin} 720 0 0 0 0.2 0.2 {}
 T {1.5 pF, neutralizes TAIL's load, bottom plate on the pin} 1020 0 0 0 0.2 0.2 {}
-T {1.12 pF, flattens the follower at typical with CX at 6 units} 20 0 0 0 0.2 0.2 {}
-T {1.12 pF, flattens the follower at typical with CX at 6 units} 320 0 0 0 0.2 0.2 {}
+T {1.0 pF as CT, the part of CT in all on VSS} 20 0 0 0 0.2 0.2 {}
+T {1.0 pF as CT, the part of CT in all on VSS} 320 0 0 0 0.2 0.2 {}
 T {W/L 17.5, low gm for noise} 740 230 0 0 0.2 0.2 {}
 T {W/L 17.5, low gm for noise} 1040 230 0 0 0.2 0.2 {}
 T {row ends of each quad} 1300 -350 0 0 0.2 0.2 {}
@@ -52,10 +52,10 @@ C {devices/lab_pin.sym} 0 -90 0 0 {name=l10 lab=INN}
 C {sg13g2_pr/cap_cmim.sym} 300 -120 0 0 {name=CB2 model=cap_cmim w=80e-6 l=84e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -150 0 0 {name=l11 lab=G2}
 C {devices/lab_pin.sym} 300 -90 0 0 {name=l12 lab=INP}
-C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=CG1 model=cap_cmim w=27.3e-6 l=27.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=CG1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -10 0 0 {name=l61 lab=G1}
 C {devices/lab_pin.sym} 0 50 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 20 0 0 {name=CG2 model=cap_cmim w=27.3e-6 l=27.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 20 0 0 {name=CG2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -10 0 0 {name=l63 lab=G2}
 C {devices/lab_pin.sym} 300 50 0 0 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MS1 l=2u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -13,7 +13,7 @@ set mirror   {w 140 l 8 nf 10}
 # because LVS compares them.
 set balance_area [expr {80.0 * 84.0}]
 set balance_units 24
-set gate_cap_area [expr {4 * 13.65 * 13.65}]
+set gate_cap_area [expr {4 * 12.9 * 12.9}]
 set gate_cap_units 4
 set tail_unit 12.9
 set tail_cap_units 4
@@ -29,7 +29,7 @@ set side_gap 1.0
 
 # Space CG's columns wider than the other arrays', so that its innermost stubs clear the
 # INN and INP trunks
-set gate_cap_gap 3.0
+set gate_cap_gap 3.75
 
 # Place the Metal3 trunks
 set trunk_x {VSS 0 G1 -2.25 G2 2.25 INN -4.25 INP 4.25 D1 -12 D2 12}

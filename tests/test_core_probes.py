@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "emi_core.sch"
 PROBES = ROOT / "benches" / "core_probes.inc"
 
-PROBED = ("MF1", "MF2", "MS1", "MS2", "MP1", "MP2", "M3", "M4", "CB2", "CT2")
+PROBED = ("MF1", "MF2", "MS1", "MS2", "MP1", "MP2", "M3", "M4", "CB2", "CT2", "CG2")
 
 
 def value(text):
