@@ -23,12 +23,9 @@ Target                     Runs
 ``make noise-budget``      the input noise by device at ss_hot (schematic)
 =========================  ====================================================
 
-The EMI benches in the runs recorded here still started from a supply ramp
-and waited 4 us before the interferer. They now start from the operating
-point (Design notes, "EMI benches spent their time starting up"), which gave
-the same offsets at tt to 0.01 mV. The records also predate the capacitors
-from the input pins to TAIL (CX) and the tighter pair wells (CW 159 fF), so
-they describe the earlier core and are to be run again.
+The runs recorded here are of the drawn core with CX at six units, CG and
+the pair wells of CW 159 fF, the design of the sign-off run that the README
+names. The EMI benches start from the operating point.
 
 The live gates of the benches know the sink current of the four sign-off
 corners only. At a crossing they accept any sink current from 40 to 160 uA,
@@ -58,13 +55,14 @@ Results on the extracted core
 -----------------------------
 
 Every figure below is from ``make crossings`` of 2026-12-24, with the
-extracted emi_core (capacitance only) and the other cells as schematics, on
-the tree in which the rig's EN pin has its pad capacitance. The startup runs
-were repeated with ``make crossings`` (``--only startup``) after the bench's
-step was lowered, and their figures are from that run. All 42 runs gave a
-figure and every row is met at every crossing. The least margin at the trough is the headroom bench
-with INP at VDD/2 - 0.45 V. The trough margin of the 3 MHz run is the least
-Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer runs.
+extracted emi_core (capacitance only) and the other cells as schematics. All
+42 runs gave a figure and every row is met at every crossing. Four runs at
+ss_cold_bcs (headroom, headroom at the trough, emi_3mhz and emi_100mhz) found
+no GDS in the first run, because the core was redrawn for its picture while
+they started, and were run again with the same commands, which the table
+gives. The least margin at the trough is the headroom bench with INP at
+VDD/2 - 0.45 V. The trough margin of the 3 MHz run is the least Vds - Vdsat
+of MS1, MS2, MP1 and MP2 while the interferer runs.
 
 .. list-table::
    :header-rows: 1
@@ -81,15 +79,15 @@ Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer runs.
      - 0.312
      - 0.288
      - 0.283
-     - 0.275
+     - 0.276
      - 0.365
    * - Start-up, 1 us ramp (us)
-     - 1.142
-     - 0.575
-     - 0.73
-     - 0.7
+     - 1.137
+     - 0.535
+     - 0.731
+     - 0.692
      - 0.769
-     - 0.913
+     - 0.937
    * - DC gain (dB)
      - 70.821
      - 76.658
@@ -98,19 +96,19 @@ Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer runs.
      - 74.975
      - 72.493
    * - GBW (MHz)
-     - 7.6933
-     - 13.098
-     - 12.435
-     - 12.418
-     - 11.554
-     - 7.7248
+     - 7.4682
+     - 12.126
+     - 11.73
+     - 11.714
+     - 11.08
+     - 7.3776
    * - Phase margin (deg)
-     - 71.328
-     - 91.338
-     - 85.683
-     - 86.327
-     - 78.838
-     - 85.327
+     - 70.625
+     - 91.254
+     - 85.102
+     - 85.719
+     - 78.076
+     - 84.457
    * - Least margin (mV)
      - 475.73
      - 703.94
@@ -126,29 +124,30 @@ Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer runs.
      - 89.019
      - 343.46
    * - EMI 3 MHz (mV)
-     - 0.9948
-     - 0.6222
-     - 0.5978
-     - 0.6534
-     - 0.6464
-     - 0.9905
+     - 0.2638
+     - 0.0403
+     - 0.0509
+     - 0.121
+     - 0.1473
+     - 0.1457
    * - Trough margin, 3 MHz run (mV)
-     - 96.6
-     - 362.8
-     - 79.3
-     - 230.3
-     - 111.6
-     - 352.4
+     - 94
+     - 361.8
+     - 78.3
+     - 229.3
+     - 110.5
+     - 349.9
    * - EMI 100 MHz (mV)
-     - 7.8871
-     - 11.118
-     - 10.957
-     - 12.102
-     - 11.651
-     - 7.6693
+     - 0.1882
+     - 1.1779
+     - 0.7912
+     - 1.3461
+     - 0.9701
+     - 0.113
 
-The least margin at the trough is 57 mV at sf_cold (MP2), and the largest
-100 MHz offset is 12.1 mV at fs_cold, against the 50 mV of the specification.
+The least margin at the trough is 57 mV at sf_cold (MP2), as before CX and
+CG, which add nothing at DC. The largest 100 MHz offset is 1.35 mV at fs_cold
+(12.1 mV before CX), against the 50 mV of the specification.
 
 Failures met at the crossings
 -----------------------------
@@ -169,45 +168,47 @@ EMI offset over mismatch
 ------------------------
 
 From ``make emi-mismatch`` of 2026-12-24 (tt, extracted core, 10 fixed-seed
-samples, the same tree as the crossings above). The offset is the shift of
+samples, the same design as the crossings above). The offset is the shift of
 OUT's mean, so the amplifier's own DC offset does not enter it.
 
 ======  ===========================  ===========================
 Sample  emi_100mhz offset (mV)       emi_800mhz offset (mV)
 ======  ===========================  ===========================
-1       9.95                         8.37
-2       9.82                         8.29
-3       10.05                        8.44
-4       9.97                         8.40
-5       10.08                        8.46
-6       9.88                         8.31
-7       10.08                        8.46
-8       10.08                        8.45
-9       9.60                         8.13
-10      10.23                        8.58
-Worst   10.23                        8.58
+1       0.88                         0.63
+2       0.69                         0.55
+3       0.75                         0.58
+4       0.74                         0.57
+5       0.79                         0.58
+6       0.97                         0.66
+7       0.76                         0.58
+8       0.85                         0.61
+9       0.75                         0.58
+10      0.81                         0.59
+Worst   0.97                         0.66
 ======  ===========================  ===========================
 
-Without mismatch the same benches give 10.00 and 8.40 mV, so mismatch moves
-the EMI offset by less than 0.5 mV.
+Without mismatch the same benches give 0.77 and 0.58 mV, so mismatch moves
+the EMI offset by 0.21 mV at most.
 
 CW sensitivity
 --------------
 
 CW, the pair wells' junction to the substrate, is an estimate, because neither
 the kit's MOS models nor Magic's extraction carry it. It is computed in
-``spice/ibastil.spice`` from the four drawn wells on TAIL (1025 um2 and 257 um,
-printed by ``make layout``) as 193 fF. From ``make cw-sensitivity`` of
-2026-12-24 (tt, extracted core, the same tree as the crossings above):
+``spice/ibastil.spice`` from the three drawn wells on TAIL (881 um2 and
+206 um, printed by ``make layout``) as 159 fF. From ``make cw-sensitivity``
+of 2026-12-24 (tt, extracted core, the same design as the crossings above):
 
 ==========  ======================  ======================
 CW          emi_100mhz (mV)         emi_800mhz (mV)
 ==========  ======================  ======================
-96.5 fF     7.52                    5.96
-193 fF      10.00                   8.40
-386 fF      14.73                   12.84
+79.5 fF     0.28                    0.07
+159 fF      0.77                    0.58
+318 fF      2.81                    1.80
 ==========  ======================  ======================
 
-The offset grows with CW because the tail then follows the gates less, so
-the pair converts more of the common-mode swing. Even at twice the estimate
-it stays far below the limit.
+CX was sized for the least worst case over this range, not for a null at
+the estimate. The offset keeps the nominal sign at twice CW (-2.81 mV at
+100 MHz) and changes sign at half (+0.28 mV). The model's equations give
+2.65 mV as the worst over the four corners and this range (Design notes).
+At twice the estimate the offset stays below the project's goal of 5 mV.
