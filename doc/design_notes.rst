@@ -254,3 +254,65 @@ extracted core gave 2.42 and 2.20 mV (10.0 and 8.40 mV before), with 339 mV
 reaching INP at 800 MHz. The cell grew from 157.5 um by 279.6 um to 157.5 um
 by 322.2 um, and DRC, LVS and the project's rule measurement pass. CG and the
 model's unit counts (CX at 6 to 8 units, CG at 4) are still to be drawn.
+
+A follower balanced with TAIL held was not flat where it works
+---------------------------------------------------------------
+
+With CX at 1.25 pF the follower was still not flat in the follower drive.
+ct_balance gave a flatness of 1.088 at tt (1.073 to 1.123 over the corners)
+and a residual of -45.8 % at tt, because CT had been sized with TAIL held,
+while in the follower drive TAIL moves with G2 and takes about half of CT's
+load off it. A larger CT cannot make up for it, because it pulls the quiet
+side's G1 after TAIL (the entry on the first balance above). CG, a MIM from
+each gate to VSS, counts fully on G2 and holds G1, so the balance now takes
+CG as the part of CT in all that goes to VSS.
+
+``python3 -m model.size_balance`` on the model bench's parameter sets of the
+landed core (``signoff sim`` of the model bench at the four corners) asked
+for 0.38 pF more CX and 1.12 pF of CG, flat at tt, with a worst of 2.32 mV
+over the corners and CW from 0.5 to 2 times. Two points were then tried with
+kit MIMs placed in the SPICE level beside the extracted core, one more CX
+unit from each pin to TAIL and CG from each gate to VSS (``signoff sim`` of
+emi_100mhz, emi_800mhz, ct_balance and the model bench at the four corners).
+
+=============================  ================  ============  ==============
+CG                             Worst at 100 and  Residual at   Model
+                               800 MHz, 400 mV   tt            agreement
+=============================  ================  ============  ==============
+1.12 pF, flat at tt            1.87, 0.81 mV     -1.9 %        0.16 to 0.54
+                                                               dB, 5.64 dB at
+                                                               ff_hot
+1.01 pF, four units as CT      1.69, 0.70 mV     -6.6 %        0.12 to 0.50
+                                                               dB
+=============================  ================  ============  ==============
+
+At 1.12 pF the 200 mV, 100 MHz total at ff_hot fell to +0.0055 mV on the
+transistors against +0.0105 mV from the model, so model_agreement missed
+although the model was off by only 0.005 mV. The transient resolves that
+figure: with 300 points a period and reltol 1e-6 it gave 0.0058 mV, against
+0.0055 mV with the bench's 100 points and 1e-4. The model's second
+derivatives resolve it too, because the period average of each device's
+exact current gave 0.0106 mV against 0.0105 mV. The rest is the response
+beyond second order in the transfers themselves, about a thousandth of each
+pair device's term, so a corner that close to zero cannot be shown against
+the model. CG was therefore drawn as four units of CT's own 12.9 um unit,
+where every corner's 200 mV total lies at least 0.10 mV from zero. That
+point also gave the lower worst offset on the transistors. It leaves the
+residual at tt at -6.6 % in the trial (-4.9 % drawn), and the model's worst
+over the CW range at 2.65 mV against 2.27 mV at 1.12 pF. The model then put CX at
+six units (1.51 pF), with 2.64 mV at seven units and 3.12 mV at eight, and
+six units load the pin least.
+
+Both were drawn (CG above the balance channel as a common-centroid row of
+eight units, CX as six units in the CT array, which now has two rows of ten).
+The cell grew to 159.0 um by 341.7 um. In the sign-off run of the README the
+worst EMI offset at 400 mV is 0.62, 1.57 and 0.63 mV at 3, 100 and 800 MHz
+(0.54, 2.72 and 2.71 mV before), 28.9 mV at 800 mV (34.8 mV before), and
+0.019 to 0.080 of the conventional pair. The flatness of the core alone
+(core_flatness) went from 1.089 to 1.137 to 1.007 to 1.050, and its window
+moved from 1.05 to 1.2 to 0.95 to 1.1.
+
+The spread over the corners (residual +1.7 % at ff_hot to -18.7 % at ss_hot)
+was not narrowed through the followers' bias or size. Every goal holds
+without it, and a follower moved out of weak inversion would cost headroom
+at the sf_cold trough and noise at ss_hot.
