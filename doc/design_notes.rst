@@ -308,7 +308,10 @@ eight units, CX as six units in the CT array, which now has two rows of ten).
 The cell grew to 159.0 um by 341.7 um. In the sign-off run of the README the
 worst EMI offset at 400 mV is 0.62, 1.57 and 0.63 mV at 3, 100 and 800 MHz
 (0.54, 2.72 and 2.71 mV before), 28.9 mV at 800 mV (34.8 mV before), and
-0.019 to 0.080 of the conventional pair. The flatness of the core alone
+0.019 to 0.080 of the conventional pair. In the model bench of the same run
+the pair and follower terms at 200 mV and 100 MHz are +0.35 and -0.53 mV at
+tt and +0.43 and -0.11 mV at ss_hot (-0.71 and +0.17, -0.56 and +1.13 mV
+before). The flatness of the core alone
 (core_flatness) went from 1.089 to 1.137 to 1.007 to 1.050, and its window
 moved from 1.05 to 1.2 to 0.95 to 1.1.
 

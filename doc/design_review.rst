@@ -263,9 +263,9 @@ Review of the drawn core and the model
 
 The landed drawn core, model and datasheet were read and partly rerun, and
 one further reviewer read the plan for the tail's balance. The figures in the
-failing cases come from those runs. CX is drawn at 1.25 pF. CG and the
-model's unit counts are sized and tried in the SPICE level but not drawn, so
-their rows are open.
+failing cases come from those runs. CX is drawn at 1.5 pF (six units) and
+CG at 1.0 pF (four units, the size of CT), and every row below names the run
+or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -280,12 +280,10 @@ their rows are open.
      - TAIL follows the gates' mean to only 0.91 at 100 and 800 MHz, so the
        pair converts the common mode (10.0 mV at 100 MHz, tt).
      - high
-     - CX from each pin to TAIL, drawn at 1.25 pF, takes hc to 0.97 and the
-       worst EMI offset to 2.72 mV (sign-off run of the README). CG from each
-       G to VSS with CX at 6 to 8 units is sized by the model and tried
-       (2.63 mV worst, more margin against CW), not drawn.
-     - hc_ac and hc_eq printed by the model bench; the trial runs in Design
-       notes
+     - CX from each pin to TAIL, drawn at 1.5 pF with CG, takes hc to 1.01
+       and the worst EMI offset to 1.57 mV (sign-off run of the README).
+     - hc_ac and hc_eq printed by the model bench; emi rows at every corner;
+       ``make cw-sensitivity``, recorded in Crossings
    * - V2
      - The conventional reference had the first cut's sizes.
      - high
@@ -296,15 +294,18 @@ their rows are open.
      - With TAIL balanced, the follower term sets the floor at the slow
        corners.
      - medium
-     - Open. CG flattens the follower in the follower drive (model), not
-       drawn.
+     - CG flattens the follower in the follower drive (ct_balance flatness
+       0.997 to 1.040), and the follower term is -0.61 to -0.11 mV at 200 mV
+       (model bench). The worst EMI offset at ss_cold and ss_hot is 0.53 and
+       1.57 mV at 400 mV.
      - the model's follower term; emi rows at ss_cold and ss_hot
    * - V4
      - The crossings, mismatch and CW runs predate the benches' start from
        the operating point.
      - medium
-     - Open. They are to be run again on the core with CX.
-     - ``make crossings``, ``make emi-mismatch``, ``make cw-sensitivity``
+     - Run again on the drawn core with CX and CG, and recorded.
+     - ``make crossings``, ``make emi-mismatch``, ``make cw-sensitivity``,
+       recorded in Crossings
    * - V5
      - The model could not size what it explains.
      - medium
@@ -323,15 +324,19 @@ their rows are open.
        with TAIL held.
      - high
      - ct_balance reports the residual and the flatness in the follower
-       drive (-42 % and 1.085 at tt). The model shows that a larger CT or a
-       smaller CB makes the follower term negative, and CG flattens it.
-     - ct_balance at every corner; Design notes
+       drive. CG, sized with CX by the model's equations, takes them from
+       -45.8 % and 1.088 to -4.9 % and 1.009 at tt. The model showed that a
+       larger CT or a smaller CB makes the follower term negative.
+     - ct_balance at every corner; core_flatness; Design notes
    * - W2
      - Near a null the agreement row rests on the model's absolute error.
      - high
-     - On the trial the totals at 200 mV were 0.06 to 0.57 mV, the model's
-       error at most 0.012 mV and the transient's drift at most 0.00006 mV.
-     - model_agreement at every corner
+     - Met on a trial: with CG at 1.12 pF the ff_hot total fell to
+       0.0055 mV, which the transient resolves (0.0058 mV with three times
+       the points and reltol 1e-6) and the model, off by 0.005 mV, does not
+       (5.6 dB). CG is drawn at 1.0 pF instead, where the totals are 0.11 to
+       0.31 mV and the model's error at most 0.011 mV.
+     - model_agreement at every corner; Design notes
    * - W3
      - Equations with CT grounded would size CX a third too small.
      - medium
@@ -343,13 +348,15 @@ their rows are open.
      - The EMI benches print the pin amplitude, emi_compare prints
        ratio_pin, EMIRR uses the pin amplitude, and the input capacitance and
        the phase margin in a gain of 2 with 100 kOhm feedback are reported
-       rows. That phase margin is 28.3 deg at tt without CX, not the 6 deg
-       loss estimated.
+       rows. With CX and CG the pin receives 0.75 to 0.79 of the generator
+       at 800 MHz, ratio_pin is 0.021 to 0.078, and the gain-of-2 phase
+       margin is 20.0 to 25.7 deg (28.3 deg at tt before CX).
      - input_cap, gain2 and emi_compare benches
    * - W5
      - A follower moved out of weak inversion has no room in the budgets.
      - medium
-     - Not taken. The followers keep their bias.
+     - Not taken. The followers keep their bias and size, and the spread of
+       the follower balance over the corners is left as it is.
      - noise at ss_hot; ``make crossings``
 
 One reviewer on the plan for CG
@@ -357,8 +364,8 @@ One reviewer on the plan for CG
 
 One reviewer who had no part in the plan read the CX and CG change against
 the specification and the trial's parameter sets, by hand and with small
-calculations, without simulating. Its findings stand as open items for the
-step that draws CG.
+calculations, without simulating. Its findings were taken up when CG was
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -374,43 +381,53 @@ step that draws CG.
        +46 % at tt, so the specification's CT balance no longer reads as
        written.
      - high
-     - Open. CG is to be named as the part of CT that goes to VSS, and the
-       residual is already reported in the follower drive.
-     - ct_balance
+     - CG is the part of CT in all that goes to VSS (the schematic's note,
+       and ct_balance's device residual counts it). The held-TAIL residual
+       reads +44.6 % at tt, as found, and the residual in the follower drive,
+       where the balance is taken, reads -4.9 %.
+     - ct_balance at every corner
    * - X2
      - A flat G2 does not remove the follower term: MF1 carries -3.79 mV at
        tt with CG, and the total relies on an over-neutralized tail that
        moves with CW (-3.60 mV at ss_cold with CW doubled).
      - medium
-     - Open. Size CG and CX together on the total, and print MF1 and MF2
-       apart (the model bench prints every device).
+     - CX was sized on the worst total over the corners and the CW range
+       with CG in place, and the model bench prints MF1 and MF2 apart
+       (-0.93 and +0.39 mV at tt, 200 mV). With CW doubled the 100 MHz
+       offset at tt is 2.81 mV, and the model's worst over the corners and
+       the CW range is 2.65 mV.
      - the model bench; ``make cw-sensitivity``
    * - X3
      - In a gain of 2 with 100 kOhm feedback the phase margin is about
        20 deg.
      - medium
-     - Reported (21.6 to 27.5 deg with CX at 1.25 pF). The README advises a
-       feedback capacitor or lower resistances. Not simulated.
+     - Reported (20.0 to 25.7 deg with CX at 1.5 pF and CG at 1.0 pF). The
+       README advises a feedback capacitor or lower resistances. That remedy
+       is not simulated.
      - gain2
    * - X4
      - CX at 6 units goes against the sizing's own worst-case criterion
        (3.60 mV against 2.58 mV at 7 units and 3.04 mV at 8) and has no
        transistor run.
      - low
-     - Open. The count is to be taken from the worst case and run on the
-       transistors.
+     - With CG at four units the model gives 2.65 mV at six units, 2.64 mV
+       at seven and 3.12 mV at eight over the corners and the CW range. Six
+       units load the pin least at the same worst case, and the drawn core
+       gives 1.57 mV worst on the transistors.
      - emi rows at every corner
    * - X5
      - The followers' gate resistance moves the 800 MHz balance (tt from
        -0.93 to +1.21 mV) while abs(H_F) moves 0.2 %.
      - low
-     - Open. The model's second derivatives are to be taken at the internal
-       gate, and the gate fingers strapped at both ends.
+     - Open. The model still takes its second derivatives at the drawn gate
+       net, and the gate fingers are not strapped at both ends. The
+       agreement row is at 100 MHz and holds within 0.50 dB.
      - the model bench at 800 MHz
    * - X6
      - The plan's INP capacitance budget (1.5 pF, 10 % loss at 800 MHz) is
-       broken (2.36 pF and 15 % at tt with CX at 1.25 pF).
+       broken (3.27 pF and 23 % at tt with CX at 1.5 pF and CG at 1.0 pF).
      - low
      - The pin amplitude and the input capacitance are reported, and the
-       ratio is also normalized to the pin amplitude. The budget is not met.
+       ratio and EMIRR are taken from the pin amplitude. The budget is not
+       met.
      - input_cap; emi_compare's ratio_pin

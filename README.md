@@ -5,9 +5,12 @@ inputs of automotive smart-power chips, built in IHP SG13G2 on the 3.3 V
 sg13_hv devices. Its input stage is a PMOS pair driven through NMOS source
 followers. A MIM capacitor across each follower (CB) matches the follower's
 capacitive divider to its transconductance divider, and a MIM from each pair
-gate to the tail (CT) makes the tail follow the mean of the two gates. A 400 mV
-interferer on the input pin then shifts the output of the unity-gain follower
-by about 2.7 mV at most, against a limit of 50 mV. The second stage is a class-A
+gate to the tail (CT) makes the tail follow the mean of the two gates. A MIM
+from each input pin to the tail (CX) supplies the charge that the tail's own
+load would take from the gates, and a MIM from each gate to VSS (CG) keeps
+the follower flat while the tail moves with it. A 400 mV interferer on the
+input pin then shifts the output of the unity-gain follower by about 1.6 mV
+at most, against a limit of 50 mV. The second stage is a class-A
 NMOS common-source stage with a PMOS current-source load and RC Miller
 compensation. The input stage (emi_core) is drawn in Magic, and every row is
 simulated on its extracted layout.
@@ -20,10 +23,11 @@ simulated on its extracted layout.
                  MT tail source (PB)            stage1_load
                         |
                       TAIL ---- CW (pair wells, from the drawn wells)
-             CT2 ______/ \______ CT1
+             CT2 ______/ \______ CT1       CX2 INP-TAIL, CX1 INN-TAIL
                 |                 |
   INP -> MF2 -> G2 -> MP2   MP1 <- G1 <- MF1 <- INN       emi_core (drawn)
    CB2 across MF2   |         |         CB1 across MF1
+   CG2 to VSS       |         |         CG1 to VSS
    MS2 sink (NS)    D2       D1        MS1 sink (NS)
                     |         |
                     M4 <----- M3 (diode)
@@ -58,56 +62,73 @@ with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
 
 | Row | Limit | Typical | Worst | Worst at | Bench |
 |---|---|---|---|---|---|
-| EMI offset, 400 mV, 3 MHz | at most 50 mV | 0.20 mV | 0.54 mV | ss_hot | emi_3mhz |
-| EMI offset, 400 mV, 100 MHz | at most 50 mV | 2.42 mV | 2.72 mV | ff_hot | emi_100mhz |
-| EMI offset, 400 mV, 800 MHz | at most 50 mV | 2.20 mV | 2.71 mV | ff_hot | emi_800mhz |
-| EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 24.5 mV | 34.8 mV | ss_hot | emi_800mv |
-| Worst EMI offset over the conventional pair's (stretch) | at most 0.333 | 0.106 | 0.147 | ff_hot | emi_compare |
+| EMI offset, 400 mV, 3 MHz | at most 50 mV | 0.15 mV | 0.62 mV | ss_hot | emi_3mhz |
+| EMI offset, 400 mV, 100 MHz | at most 50 mV | 0.77 mV | 1.57 mV | ss_hot | emi_100mhz |
+| EMI offset, 400 mV, 800 MHz | at most 50 mV | 0.58 mV | 0.63 mV | ss_hot | emi_800mhz |
+| EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 25.0 mV | 28.9 mV | ff_hot | emi_800mv |
+| Worst EMI offset over the conventional pair's (stretch) | at most 0.333 | 0.034 | 0.080 | ss_hot | emi_compare |
 | Input noise at 100 kHz | at most 25 nV/rtHz | 14.7 nV/rtHz | 19.4 nV/rtHz | ss_hot | noise |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV | 0.86 mV | | tt only | offset |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV | 0.75 mV | | tt only | offset |
 | Open-loop DC gain, rated load | at least 65 dB | 74.4 dB | 69.9 dB | ss_hot | loopgain |
-| Gain-bandwidth | at least 4 MHz | 9.70 MHz | 6.58 MHz | ss_hot | loopgain |
-| Follower phase margin | at least 55 deg | 84.3 deg | 71.9 deg | ff_hot | loopgain |
+| Gain-bandwidth | at least 4 MHz | 9.50 MHz | 6.47 MHz | ss_hot | loopgain |
+| Follower phase margin | at least 55 deg | 82.6 deg | 70.6 deg | ff_hot | loopgain |
 | Supply current | at most 1.0 mA | 0.798 mA | | tt only | supply |
 | Least saturation margin, input stage | at least 0 mV | 604 mV | 405 mV | ss_hot | headroom |
 | Follower tracking error, 10 kHz | at most 5 mV | 0.28 mV | 0.43 mV | ss_hot | follower |
-| Start-up after a 1 us or 1 ms ramp | at most 20 us | 0.74 us | 1.21 us | ss_hot, 1 us | startup |
-| CT residual in the follower drive (reported) | none | -45.8 % | -55.0 % | ss_hot | ct_balance |
-| Input capacitance at 800 MHz (reported) | none | 2.36 pF | 2.47 pF | ss_hot | input_cap |
-| Pin amplitude at 800 MHz over the generator's (reported) | none | 0.850 | 0.840 | ss_hot | input_cap |
-| Phase margin, gain of 2 with 100 kOhm feedback (reported) | none | 24.6 deg | 21.6 deg | ff_hot | gain2 |
-| Core follower flatness, 800 MHz over 1 MHz (emi_core alone) | 1.05 to 1.2 | 1.103 | 1.089, 1.137 | ff_hot, ss_hot | core_flatness |
-| Model against transistors, 200 mV at 100 MHz | at most 3 dB | 0.34 dB | 1.06 dB | ss_cold | model |
+| Start-up after a 1 us or 1 ms ramp | at most 20 us | 0.73 us | 1.21 us | ss_hot, 1 us | startup |
+| CT residual in the follower drive (reported) | none | -4.9 % | -18.7 % | ss_hot | ct_balance |
+| Input capacitance at 800 MHz (reported) | none | 3.27 pF | 3.48 pF | ss_hot | input_cap |
+| Pin amplitude at 800 MHz over the generator's (reported) | none | 0.768 | 0.748 | ss_hot | input_cap |
+| Phase margin, gain of 2 with 100 kOhm feedback (reported) | none | 22.7 deg | 20.0 deg | ff_hot | gain2 |
+| Core follower flatness, 800 MHz over 1 MHz (emi_core alone) | 0.95 to 1.1 | 1.019 | 1.007, 1.050 | ff_hot, ss_hot | core_flatness |
+| Model against transistors, 200 mV at 100 MHz | at most 3 dB | 0.13 dB | 0.50 dB | ff_hot | model |
 
 The drawn core passes the kit's DRC with no error and matches its schematic
 in LVS (`signoff/emi_core.toml`, which ends in SIGNOFF PASS). It measures
-157.5 um by 322.2 um. The project's own measurement of LU.b and of the
-wide-metal spacing rules finds the farthest N+ area 7.4 um from a substrate
-tie and no violation (`layout/rule_check.py` in `make check`).
+159.0 um by 341.7 um. The project's own measurement of LU.b and of the
+wide-metal spacing rules finds no violation (`layout/rule_check.py` in
+`make check`).
 
-A cap_cmim from each input pin to TAIL (CX1 from INN, CX2 from INP, 1.25 pF
-each, bottom plates on the pins) supplies the charge that TAIL's own load
-would otherwise take from the gates, so TAIL follows the gates' mean to 0.97
-at 100 MHz (hc in the model bench, 0.91 without CX). The pair wells were
-also tightened (CW 159 fF, from 193 fF). The ratio to the conventional pair,
-a stretch row, is now met at every corner (0.025 to 0.147 against 0.333).
-The conventional pair is a schematic with the core's pair, mirror and dummy
-sizes, the same dummy wells on VDD and the same CW, and
+CX (1.5 pF each, six units, bottom plates on the pins) supplies the charge
+that TAIL's own load would otherwise take from the gates, so TAIL follows the
+gates' mean to 1.01 at 100 MHz (hc in the model bench, 0.91 without CX). The
+pair wells on TAIL are drawn without guard rings (CW 159 fF). CG (1.0 pF
+each, the size of CT, bottom plates on VSS) is the part of CT in all that
+goes to VSS. It counts fully on the driven gate and holds the quiet one, so
+the follower is flat in the follower drive (1.009 at tt, 0.997 to 1.040
+over the corners, from ct_balance), which CT alone could not give. Both were
+sized with the model's equations and tried on the transistors before they
+were drawn (Design notes, "A follower balanced with TAIL held was not flat
+where it works"). The conventional pair is a schematic with the core's pair,
+mirror and dummy sizes, the same dummy wells on VDD and the same CW, and
 `tests/test_conv_pair.py` holds the two netlists equal. Normalized to each
-amplifier's pin amplitude squared (ratio_pin) the ratio is 0.034 to 0.187,
-because CX loads the pin: INP receives 0.84 to 0.86 of the generator's
-amplitude at 800 MHz, against 0.98 for the conventional pair. CW is an
-estimate from the drawn wells, because neither the kit's models nor Magic's
-extraction carry it. Its sensitivity was recorded on the core before CX
-(`make cw-sensitivity`, Crossings document) and is still to be run again.
+amplifier's pin amplitude squared (ratio_pin) the ratio is 0.021 to 0.078.
+CX and CG load the pin: INP receives 0.75 to 0.78 of the generator's
+amplitude at 800 MHz, against 0.98 for the conventional pair. From the pin
+amplitude, EMIRR referred to 100 mV is at least 60.0 dB at 100 MHz and
+63.0 dB at 800 MHz (ss_hot). CW is an estimate from the drawn wells, because
+neither the kit's models nor Magic's extraction carry it. With CW halved and doubled the
+worst EMI offset at tt is 0.28 and 2.81 mV, and the worst of 10 mismatch
+samples is 0.97 mV (`make cw-sensitivity` and `make emi-mismatch`, recorded
+in the Crossings document).
 
-The model's equations also size a further step, a capacitor from each G to
-VSS (CG) with CX at 6 to 8 units, which brought the worst offset to 2.63 mV on
-a trial with more margin against CW (Design notes). It is not drawn. In a
-gain of 2 with 100 kOhm feedback the input capacitance (2.4 to 3.2 pF) and
-the 50 kOhm of the divider leave a phase margin of only 21.6 to 27.5 deg, so
-you should put a capacitor of a few pF across the feedback resistor or use
-lower resistances. That remedy has not been simulated here.
+The project also keeps goals of its own beside the specification's limits.
+All of them hold in the same sign-off run and in the records named.
+
+| Goal | Figure | From |
+|---|---|---|
+| EMI offset at 400 mV, 100 and 800 MHz, at most 3 mV at every corner | 1.57 mV | sign-off run |
+| EMIRR from the pin amplitude, at least 54.5 dB | 60.0 dB (100 MHz, ss_hot) | sign-off run |
+| At most 5 mV with CW halved or doubled | 2.81 mV (tt, CW doubled) | `make cw-sensitivity` |
+| At most 5 mV in the worst of 10 mismatch samples | 0.97 mV (tt) | `make emi-mismatch` |
+| At most 30 mV at 800 mV | 28.9 mV (ff_hot, 3 MHz) | sign-off run |
+| Ratio to the conventional pair at most 0.2, also normalized to the pin amplitudes | 0.080, 0.078 | sign-off run |
+| Supply current at most 0.8 mA | 0.798 mA | sign-off run |
+
+In a gain of 2 with 100 kOhm feedback the input capacitance (2.5 to 3.6 pF)
+and the 50 kOhm of the divider leave a phase margin of only 20.0 to 25.7 deg,
+so you should put a capacitor of a few pF across the feedback resistor or
+use lower resistances. That remedy has not been simulated here.
 
 The datasheet (`doc/datasheet.rst`) gives the electrical characteristics
 over the four corners and the main curves, for you as the integrator.
@@ -129,19 +150,24 @@ runs a 200 mV, 100 MHz transient of the whole amplifier, which must settle to
 
 | Corner | Pair | Mirror | Follower | Output stage | Model | Transistors | Agreement | A^2 law holds to |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.71 mV | -0.01 mV | +0.17 mV | -0.02 mV | -0.57 mV | -0.59 mV | 0.34 dB | 772 mV |
-| ss_cold | -0.81 mV | -0.01 mV | +0.70 mV | -0.04 mV | -0.16 mV | -0.18 mV | 1.06 dB | 455 mV |
-| ss_hot | -0.56 mV | -0.01 mV | +1.13 mV | -0.02 mV | +0.55 mV | +0.56 mV | 0.13 dB | 480 mV |
-| ff_hot | -0.58 mV | -0.01 mV | -0.05 mV | -0.01 mV | -0.65 mV | -0.67 mV | 0.26 dB | 931 mV |
+| tt | +0.35 mV | -0.01 mV | -0.53 mV | -0.02 mV | -0.21 mV | -0.21 mV | 0.13 dB | 838 mV |
+| ss_cold | +0.46 mV | -0.01 mV | -0.61 mV | -0.03 mV | -0.20 mV | -0.19 mV | 0.08 dB | 491 mV |
+| ss_hot | +0.43 mV | -0.01 mV | -0.11 mV | -0.01 mV | +0.30 mV | +0.31 mV | 0.31 dB | 530 mV |
+| ff_hot | +0.25 mV | -0.01 mV | -0.34 mV | -0.01 mV | -0.10 mV | -0.11 mV | 0.50 dB | 1083 mV |
 
 The pair and follower terms are each the sum of two devices of opposite
-sign, so the terms cancel in part and each must be right to a few percent.
-At ss_cold the total comes within 0.2 mV of zero, where the agreement rests
-on the model's absolute error (0.02 mV) and the transient's settling. The last column is the generator
+sign (MP1 +5.52 and MP2 -5.18 mV at tt), so the terms cancel in part and
+each must be right to a fraction of a percent. Every total lies within
+0.35 mV of zero, where the agreement rests on the model's absolute error
+(0.011 mV at most) and the transient's settling (0.0001 mV at most). A
+corner whose total comes within a few hundredths of a millivolt of zero
+cannot be shown against the model, which is why CG is drawn at CT's size
+rather than at the slightly larger value that is flat at tt (Design notes).
+The last column is the generator
 amplitude at 100 MHz where the devices' currents, averaged over one period of
 their drive, leave the A^2 law by 10 % of the terms' summed magnitude. The
 same run gives an offset sigma of 0.954 mV at tt from the kit's mismatch
-figures (0.861 mV from the 30 samples of the offset bench) and an input noise
+figures (0.754 mV from the 30 samples of the offset bench) and an input noise
 of 14.9 nV/rtHz at tt and 19.7 nV/rtHz at ss_hot (14.7 and 19.4 nV/rtHz from
 the noise bench). All figures of this section are from the model bench of
 the same run. The model's columns come from the model, whose parameters are
@@ -155,8 +181,8 @@ through 50 Ohm and INN, OUT, D1, D2, NS and PB held at their AC-run phasors
 (`model/smallsignal.py`). The model bench prints H_F and hc at 100 and
 800 MHz from the AC runs (`hf_ac_100mhz`, `hc_ac_100mhz`) and from these
 equations (`hf_eq_100mhz`, `hc_eq_100mhz`). In `signoff sim` of the model
-bench at the four corners on the extracted core they agree within 0.66 % for
-H_F and 0.34 % for hc (the run that the last section names). `model/balance.py` sizes the capacitors of the tail's
+bench at the four corners on the extracted core they agree within 0.62 % for
+H_F and 0.28 % for hc (the run that the last section names). `model/balance.py` sizes the capacitors of the tail's
 and the follower's balances from them with scipy's root finding.
 
 ## Planted faults
@@ -164,13 +190,14 @@ and the follower's balances from them with scipy's root finding.
 | Fault | Planted in | Caught by |
 |---|---|---|
 | stuck_beta_multiplier: the start-up injector's drain on NS | `cells/bias_gen_sch.py` | startup |
-| cw_unit_slip: CW typed as 159p for 159f | `spice/ibastil.spice` | emi_100mhz (103.7 mV at tt against 50 mV) |
+| cw_unit_slip: CW typed as 159p for 159f | `spice/ibastil.spice` | emi_100mhz (84.9 mV at tt, 69.2 to 98.4 mV over the corners, against 50 mV) |
 | swapped_pair_drains: MP1 and MP2 drains swapped in the drawn core | `layout/emi_core.tcl` | LVS in `signoff/emi_core.toml` |
 
 The CW slip holds TAIL at ground for the interferer. In the model bench at tt
-its pair term grows from -2.48 to -25.0 mV at 200 mV (`signoff sim` of the
-model bench at tt on a patched copy), and the bench's own transient no longer
-settles within its windows, so it gives no agreement figure.
+its pair term goes from +0.35 to -21.1 mV at 200 mV and its total from -0.21
+to -20.1 mV (`signoff sim` of the model bench at tt on a patched copy of the
+drawn core with CG), and the bench's own transient no longer settles within
+its windows, so it gives no agreement figure.
 
 Ibastil has no clocked logic (EN acts through transistor inverters in
 bias_gen), so no logic bench, flow or logic fault applies.
