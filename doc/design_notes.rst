@@ -316,6 +316,12 @@ before). The flatness of the core alone
 moved from 1.05 to 1.2 to 0.95 to 1.1.
 
 The spread over the corners (residual +1.7 % at ff_hot to -18.7 % at ss_hot)
-was not narrowed through the followers' bias or size. Every goal holds
-without it, and a follower moved out of weak inversion would cost headroom
-at the sf_cold trough and noise at ss_hot.
+was not narrowed through the followers' bias or size, and no trial of it was
+run. It follows the followers' body-effect ratio gmb/gm, 1/H_F - 1 at 1 MHz in
+ct_balance, which is 0.222 at ff_hot, 0.229 at tt, 0.240 at ss_cold and 0.260
+at ss_hot in the same run, while CT/CB is fixed by MIM. That ratio goes with
+the square root of the surface potential plus the source-to-bulk voltage, so
+the common mode at VDD/2 and the temperature set it in weak and in strong
+inversion alike, and a change of the followers' current density would move
+it little. A follower moved out of weak inversion would also cost headroom at
+the sf_cold trough and noise at ss_hot, and every goal holds without it.

@@ -281,6 +281,14 @@ proc gate_tap {row side net} {
     return [expr {$edge + $sign * 0.85}]
 }
 
+# Place one cap_cmim unit centred on x, y
+proc mim_unit {name x y w l} {
+    set x1 [on_grid [expr {$x - $w / 2.0 - 0.6}]]
+    set y1 [on_grid [expr {$y - $l / 2.0 - 0.6}]]
+    box values $x1 $y1 $x1 $y1
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+}
+
 # Draw one Metal4 bar a net in order (an empty name leaves a free track), then run every
 # stub to the last bar so that all have one length. Returns the bars and the last bar's y.
 proc channel {stubs order y exit reach} {
@@ -333,10 +341,7 @@ proc cap_array {name area units y exit nets order {gap ""}} {
         set inward [expr {$cx < 0 ? 1 : -1}]
         for {set row 0} {$row < $rows} {incr row} {
             set cy [expr {$y - $exit * (($l + 1.2) / 2.0 + $row * $pitch_y)}]
-            set x1 [on_grid [expr {$cx - $w / 2.0 - 0.6}]]
-            set y1 [on_grid [expr {$cy - $l / 2.0 - 0.6}]]
-            box values $x1 $y1 $x1 $y1
-            magic::gencell sg13g2::cap_cmim ${name}_${column}_$row w $w l $l
+            mim_unit ${name}_${column}_$row $cx $cy $w $l
             if {$row > 0} {
                 draw metal5 [expr {$cx - 2}] $cy [expr {$cx + 2}] [expr {$cy + $exit * $pitch_y}]
                 draw metal6 [expr {$cx - 2}] $cy [expr {$cx + 2}] [expr {$cy + $exit * $pitch_y}]
@@ -550,10 +555,7 @@ proc tail_array {name side ct_units cx_units y exit top nets order} {
         set inward [expr {$cx < 0 ? 1 : -1}]
         for {set row 0} {$row < $rows} {incr row} {
             set cy [expr {$y - $exit * (($w + 1.2) / 2.0 + $row * $pitch)}]
-            set x1 [on_grid [expr {$cx - $w / 2.0 - 0.6}]]
-            set y1 [on_grid [expr {$cy - $w / 2.0 - 0.6}]]
-            box values $x1 $y1 $x1 $y1
-            magic::gencell sg13g2::cap_cmim ${name}_${column}_$row w $w l $w
+            mim_unit ${name}_${column}_$row $cx $cy $w $w
             if {$row > 0} {
                 draw metal6 [expr {$cx - 2}] $cy [expr {$cx + 2}] [expr {$cy + $exit * $pitch}]
             }
