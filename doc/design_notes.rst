@@ -259,8 +259,9 @@ A follower balanced with TAIL held was not flat where it works
 ---------------------------------------------------------------
 
 With CX at 1.25 pF the follower was still not flat in the follower drive.
-ct_balance gave a flatness of 1.088 at tt (1.073 to 1.123 over the corners)
-and a residual of -45.8 % at tt, because CT had been sized with TAIL held,
+ct_balance gave a flatness of 1.093 at tt (1.079 to 1.128 over the corners)
+and a residual of -45.8 % at tt (``signoff sim`` at the four corners on the
+landed core), because CT had been sized with TAIL held,
 while in the follower drive TAIL moves with G2 and takes about half of CT's
 load off it. A larger CT cannot make up for it, because it pulls the quiet
 side's G1 after TAIL (the entry on the first balance above). CG, a MIM from
@@ -292,16 +293,15 @@ although the model was off by only 0.005 mV. The transient resolves that
 figure: with 300 points a period and reltol 1e-6 it gave 0.0058 mV, against
 0.0055 mV with the bench's 100 points and 1e-4. The model's second
 derivatives resolve it too, because the period average of each device's
-exact current gave 0.0106 mV against 0.0105 mV. The rest is the response
-beyond second order in the transfers themselves, about a thousandth of each
-pair device's term, so a corner that close to zero cannot be shown against
-the model. CG was therefore drawn as four units of CT's own 12.9 um unit,
+exact current gave 0.0106 mV against 0.0105 mV. The remaining error of
+0.005 mV is about a thousandth of each pair device's term and was not traced
+further, so a corner that close to zero cannot be shown against the model. CG was therefore drawn as four units of CT's own 12.9 um unit,
 where every corner's 200 mV total lies at least 0.10 mV from zero. That
 point also gave the lower worst offset on the transistors. It leaves the
 residual at tt at -6.6 % in the trial (-4.9 % drawn), and the model's worst
-over the CW range at 2.65 mV against 2.27 mV at 1.12 pF. The model then put CX at
-six units (1.51 pF), with 2.64 mV at seven units and 3.12 mV at eight, and
-six units load the pin least.
+over the CW range at 2.65 mV against 2.27 mV at 1.12 pF. The model then put
+CX at six units (1.51 pF), with 2.64 mV at seven units and 3.12 mV at eight,
+and six units load the pin least.
 
 Both were drawn (CG above the balance channel as a common-centroid row of
 eight units, CX as six units in the CT array, which now has two rows of ten).
@@ -311,9 +311,9 @@ worst EMI offset at 400 mV is 0.62, 1.57 and 0.63 mV at 3, 100 and 800 MHz
 0.019 to 0.080 of the conventional pair. In the model bench of the same run
 the pair and follower terms at 200 mV and 100 MHz are +0.35 and -0.53 mV at
 tt and +0.43 and -0.11 mV at ss_hot (-0.71 and +0.17, -0.56 and +1.13 mV
-before). The flatness of the core alone
-(core_flatness) went from 1.089 to 1.137 to 1.007 to 1.050, and its window
-moved from 1.05 to 1.2 to 0.95 to 1.1.
+before). The flatness of the core alone (core_flatness) went from 1.089 to
+1.137 over the corners to 1.007 to 1.050, and its window moved from 1.05 to
+1.2 to 0.95 to 1.1.
 
 The spread over the corners (residual +1.7 % at ff_hot to -18.7 % at ss_hot)
 was not narrowed through the followers' bias or size, and no trial of it was

@@ -325,7 +325,7 @@ or test that covers it.
      - high
      - ct_balance reports the residual and the flatness in the follower
        drive. CG, sized with CX by the model's equations, takes them from
-       -45.8 % and 1.088 to -4.9 % and 1.009 at tt. The model showed that a
+       -45.8 % and 1.093 to -4.9 % and 1.009 at tt. The model showed that a
        larger CT or a smaller CB makes the follower term negative.
      - ct_balance at every corner; core_flatness; Design notes
    * - W2

@@ -103,14 +103,14 @@ where it works"). The conventional pair is a schematic with the core's pair,
 mirror and dummy sizes, the same dummy wells on VDD and the same CW, and
 `tests/test_conv_pair.py` holds the two netlists equal. Normalized to each
 amplifier's pin amplitude squared (ratio_pin) the ratio is 0.021 to 0.078.
-CX and CG load the pin: INP receives 0.75 to 0.78 of the generator's
+CX and CG load the pin, which receives 0.75 to 0.79 of the generator's
 amplitude at 800 MHz, against 0.98 for the conventional pair. From the pin
 amplitude, EMIRR referred to 100 mV is at least 60.0 dB at 100 MHz and
 63.0 dB at 800 MHz (ss_hot). CW is an estimate from the drawn wells, because
-neither the kit's models nor Magic's extraction carry it. With CW halved and doubled the
-worst EMI offset at tt is 0.28 and 2.81 mV, and the worst of 10 mismatch
-samples is 0.97 mV (`make cw-sensitivity` and `make emi-mismatch`, recorded
-in the Crossings document).
+neither the kit's models nor Magic's extraction carry it. With CW halved and
+doubled the worst EMI offset at tt is 0.28 and 2.81 mV, and the worst of 10
+mismatch samples is 0.97 mV (`make cw-sensitivity` and `make emi-mismatch`,
+recorded in the Crossings document).
 
 The project also keeps goals of its own beside the specification's limits.
 All of them hold in the same sign-off run and in the records named.
