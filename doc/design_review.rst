@@ -245,8 +245,8 @@ by hand.
      - A bias slip as the model fault moves the model with the transistors,
        or trips the live gates and gives no figure.
      - medium
-     - The model fault is a unit slip in CW at the SPICE level (193p typed
-       for 193f in ``spice/ibastil.spice``).
+     - The model fault is a unit slip in CW at the SPICE level (159p typed
+       for 159f in ``spice/ibastil.spice``).
      - the cw_unit_slip fault, caught by emi_100mhz; the model's pair term
        under that fault, recorded in the README
    * - T9
