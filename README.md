@@ -262,8 +262,8 @@ Crossings and Design notes documents under `doc/`.
 checks that ngspice, xschem, Magic, signoff and the kit are there, prints the
 pending list and runs `make check`, which netlists the cells, draws and
 measures the core, runs the tests and runs `signoff run` on both
-configurations. On a clean clone with an empty HOME it took 3 min 41 s on
-8 cores on 2026-12-24, of which `make check` took 217 s, within the
+configurations. On a clean clone with an empty HOME it took 5 min 6 s on
+8 cores on 2026-12-24, of which `make check` took 288 s, within the
 20 minutes that a whole sign-off run may take. The results above are from
 that run, and the model's figures from its model bench.
 
