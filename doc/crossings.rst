@@ -25,7 +25,10 @@ Target                     Runs
 
 The runs recorded here are of the drawn core with CX at six units, CG and
 the pair wells of CW 159 fF, the design of the sign-off run that the README
-names. The EMI benches start from the operating point.
+names. The core's layout script was changed once after these runs, to place
+every MIM unit through one procedure; the GDS it draws was compared by XOR
+with the one before and is the same, so these runs stand for the signed-off
+core. The EMI benches start from the operating point.
 
 The live gates of the benches know the sink current of the four sign-off
 corners only. At a crossing they accept any sink current from 40 to 160 uA,
