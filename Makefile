@@ -8,6 +8,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 EMI := emi_3mhz emi_100mhz emi_800mhz
 # EMI benches that make emi runs at once
 EMI_JOBS ?= 3
+# The design that the datasheet shows: the last commit of its sources, and whether they have changed since
+DESIGN_COMMIT := $(shell git log -1 --format=%h -- cells layout spice 2>/dev/null)
+DESIGN_DIRTY := $(shell git status --porcelain -- cells layout spice 2>/dev/null)
+DESIGN := $(if $(DESIGN_COMMIT),the design of commit $(DESIGN_COMMIT)$(if $(DESIGN_DIRTY), with uncommitted changes),a design with no git history)
 
 .PHONY: all netlist layout emi check test rules signoff crossings emi-mismatch cw-sensitivity noise-budget layout-png clean
 
@@ -101,8 +105,8 @@ datasheet:
 
 # Simulate the curves, the model and the transistors, into doc/
 datasheet-curves: netlist layout
-	python3 -m datasheet.curves
+	python3 -m datasheet.curves --design '$(DESIGN)'
 
 # Tabulate the rows of the last whole sign-off run, which make check leaves
 datasheet-table:
-	python3 datasheet/table.py build/signoff/ibastil/spec/values.csv
+	python3 datasheet/table.py build/signoff/ibastil/spec/values.csv --design '$(DESIGN)'

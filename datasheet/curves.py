@@ -1,5 +1,6 @@
 # Datasheet curves
 
+import argparse
 import csv
 import json
 import math
@@ -51,6 +52,10 @@ SWEEP_KEYS = ("corner", "netlist", "freqs", "offset_400mv", "groups_400mv", "pin
 
 class CurveError(Exception):
     pass
+
+
+# The design that the curves show, as main is told it; every figure names it in its footnote
+design = None
 
 
 def simulate(config, bench, name, extra):
@@ -112,7 +117,9 @@ def footnote(figure, command, *folders):
         places = f"run folder {folders[0]}"
     else:
         places = f"run folders {', '.join(folder.name for folder in folders)} in {RUNS}"
-    figure.text(0.01, 0.012, f"{command}\nextracted core, {places}", fontsize=6.5, color="0.35",
+    if not design:
+        raise CurveError("no design is named for the footnotes")
+    figure.text(0.01, 0.012, f"{command}\nextracted core, {design}, {places}", fontsize=6.5, color="0.35",
                 ha="left", va="bottom", linespacing=1.3)
 
 
@@ -618,7 +625,11 @@ def emirr(records, points, pins):
     finish_frequency_plot(figure, axis, dashed, "emirr.png")
 
 
-def main():
+def main(argv=None):
+    global design
+    parser = argparse.ArgumentParser(description="Simulate the datasheet's curves into doc/")
+    parser.add_argument("--design", required=True, help="the design that the curves show, named in each footnote")
+    design = parser.parse_args(argv).design.strip()
     started = time.monotonic()
     RUNS.mkdir(parents=True, exist_ok=True)
     try:
