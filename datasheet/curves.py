@@ -117,8 +117,6 @@ def footnote(figure, command, *folders):
         places = f"run folder {folders[0]}"
     else:
         places = f"run folders {', '.join(folder.name for folder in folders)} in {RUNS}"
-    if not design:
-        raise CurveError("no design is named for the footnotes")
     figure.text(0.01, 0.012, f"{command}\nextracted core, {design}, {places}", fontsize=6.5, color="0.35",
                 ha="left", va="bottom", linespacing=1.3)
 
@@ -630,6 +628,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Simulate the datasheet's curves into doc/")
     parser.add_argument("--design", required=True, help="the design that the curves show, named in each footnote")
     design = parser.parse_args(argv).design.strip()
+    if not design:
+        # Refused before any simulation: every footnote must name the design
+        print("datasheet curves failed: no design is named for the footnotes", file=sys.stderr)
+        return 1
     started = time.monotonic()
     RUNS.mkdir(parents=True, exist_ok=True)
     try:

@@ -239,6 +239,8 @@ def render(lines, values_path, design):
 
 def build(values_path, limits_path, pending_path, config_path, design, runs=None):
     # Check every row of the limits and the project's reported rows against the run, then render the table
+    if not design.strip():
+        raise TableError("no design is named: --design says which sources the run was made from")
     print(f"reading {values_path}")
     values = read_values(values_path)
     specs = read_limits(limits_path) + project_rows(config_path)
@@ -250,8 +252,6 @@ def build(values_path, limits_path, pending_path, config_path, design, runs=None
     extra = sorted(set(values) - {spec["name"] for spec in specs})
     if extra:
         print(f"   left out, not rows of the table: {', '.join(extra)}")
-    if not design.strip():
-        raise TableError("no design is named: --design says which sources the run was made from")
     return render(lines, values_path, design)
 
 
