@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +19,9 @@ from measure.raw import RawError, vector
 from model import emi, mismatch, netlist, noise, params as model_params, smallsignal
 
 ROOT = Path(__file__).resolve().parents[1]
-FIXED = {"vdd", "vss"}
-NODES = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "out", "out": "out"}
+NETLISTS = ROOT / "build" / "netlist"
+FIXED = {"vss"}
+NODES = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "out", "out": "out", "ibias": "ibias", "en": "en"}
 SOURCE_OHMS = 50
 SOLVED = ("inp", "g1", "g2", "tail")
 TRANSFER_FREQS = (100e6, 800e6)
@@ -28,11 +30,22 @@ CELLS = {
     "stage1_load": ("MT",),
     "stage2": ("M7", "M6", "MCL"),
 }
+
+# Bias generator, for the supply pin only. Its terms came to under 0.5 % of
+# the supply-pin shift at all four corners, and at tt with MCPB removed, so it
+# is not needed. It stays in because it costs seconds and prints
+# supply_bias_uv at every corner. MCPB and MCNS are MOS capacitors with drain on source, which
+# carry no channel current, so they are left out.
+BIAS_CELLS = {
+    "bias_gen": ("MP7", "MN6a", "MN6b", "MP3", "MP4", "MN1", "MN2a", "MN2b", "MN2c", "MN2d", "MN5"),
+}
+INSTANCES = {"emi_core": "xcore", "stage1_load": "xtail", "stage2": "xout", "bias_gen": "xbias"}
 GROUP = {
     "MF1": "follower", "MF2": "follower", "MS1": "follower", "MS2": "follower",
     "MP1": "pair", "MP2": "pair", "MT": "pair",
     "M3": "mirror", "M4": "mirror",
     "M7": "output", "M6": "output", "MCL": "output",
+    **{name: "bias" for names in BIAS_CELLS.values() for name in names},
 }
 
 # Stencil step, and the drive ladder for the square-law limit
@@ -52,34 +65,91 @@ T_ON = 0.3e-6
 WINDOW_PERIODS = 20
 DRIFT_LIMIT = 2e-5
 
+# Supply-pin transient, 400 mV at 100 MHz. Its shift is a few microvolts, so
+# the run settles 60 periods, not 20, and converges ten times tighter than
+# the header asks. The onset rings the 5 uH against the pin's capacitance and
+# moves the pin's mean by tenths of a millivolt for about 0.5 us.
+SUPPLY_AMPLITUDE = 0.4
+SUPPLY_WINDOW_PERIODS = 10
+SUPPLY_SETTLE_PERIODS = 60
+SUPPLY_POINTS = 100
+SUPPLY_OPTIONS = "method=gear reltol=1e-5 vntol=1e-8"
+SUPPLY_DRIFT_FRACTION = 0.05
+
 
 class BenchError(Exception):
     """A block simulation failed or gave no usable figure."""
+
+
+@dataclass(frozen=True)
+class Generator:
+    """An interferer's rig: deck lines that place the amplifier, and its AC source."""
+
+    name: str
+    lines: tuple
+    source: str
+    cells: dict
+
+
+INPUT_PIN = Generator(
+    "inp",
+    (f".include {ROOT}/benches/op_rig.inc", ".param acin=1", "xdut VDD 0 INP OUT OUT IBIAS EN ibastil"),
+    "vcm",
+    CELLS,
+)
+SUPPLY_PIN = Generator(
+    "vdd",
+    (f".param freq={FREQ:g} amp={SUPPLY_AMPLITUDE:g} ton={T_ON:g}", f".include {ROOT}/benches/dpi_rig.inc"),
+    "vsrc",
+    {**CELLS, **BIAS_CELLS},
+)
 
 
 def node(net):
     return NODES.get(net, f"xdut.{net}")
 
 
-def read_devices():
+def spice_name(net):
+    """A net's name as ngspice vectors and flat node names can carry it."""
+    return net.replace(".", "_")
+
+
+def cell_ports(text, cell):
+    """Port names of a cell, from its netlist's subcircuit line, commented out or not."""
+    for line in text.splitlines():
+        fields = line.lstrip("*").split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+            return [field.lower() for field in fields[2:] if "=" not in field]
+    raise BenchError(f"the netlist of {cell} has no subcircuit line")
+
+
+def read_devices(cells=CELLS, folder=NETLISTS):
     """Transistors of the simulated cells, with sizes from their schematic netlists.
 
     The extracted core splits and renumbers its devices, so sizes come from
-    the schematic that LVS matched it to.
+    the schematic that LVS matched it to. A port keeps its name, which is the
+    amplifier's net of the same name, and an inner net is named after the
+    cell's instance (xbias.pgate).
     """
     devices = {}
-    for cell, names in CELLS.items():
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+    for cell, names in cells.items():
+        path = Path(folder) / f"{cell}.spice"
         if not path.is_file():
             raise BenchError(f"no netlist {path}, run make netlist")
-        lines = {line.split()[0].upper(): line.split() for line in path.read_text().splitlines()
+        text = path.read_text()
+        ports = cell_ports(text, cell)
+        lines = {line.split()[0].upper(): line.split() for line in text.splitlines()
                  if line[:1] in "xX"}
         for name in names:
-            fields = lines.get(f"X{name}")
-            if fields is None:
+            fields = lines.get(f"X{name.upper()}")
+            if fields is None or len(fields) < 6:
                 raise BenchError(f"{path.name} has no device X{name}")
             sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-            nets = [net.lower() for net in fields[1:5]]
+            missing = [key for key in ("w", "l", "ng") if key not in sizes]
+            if missing:
+                raise BenchError(f"X{name} in {path.name} gives no {', '.join(missing)}")
+            nets = [net.lower() if net.lower() in ports else f"{INSTANCES[cell]}.{net.lower()}"
+                    for net in fields[1:5]]
             devices[name.lower()] = {
                 "group": GROUP[name],
                 "kind": fields[5],
@@ -134,14 +204,16 @@ def deck_head(title):
     ))
 
 
-def loop_deck(devices, nets, sweeps):
-    """Follower at its operating point: DC of every net, phasors, and z_k."""
+def loop_deck(devices, nets, sweeps, generator=INPUT_PIN, prefix=""):
+    """Follower at its operating point: DC of every net, phasors, and z_k.
+
+    Every file that the deck writes starts with prefix, so that the runs of
+    two generators can share one folder.
+    """
     lines = [
-        deck_head("Follower operating point and transfers"),
+        deck_head(f"Follower operating point and transfers, generator at {generator.name}"),
         f".include {ROOT}/spice/ibastil.spice",
-        f".include {ROOT}/benches/op_rig.inc",
-        ".param acin=1",
-        "xdut VDD 0 INP OUT OUT IBIAS EN ibastil",
+        *generator.lines,
         f".include {ROOT}/benches/core_probes.inc",
         "",
         "* current across each device, for its transfer to OUT",
@@ -153,32 +225,34 @@ def loop_deck(devices, nets, sweeps):
               "set wr_vecnames", "op", f".include {ROOT}/benches/alive.inc",
               "if alive = 0", "  echo no figure: the amplifier is not alive", "  quit 1", "end"]
     for net in nets:
-        lines.append(f"let dc_{net} = v({node(net)})")
-        lines.append(f"print dc_{net}")
+        lines.append(f"let dc_{spice_name(net)} = v({node(net)})")
+        lines.append(f"print dc_{spice_name(net)}")
 
     # Interferer phasors per volt at the generator
-    columns = " ".join(f"re_{net} im_{net}" for net in nets)
+    lines.append(f"alter @{generator.source}[acmag] = 1")
+    columns = " ".join(f"re_{spice_name(net)} im_{spice_name(net)}" for net in nets)
     for index, sweep in enumerate(sweeps):
         lines.append(f"ac {sweep}")
         for net in nets:
-            lines.append(f"let re_{net} = real(v({node(net)}))")
-            lines.append(f"let im_{net} = imag(v({node(net)}))")
-        lines.append(f"wrdata phasors_{index}.txt {columns}")
+            lines.append(f"let re_{spice_name(net)} = real(v({node(net)}))")
+            lines.append(f"let im_{spice_name(net)} = imag(v({node(net)}))")
+        lines.append(f"wrdata {prefix}phasors_{index}.txt {columns}")
 
     # Closed-loop transfer, for input-referred noise
-    lines.append(f"ac {TRANSFER_SWEEP}")
-    lines.append("let re_out = real(v(out))")
-    lines.append("let im_out = imag(v(out))")
-    lines.append("wrdata closed_loop.txt re_out im_out")
+    if generator is INPUT_PIN:
+        lines.append(f"ac {TRANSFER_SWEEP}")
+        lines.append("let re_out = real(v(out))")
+        lines.append("let im_out = imag(v(out))")
+        lines.append(f"wrdata {prefix}closed_loop.txt re_out im_out")
 
     # Transfer of a current across each device to OUT, from DC to 10 MHz
-    lines.append("alter @vcm[acmag] = 0")
+    lines.append(f"alter @{generator.source}[acmag] = 0")
     for name in devices:
         lines.append(f"alter @iz_{name}[acmag] = 1")
         lines.append(f"ac {TRANSFER_SWEEP}")
         lines.append("let re_out = real(v(out))")
         lines.append("let im_out = imag(v(out))")
-        lines.append(f"wrdata z_{name}.txt re_out im_out")
+        lines.append(f"wrdata {prefix}z_{name}.txt re_out im_out")
         lines.append(f"alter @iz_{name}[acmag] = 0")
     lines += ["quit 0", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -246,19 +320,19 @@ def device_deck(devices, dc, drives, op_values=True):
     names = []
     for name, (device, points) in drives.items():
         for index, offsets in enumerate(points):
-            tag = f"{name}_{index}"
+            point = f"{name}_{index}"
             moving = dict(zip(moving_nets(device), offsets))
             for net in dict.fromkeys(device["terminals"].values()):
                 value = dc[net] + moving.get(net, 0.0)
-                lines.append(f"v{tag}_{net} n{tag}_{net} 0 dc {value:.12g}")
-            pins = " ".join(f"n{tag}_{net}" for net in device["terminals"].values())
+                lines.append(f"v{point}_{spice_name(net)} n{point}_{spice_name(net)} 0 dc {value:.12g}")
+            pins = " ".join(f"n{point}_{spice_name(net)}" for net in device["terminals"].values())
             size = " ".join(f"{key}={value}" for key, value in device["size"].items())
-            lines.append(f"x{tag} {pins} {device['kind']} {size}")
-            names.append((tag, device["terminals"]["d"]))
+            lines.append(f"x{point} {pins} {device['kind']} {size}")
+            names.append((point, device["terminals"]["d"]))
     lines += [".control", "set num_threads=1", "set numdgt=15", "op"]
-    for tag, drain in names:
-        lines.append(f"let id_{tag} = -i(v{tag}_{drain})")
-        lines.append(f"print id_{tag}")
+    for point, drain in names:
+        lines.append(f"let id_{point} = -i(v{point}_{spice_name(drain)})")
+        lines.append(f"print id_{point}")
 
     # Small-signal values at the centre points
     for name, (device, _) in drives.items() if op_values else ():
@@ -266,7 +340,7 @@ def device_deck(devices, dc, drives, op_values=True):
             lines.append(f"let op_{name}_{value} = @n.x{name}_0.n{device['kind']}[{value}]")
             lines.append(f"print op_{name}_{value}")
     lines += ["quit 0", ".endc", ".end", ""]
-    return "\n".join(lines), [f"id_{tag}" for tag, _ in names]
+    return "\n".join(lines), [f"id_{point}" for point, _ in names]
 
 
 def transient_deck():
@@ -277,6 +351,27 @@ def transient_deck():
         f".param freq={FREQ:g} amp={AMPLITUDE:g} ramp=1u ton={T_ON:g} points=100 powered=1",
         f".param settle_periods={WINDOW_PERIODS + 2} window_periods={WINDOW_PERIODS}",
         f".include {ROOT}/benches/emi_run.inc",
+        ".end",
+        "",
+    ))
+
+
+def supply_transient_deck():
+    step = 1 / (SUPPLY_POINTS * FREQ)
+    stop = T_ON + (SUPPLY_SETTLE_PERIODS + 2 * SUPPLY_WINDOW_PERIODS) / FREQ
+    return "\n".join((
+        deck_head("Supply-pin EMI offset, 400 mV at 100 MHz, for the model's agreement"),
+        f".include {ROOT}/spice/ibastil.spice",
+        *SUPPLY_PIN.lines,
+        f".include {ROOT}/benches/core_probes.inc",
+        f".option {SUPPLY_OPTIONS}",
+        ".control",
+        "set num_threads=1",
+        "save v(out) v(inp) v(src) v(vdd) i(vdd)",
+        "save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]",
+        f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
+        "write supply.raw",
+        ".endc",
         ".end",
         "",
     ))
@@ -313,37 +408,37 @@ def linear_elements():
     return capacitors, resistors
 
 
-def block_parameters(sweeps):
-    devices = read_devices()
+def block_parameters(sweeps, generator=INPUT_PIN):
+    """Parameter set of one generator: its rig's operating point, phasors and z_k, and the hessians there."""
+    prefix = "" if generator is INPUT_PIN else f"{generator.name}_"
+    devices = read_devices(generator.cells)
     nets = sorted({net for device in devices.values() for net in moving_nets(device)})
 
     # Operating point, phasors and transfers of the follower
-    log = run_ngspice("loop.sp", loop_deck(devices, nets, sweeps))
-    values = printed(log, [f"dc_{net}" for net in nets])
-    dc = {net: values[f"dc_{net}"] for net in nets}
-    dc["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    log = run_ngspice(f"{prefix}loop.sp", loop_deck(devices, nets, sweeps, generator, prefix))
+    values = printed(log, [f"dc_{spice_name(net)}" for net in nets])
+    dc = {net: values[f"dc_{spice_name(net)}"] for net in nets}
     dc["vss"] = 0.0
-    columns = [f"{part}_{net}" for net in nets for part in ("re", "im")]
-    tables = [read_columns(f"phasors_{index}.txt", columns) for index in range(len(sweeps))]
+    columns = [f"{part}_{spice_name(net)}" for net in nets for part in ("re", "im")]
+    tables = [read_columns(f"{prefix}phasors_{index}.txt", columns) for index in range(len(sweeps))]
     freqs = np.concatenate([table["frequency"] for table in tables])
     if np.any(np.diff(freqs) <= 0):
         raise BenchError("the interferer sweeps do not come in increasing frequency")
     phasors = {
         net: {
             "dc": dc[net],
-            "real": np.concatenate([table[f"re_{net}"] for table in tables]).tolist(),
-            "imag": np.concatenate([table[f"im_{net}"] for table in tables]).tolist(),
+            "real": np.concatenate([table[f"re_{spice_name(net)}"] for table in tables]).tolist(),
+            "imag": np.concatenate([table[f"im_{spice_name(net)}"] for table in tables]).tolist(),
         }
         for net in nets
     }
-    transfers = {name: read_columns(f"z_{name}.txt", ["re_out", "im_out"]) for name in devices}
-    closed = read_columns("closed_loop.txt", ["re_out", "im_out"])
+    transfers = {name: read_columns(f"{prefix}z_{name}.txt", ["re_out", "im_out"]) for name in devices}
 
     # Second derivatives of each device alone
     drives = {name: (device, stencil(len(moving_nets(device)))) for name, device in devices.items()}
     text, currents = device_deck(devices, dc, drives)
     currents += [f"op_{name}_{value}" for name in devices for value in OP_VALUES]
-    measured = printed(run_ngspice("devices.sp", text), currents)
+    measured = printed(run_ngspice(f"{prefix}devices.sp", text), currents)
     table = {}
     for name, device in devices.items():
         moving = moving_nets(device)
@@ -368,12 +463,20 @@ def block_parameters(sweeps):
                 "imag": transfers[name]["im_out"].tolist(),
             },
         }
-    capacitors, resistors = linear_elements()
-    return {
+    params = {
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "generator": generator.name,
         "freqs": freqs.tolist(),
         "nets": phasors,
         "devices": table,
+    }
+    if generator is not INPUT_PIN:
+        return params, devices, dc
+
+    # Linear elements and the closed loop, for the equations and the noise
+    capacitors, resistors = linear_elements()
+    closed = read_columns("closed_loop.txt", ["re_out", "im_out"])
+    params.update({
         "capacitors": capacitors,
         "resistors": resistors,
         "closed_loop": {
@@ -381,7 +484,8 @@ def block_parameters(sweeps):
             "real": closed["re_out"].tolist(),
             "imag": closed["im_out"].tolist(),
         },
-    }, devices, dc
+    })
+    return params, devices, dc
 
 
 def sweep_deck(devices, dc, drives):
@@ -398,12 +502,12 @@ def sweep_deck(devices, dc, drives):
         for net in dict.fromkeys(device["terminals"].values()):
             values = [dc[net] + (point[moving.index(net)] if net in moving else 0.0) for point in points]
             table = " ".join(f"{index},{value:.12g}" for index, value in enumerate(values))
-            lines.append(f"b{name}_{net} s{name}_{net} 0 v = pwl(v(step), {table.replace(' ', ', ')})")
-            lines.append(f"vm{name}_{net} s{name}_{net} n{name}_{net} dc 0")
-        pins = " ".join(f"n{name}_{net}" for net in device["terminals"].values())
+            lines.append(f"b{name}_{spice_name(net)} s{name}_{spice_name(net)} 0 v = pwl(v(step), {table.replace(' ', ', ')})")
+            lines.append(f"vm{name}_{spice_name(net)} s{name}_{spice_name(net)} n{name}_{spice_name(net)} dc 0")
+        pins = " ".join(f"n{name}_{spice_name(net)}" for net in device["terminals"].values())
         size = " ".join(f"{key}={value}" for key, value in device["size"].items())
         lines.append(f"x{name} {pins} {device['kind']} {size}")
-    columns = " ".join(f"i(vm{name}_{devices[name]['terminals']['d']})" for name in drives)
+    columns = " ".join(f"i(vm{name}_{spice_name(devices[name]['terminals']['d'])})" for name in drives)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"dc vstep 0 {count - 1} 1", f"wrdata sweep.txt {columns}",
               "quit 0", ".endc", ".end", ""]
@@ -423,14 +527,14 @@ def quasi_static(params, devices, dc, freqs):
                     turn = complex(math.cos(2 * math.pi * step / PHASES), math.sin(2 * math.pi * step / PHASES))
                     drives[name].append(np.array([(amplitude * phasors[net] * turn).real for net in moving]))
     run_ngspice("ladder.sp", sweep_deck(devices, dc, drives))
-    table = read_columns("sweep.txt", [f"i(vm{name}_{devices[name]['terminals']['d']})" for name in devices],
+    table = read_columns("sweep.txt", [f"i(vm{name}_{spice_name(devices[name]['terminals']['d'])})" for name in devices],
                          scale="v-sweep")
     block = 1 + len(LADDER) * PHASES
     shifts = []
     for index in range(len(freqs)):
         per_device = {}
         for name in devices:
-            series = table[f"i(vm{name}_{devices[name]['terminals']['d']})"][index * block:(index + 1) * block]
+            series = table[f"i(vm{name}_{spice_name(devices[name]['terminals']['d'])})"][index * block:(index + 1) * block]
             means = series[1:].reshape(len(LADDER), PHASES).mean(axis=1) - series[0]
             per_device[name] = (params["devices"][name]["z_out"] * means).tolist()
         shifts.append(per_device)
@@ -467,6 +571,57 @@ def transistor_shift():
     return result.shift_mv * 1e-3, drift
 
 
+def supply_transistor_shift():
+    """Signed shift of OUT in the 400 mV, 100 MHz supply-pin transient, its drift and the pin's amplitude."""
+    run_ngspice("supply_transient.sp", supply_transient_deck())
+    try:
+        data = live.load("supply.raw")
+        sink_expect, sink_tolerance = live.sink_window()
+        result = emi_offset(
+            vector(data, "time"), vector(data, "v(out)"), vector(data, "v(inp)"),
+            vector(data, "v(src)"), FREQ, T_ON, SUPPLY_AMPLITUDE, SUPPLY_WINDOW_PERIODS,
+            supply=vector(data, "i(vdd)"),
+            sinks=[vector(data, name) for name in live.SINKS],
+            sink_expect=sink_expect, sink_tolerance=sink_tolerance,
+            pin=vector(data, "v(vdd)"),
+        )
+    except (NoFigure, RawError, ValueError) as error:
+        raise BenchError(f"supply transient: {error}") from None
+    shift = result.shift_mv * 1e-3
+    drift = result.after_mean - result.settle_mean
+    check_resolved(shift, drift)
+    return shift, drift, result.pin_amplitude_mv * 1e-3
+
+
+def check_resolved(shift, drift, fraction=SUPPLY_DRIFT_FRACTION):
+    """Refuse a shift whose last two windows differ by more than its given fraction.
+
+    emi_offset allows 50 uV of drift, which is more than the whole supply-pin
+    shift, so this rule has no floor.
+    """
+    if not (math.isfinite(shift) and math.isfinite(drift)):
+        raise BenchError("supply transient: the shift or its drift is not finite")
+    if shift == 0:
+        raise BenchError("supply transient: the shift is exactly zero, so no drift can be judged against it")
+    if abs(drift) > fraction * abs(shift):
+        raise BenchError(
+            f"supply transient not settled, its last two windows differ by {drift * 1e6:.4f} uV, "
+            f"more than {fraction:.0%} of its {shift * 1e6:+.4f} uV shift"
+        )
+
+
+def supply_agreement(model, transistors):
+    """Distance of the model's shift from the transistors' in dB, and 1 where their signs agree.
+
+    The distance is taken between magnitudes, so a model of the other sign
+    still has one. Zero or a non-finite shift has none.
+    """
+    for name, value in (("model", model), ("transistor", transistors)):
+        if not math.isfinite(value) or value == 0:
+            raise BenchError(f"the {name} shift is {value!r}, no agreement can be computed")
+    return abs(20 * math.log10(abs(model) / abs(transistors))), int((model > 0) == (transistors > 0))
+
+
 def agreement_db(model, transistors):
     """Distance of the signed model shift from the transistors', in dB.
 
@@ -486,14 +641,30 @@ def arguments():
     return parser.parse_args()
 
 
+def print_supply_terms(result):
+    """Supply-pin terms: devices to the log, groups and the whole shift as figures."""
+    for name, shift in result.devices.items():
+        print(f"supply term {name}: {shift * 1e6:+.5f} uV", file=sys.stderr)
+    for group, shift in result.groups.items():
+        print(f"supply_{group}_uv = {shift * 1e6:.5f}")
+    print(f"supply_model_100mhz_mv = {result.offset * 1e3:.6f}")
+
+
 def agreement(args):
+    sweeps = [f"lin 1 {freq:g} {freq:g}" for freq in (1e6, 3e6, FREQ, 800e6)]
     try:
-        params, devices, dc = block_parameters([f"lin 1 {freq:g} {freq:g}" for freq in (1e6, 3e6, FREQ, 800e6)])
+        params, devices, dc = block_parameters(sweeps)
         model_params.save(params, live.run_dir() / "model_params.json")
         result = emi.terms(params, FREQ, AMPLITUDE)
         ladder = quasi_static(params, devices, dc, [FREQ])[0]
         square = square_law(params, FREQ)
         limit = emi.square_law_limit(LADDER, ladder, square)
+        supply, _, _ = block_parameters(sweeps, SUPPLY_PIN)
+        model_params.save(supply, live.run_dir() / "model_params_supply.json")
+        supply_result = emi.terms(supply, FREQ, SUPPLY_AMPLITUDE)
+        supply_pin = SUPPLY_AMPLITUDE * abs(model_params.net_phasors(supply, FREQ)["vdd"])
+        if not (math.isfinite(supply_result.offset) and math.isfinite(supply_pin) and supply_pin > 0):
+            raise BenchError("the supply-pin model gives no finite shift or no ripple at the pin")
     except (BenchError, model_params.ModelError) as error:
         live.fail(str(error))
 
@@ -554,6 +725,10 @@ def agreement(args):
         print(f"square-law range: every amplitude up to {LADDER[-1] * 1e3:g} mV", file=sys.stderr)
     else:
         print(f"square_law_limit_mv = {limit * 1e3:.0f}")
+
+    # Supply-pin generator, 400 mV at 100 MHz
+    print_supply_terms(supply_result)
+    print(f"supply_pin_model_100mhz_mv = {supply_pin * 1e3:.3f}")
     if args.no_transient:
         return
 
@@ -571,6 +746,18 @@ def agreement(args):
             f"{shift * 1e3:+.4f} mV, of the other sign"
         )
     print(f"agreement_db = {distance:.3f}")
+
+    # Supply-pin transistors against the model, reported whatever the sign
+    try:
+        supply_shift, supply_drift, pin = supply_transistor_shift()
+        supply_distance, same_sign = supply_agreement(supply_result.offset, supply_shift)
+    except BenchError as error:
+        live.fail(str(error))
+    print(f"supply_transistor_100mhz_mv = {supply_shift * 1e3:.6f}")
+    print(f"supply_transistor_drift_mv = {supply_drift * 1e3:.7f}")
+    print(f"supply_pin_transistor_100mhz_mv = {pin * 1e3:.3f}")
+    print(f"supply_agreement_db = {supply_distance:.3f}")
+    print(f"supply_same_sign = {same_sign}")
 
 
 def emirr_db(amplitude, shift):
@@ -592,6 +779,14 @@ def sweep():
         at_100 = emi.sweep_amplitude(params, FREQ, amplitudes)
         ladder_100 = quasi_static(params, devices, dc, [FREQ])[0]
         limit_100 = emi.square_law_limit(LADDER, ladder_100, square_law(params, FREQ))
+        supply, _, _ = block_parameters([SWEEP], SUPPLY_PIN)
+        model_params.save(supply, live.run_dir() / "model_params_supply.json")
+        if not np.allclose(supply["freqs"], freqs, rtol=1e-9, atol=0):
+            raise BenchError("the supply-pin sweep has other frequencies than the input pin's")
+        supply_400 = [terms.offset for terms in emi.sweep(supply, freqs, SUPPLY_AMPLITUDE)]
+        supply_pin = [SUPPLY_AMPLITUDE * abs(model_params.net_phasors(supply, freq)["vdd"]) for freq in freqs]
+        if not (np.all(np.isfinite(supply_400)) and np.all(np.isfinite(supply_pin))):
+            raise BenchError("the supply-pin curve holds a non-finite value")
     except (BenchError, model_params.ModelError) as error:
         live.fail(str(error))
 
@@ -611,10 +806,13 @@ def sweep():
         "ladder": list(LADDER),
         "quasi_static_100mhz": [sum(values[index] for values in ladder_100.values()) for index in range(len(LADDER))],
         "limit_100mhz_v": limit_100,
+        "supply_offset_400mv": supply_400,
+        "supply_pin_400mv": supply_pin,
     }
     (live.run_dir() / "model_sweep.json").write_text(json.dumps(record, indent=1))
     print(f"sweep_points = {len(freqs)}")
     print(f"offset_100mhz_mv = {emi.terms(params, FREQ, 0.4).offset * 1e3:.4f}")
+    print(f"supply_offset_100mhz_mv = {emi.terms(supply, FREQ, SUPPLY_AMPLITUDE).offset * 1e3:.6f}")
 
 
 def main():

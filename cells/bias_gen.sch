@@ -144,42 +144,57 @@ C {sg13g2_pr/rppd.sym} 1800 520 0 0 {name=R1 w=2e-6 l=58e-6 model=rppd body=VSS 
 C {devices/lab_pin.sym} 1800 490 0 1 {name=l88 lab=res_top}
 C {devices/lab_pin.sym} 1800 550 0 1 {name=l89 lab=VSS}
 T {7.6 kOhm sets 10 uA} 1910 510 0 0 0.2 0.2 {}
+T {RF holds} 3540 -760 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -600 0 0 {name=MCPB l=10u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -630 0 1 {name=l90 lab=VDD}
+C {devices/lab_pin.sym} 3620 -570 0 1 {name=l91 lab=VDD}
+C {devices/lab_pin.sym} 3620 -600 0 1 {name=l92 lab=VDD}
+C {devices/lab_pin.sym} 3580 -600 0 0 {name=l93 lab=PB}
+T {4 pF, PB rides on VDD at RF} 3710 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -280 0 0 {name=MCNS l=10u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -310 0 1 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 3620 -250 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 3620 -280 0 1 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 3580 -280 0 0 {name=l97 lab=NS}
+T {4 pF, NS stays on VSS at RF} 3710 -290 0 0 0.2 0.2 {}
+T {Without them MT, M7 and the sinks see supply ripple
+between gate and source. Both are inverted at every corner.} 3540 -120 0 0 0.2 0.2 {}
 T {start-up} 2940 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -600 0 0 {name=MPS1 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -630 0 1 {name=l90 lab=VDD}
-C {devices/lab_pin.sym} 3020 -570 0 1 {name=l91 lab=pull_1}
-C {devices/lab_pin.sym} 3020 -600 0 1 {name=l92 lab=VDD}
-C {devices/lab_pin.sym} 2980 -600 0 0 {name=l93 lab=VSS}
+C {devices/lab_pin.sym} 3020 -630 0 1 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 3020 -570 0 1 {name=l99 lab=pull_1}
+C {devices/lab_pin.sym} 3020 -600 0 1 {name=l100 lab=VDD}
+C {devices/lab_pin.sym} 2980 -600 0 0 {name=l101 lab=VSS}
 T {long L limits 0.2 uA} 3110 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -440 0 0 {name=MPS2 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -470 0 1 {name=l94 lab=pull_1}
-C {devices/lab_pin.sym} 3020 -410 0 1 {name=l95 lab=pull_2}
-C {devices/lab_pin.sym} 3020 -440 0 1 {name=l96 lab=VDD}
-C {devices/lab_pin.sym} 2980 -440 0 0 {name=l97 lab=VSS}
+C {devices/lab_pin.sym} 3020 -470 0 1 {name=l102 lab=pull_1}
+C {devices/lab_pin.sym} 3020 -410 0 1 {name=l103 lab=pull_2}
+C {devices/lab_pin.sym} 3020 -440 0 1 {name=l104 lab=VDD}
+C {devices/lab_pin.sym} 2980 -440 0 0 {name=l105 lab=VSS}
 T {long L limits 0.2 uA} 3110 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -280 0 0 {name=MPS0 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -310 0 1 {name=l98 lab=pull_2}
-C {devices/lab_pin.sym} 3020 -250 0 1 {name=l99 lab=start}
-C {devices/lab_pin.sym} 3020 -280 0 1 {name=l100 lab=VDD}
-C {devices/lab_pin.sym} 2980 -280 0 0 {name=l101 lab=ENB}
+C {devices/lab_pin.sym} 3020 -310 0 1 {name=l106 lab=pull_2}
+C {devices/lab_pin.sym} 3020 -250 0 1 {name=l107 lab=start}
+C {devices/lab_pin.sym} 3020 -280 0 1 {name=l108 lab=VDD}
+C {devices/lab_pin.sym} 2980 -280 0 0 {name=l109 lab=ENB}
 T {small switch, low coupling} 3110 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -120 0 0 {name=MNS2 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -150 0 1 {name=l102 lab=start}
-C {devices/lab_pin.sym} 3020 -90 0 1 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 3020 -120 0 1 {name=l104 lab=VSS}
-C {devices/lab_pin.sym} 2980 -120 0 0 {name=l105 lab=NS}
+C {devices/lab_pin.sym} 3020 -150 0 1 {name=l110 lab=start}
+C {devices/lab_pin.sym} 3020 -90 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 3020 -120 0 1 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 2980 -120 0 0 {name=l113 lab=NS}
 T {outruns pull-up when live} 3110 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 40 0 0 {name=MNS3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3020 10 0 1 {name=l106 lab=start}
-C {devices/lab_pin.sym} 3020 70 0 1 {name=l107 lab=VSS}
-C {devices/lab_pin.sym} 3020 40 0 1 {name=l108 lab=VSS}
-C {devices/lab_pin.sym} 2980 40 0 0 {name=l109 lab=ENB}
+C {devices/lab_pin.sym} 3020 10 0 1 {name=l114 lab=start}
+C {devices/lab_pin.sym} 3020 70 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 3020 40 0 1 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 2980 40 0 0 {name=l117 lab=ENB}
 T {short L clamp} 3110 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 200 0 0 {name=MNS4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3020 170 0 1 {name=l110 lab=pgate}
-C {devices/lab_pin.sym} 3020 230 0 1 {name=l111 lab=NS}
-C {devices/lab_pin.sym} 3020 200 0 1 {name=l112 lab=VSS}
-C {devices/lab_pin.sym} 2980 200 0 0 {name=l113 lab=start}
+C {devices/lab_pin.sym} 3020 170 0 1 {name=l118 lab=pgate}
+C {devices/lab_pin.sym} 3020 230 0 1 {name=l119 lab=NS}
+C {devices/lab_pin.sym} 3020 200 0 1 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=l121 lab=start}
 T {small injector, off when live} 3110 190 0 0 0.2 0.2 {}
 T {Place the ENB switch MPS0 below the long devices.
 Above them, it left the chain nodes floating and

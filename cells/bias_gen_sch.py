@@ -48,7 +48,7 @@ for i, net in enumerate(["VDD", "VSS", "IBIAS", "EN", "PB", "NS", "ENB"]):
     lines.append(f"C {{devices/iopin.sym}} -450 {-760 + 40 * i} 0 0 {{name=p{pin_id[0]} lab={net}}}")
 
 step = 160
-col = {"enable": 0, "input": 600, "pb": 1200, "beta": 1800, "beta2": 2400, "start": 3000}
+col = {"enable": 0, "input": 600, "pb": 1200, "beta": 1800, "beta2": 2400, "start": 3000, "hold": 3600}
 row = lambda r: -600 + step * r
 
 text(col["enable"] - 60, -760, "enable", 0.4)
@@ -81,6 +81,11 @@ mos("nmos", "MN2b", col["beta"], row(3), "25u", "2u", 1, "pgate", "NS", "res_top
 mos("nmos", "MN2c", col["beta"], row(4), "25u", "2u", 1, "pgate", "NS", "res_top", "VSS", "unit of MN1")
 mos("nmos", "MN2d", col["beta"], row(5), "25u", "2u", 1, "pgate", "NS", "res_top", "VSS", "unit of MN1")
 rppd("R1", col["beta"], row(7), "2e-6", "58e-6", "res_top", "VSS", "7.6 kOhm sets 10 uA")
+
+text(col["hold"] - 60, -760, "RF holds", 0.4)
+mos("pmos", "MCPB", col["hold"], row(0), "100u", "10u", 10, "VDD", "PB", "VDD", "VDD", "4 pF, PB rides on VDD at RF")
+mos("nmos", "MCNS", col["hold"], row(2), "100u", "10u", 10, "VSS", "NS", "VSS", "VSS", "4 pF, NS stays on VSS at RF")
+text(col["hold"] - 60, row(3), "Without them MT, M7 and the sinks see supply ripple\nbetween gate and source. Both are inverted at every corner.", 0.2)
 
 text(col["start"] - 60, -760, "start-up", 0.4)
 mos("pmos", "MPS1", col["start"], row(0), "0.5u", "100u", 1, "pull_1", "VSS", "VDD", "VDD", "long L limits 0.2 uA")

@@ -46,6 +46,10 @@ EMI_CORNER_FREQ = 100e6
 EMIRR_REFERENCE = 0.1
 AGREEMENT_DB = 6.0
 PIN_TOLERANCE = 0.01
+SUPPLY_FREQS = {"supply_3mhz": 3e6, "supply_100mhz": 100e6, "supply_800mhz": 800e6}
+SUPPLY_LIMIT_MV = 50.0
+SUPPLY_GOAL_MV = 10.0
+SUPPLY_FLOOR_MV = 1e-5
 SWEEP_KEYS = ("corner", "netlist", "freqs", "offset_400mv", "groups_400mv", "pin_400mv", "limit_freqs", "limit_v",
               "amplitudes", "offset_100mhz", "ladder", "quasi_static_100mhz", "limit_100mhz_v")
 
@@ -206,6 +210,34 @@ def noise_density():
     figure.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.2)
     footnote(figure, f"signoff sim {CONFIG} noise_sweep, corners {corner_text()}", RUNS / "noise_density")
     save(figure, "noise_density.png")
+
+
+def psrr_curve():
+    folder = simulate(CONFIG, "psrr_sweep", "psrr", ["--corner", ",".join(CORNERS)])
+    figure, axis = plt.subplots(figsize=FIGURE_INCHES)
+
+    # Plot each corner and check it against the deck's own 1 kHz and 100 kHz figures
+    for corner in CORNERS:
+        frequency, psrr = sweep(folder / corner / "psrr_sweep.raw", ("frequency_hz", "psrr_db"), 1e3, 1e8)
+        for freq, name in ((1e3, "psrr_1khz_db"), (1e5, "psrr_100khz_db")):
+            curve = float(np.interp(np.log(freq), np.log(frequency), psrr))
+            expected = printed(folder / corner / "run.log", name)
+            if abs(curve - expected) > 0.05:
+                raise CurveError(f"psrr_sweep {corner}: curve reads {curve:.2f} dB at {freq:g} Hz, "
+                                 f"deck printed {expected:.2f} dB")
+        print(f"   {corner}: {psrr[0]:.1f} dB at 1 kHz, {psrr[-1]:.1f} dB at 100 MHz", flush=True)
+        axis.semilogx(frequency, psrr, color=COLOURS[corner], label=corner, linewidth=1.2)
+
+    # Label the axes
+    axis.set_xlim(1e3, 1e8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR, VDD to OUT (dB)")
+    axis.set_title("Supply rejection of the follower, 20 pF parallel 10 kOhm", fontsize=10)
+    axis.grid(True, which="major", linewidth=0.4)
+    axis.legend(fontsize=8)
+    figure.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.2)
+    footnote(figure, f"signoff sim {CONFIG} psrr_sweep, corners {corner_text()}", RUNS / "psrr")
+    save(figure, "psrr.png")
 
 
 def offset_sigma_of_run(values_path):
@@ -623,6 +655,96 @@ def emirr(records, points, pins):
     finish_frequency_plot(figure, axis, dashed, "emirr.png")
 
 
+def supply_model(path, corner):
+    # Read one corner's supply-pin curve from its model sweep
+    if not path.is_file():
+        raise CurveError(f"{path}: the model bench wrote no sweep")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CurveError(f"{path}: not a model sweep ({error.msg})") from None
+    if record.get("corner") != corner:
+        raise CurveError(f"{path}: sweep of corner {record.get('corner')}, expected {corner}")
+    for key in ("supply_offset_400mv", "supply_pin_400mv"):
+        if key not in record:
+            raise CurveError(f"{path}: no {key}")
+    freqs = sweep_values(path, record, "freqs")
+    offset = sweep_values(path, record, "supply_offset_400mv", freqs.size)
+    pin = sweep_values(path, record, "supply_pin_400mv", freqs.size)
+    # Allow the pin twice the generator's amplitude, since the resonance with the 5 uH can lift it
+    if np.any(pin <= 0) or np.any(pin > 2 * EMI_AMPLITUDE):
+        raise CurveError(f"{path}: supply_pin_400mv spans {pin.min():g} to {pin.max():g} V, outside 0 to twice "
+                         f"the generator's {EMI_AMPLITUDE:g} V")
+    return freqs, offset, pin
+
+
+def supply_runs():
+    folder = simulate(SIGNOFF_CONFIG, "supply_pin", "supply_pin", ["--corner", ",".join(CORNERS)])
+
+    # Read the shifts and the VDD pin's amplitude at the three frequencies of each corner
+    points = {}
+    for corner in CORNERS:
+        log = folder / corner / "post.log"
+        points[corner] = {}
+        for bench, freq in SUPPLY_FREQS.items():
+            pin = printed(log, f"{bench}_pin_amplitude_mv")
+            source = printed(log, f"{bench}_src_amplitude_mv")
+            if not 0 < pin <= 2 * source:
+                raise CurveError(f"{log}: {bench}_pin_amplitude_mv {pin} lies outside 0 to twice the "
+                                 f"generator's {source} mV")
+            points[corner][bench] = (transistor_shift(log, bench), pin)
+        summary = ", ".join(f"{SUPPLY_FREQS[bench] / 1e6:g} MHz {shift * 1e3:+.2f} uV (pin {pin:.0f} mV)"
+                            for bench, (shift, pin) in points[corner].items())
+        print(f"   {corner}: {summary}", flush=True)
+    return points
+
+
+def supply_vs_frequency(points):
+    figure, axis = plt.subplots(figsize=FIGURE_INCHES)
+    floored = False
+
+    # Plot the model and the transistor points of each corner, the smallest at the axis floor
+    for corner in CORNERS:
+        freqs, offset, _ = supply_model(RUNS / "model_sweep" / "spec" / "model_sweep" / corner / "model_sweep.json",
+                                        corner)
+        axis.plot(freqs, np.maximum(np.abs(offset) * 1e3, SUPPLY_FLOOR_MV), color=COLOURS[corner], linewidth=1.2)
+        for bench, freq in SUPPLY_FREQS.items():
+            shift, _ = points[corner][bench]
+            below = abs(shift) < SUPPLY_FLOOR_MV
+            floored |= below
+            axis.plot([freq], [max(abs(shift), SUPPLY_FLOOR_MV)], marker="v" if below else "o", markersize=5,
+                      color=COLOURS[corner], linestyle="none")
+
+    # Mark the row and the goal
+    axis.axhline(SUPPLY_LIMIT_MV, color="black", linewidth=0.8)
+    axis.axhline(SUPPLY_GOAL_MV, color="black", linewidth=0.8, linestyle=":")
+    handles = [Line2D([], [], color=COLOURS[corner], linewidth=1.2, label=f"model, {corner}") for corner in CORNERS]
+    handles.append(Line2D([], [], color="0.3", marker="o", markersize=5, linestyle="none",
+                          label="extracted transistors"))
+    if floored:
+        handles.append(Line2D([], [], color="0.3", marker="v", markersize=5, linestyle="none",
+                              label=f"below {SUPPLY_FLOOR_MV * 1e3:g} uV"))
+    handles.append(Line2D([], [], color="black", linewidth=0.8, label=f"row {SUPPLY_LIMIT_MV:g} mV"))
+    handles.append(Line2D([], [], color="black", linewidth=0.8, linestyle=":", label=f"goal {SUPPLY_GOAL_MV:g} mV"))
+
+    # Label the axes
+    axis.set_xscale("log")
+    axis.set_yscale("log")
+    axis.set_xlim(1e6, 1e9)
+    axis.set_ylim(SUPPLY_FLOOR_MV / 2, 200)
+    axis.set_xlabel("interferer frequency (Hz)")
+    axis.set_ylabel("supply-pin EMI offset magnitude (mV)")
+    axis.set_title("Supply-pin EMI offset, 400 mV through 50 Ohm and 6.8 nF on VDD, 5 uH to the supply",
+                   fontsize=9)
+    axis.grid(True, which="major", linewidth=0.4)
+    axis.legend(handles=handles, fontsize=7, ncol=2, loc="upper right")
+    figure.subplots_adjust(left=0.11, right=0.97, top=0.92, bottom=0.24)
+    footnote(figure, f"lines: signoff sim {CONFIG} model_sweep\n"
+                     f"points: signoff sim {SIGNOFF_CONFIG} supply_pin, corners {corner_text()}",
+             RUNS / "model_sweep", RUNS / "supply_pin")
+    save(figure, "supply_pin_offset.png")
+
+
 def main(argv=None):
     global design
     parser = argparse.ArgumentParser(description="Simulate the datasheet's curves into doc/")
@@ -651,6 +773,10 @@ def main(argv=None):
         warnings += emi_vs_amplitude(records, points)
         print("EMIRR", flush=True)
         emirr(records, points, pins)
+        print("supply rejection", flush=True)
+        psrr_curve()
+        print("supply-pin EMI offset", flush=True)
+        supply_vs_frequency(supply_runs())
     except (CurveError, RawError) as error:
         print(f"datasheet curves failed: {error}", file=sys.stderr)
         return 1

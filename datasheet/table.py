@@ -17,7 +17,8 @@ COLUMNS = ("Row", "Description", "Min limit", "Max limit", "Unit", "Min", "Typ (
 WIDTHS = (12, 30, 6, 6, 7, 6, 6, 6, 10, 11)
 
 # Reported rows of the sign-off configuration that the integrator needs beside the locked ones
-PROJECT_ROWS = ("input_cap_100mhz", "input_cap_800mhz", "gain2_phase_margin")
+PROJECT_ROWS = ("input_cap_100mhz", "input_cap_800mhz", "gain2_phase_margin", "supply_pin_offset", "psrr_1khz",
+                "psrr_100khz")
 
 
 class TableError(Exception):

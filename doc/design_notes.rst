@@ -325,3 +325,101 @@ the common mode at VDD/2 and the temperature set it in weak and in strong
 inversion alike, and a change of the followers' current density would move
 it little. A follower moved out of weak inversion would also cost headroom at
 the sf_cold trough and noise at ss_hot, and every goal holds without it.
+
+The injection bench stopped at its first step at 800 MHz
+----------------------------------------------------------
+
+The first supply-pin bench fed the generator from VSS through its 50 Ohm and
+the 6.8 nF onto the VDD pin. In ``signoff sim`` at tt the 3 and 100 MHz runs
+finished, but the 800 MHz run stopped at 0.3 ps with "timestep too small",
+with any step from 25 to 31 ps and with or without 10 kOhm across the 5 uH.
+The same deck ran with the capacitor returned to VSS, so the 3.3 V of DC
+across 6.8 nF was the trouble. The generator now returns to the DC supply's
+own terminal, which is AC ground as VSS is, so the injection capacitor holds
+no DC and the network is otherwise unchanged.
+
+One large MOS capacitor had 35 Ohm in series
+--------------------------------------------
+
+The decap was first one sg13_hv_nmos of 4800 um / 5 um in 960 fingers
+(107 pF). With the PB and NS holds in place it left 113 mV on the VDD pin at
+100 MHz but 164 mV at 800 MHz (``signoff sim`` of supply_pin at tt), about
+four times what 107 pF should leave. An AC run of the device alone gave 35 Ohm
+of series resistance at every frequency and for any finger count, and a
+single 5 um / 5 um device gave 37 Ohm. The kit's model adds a fixed gate
+resistance to every instance (rgo, 35 Ohm for the NMOS and 15 Ohm for the
+PMOS). The decap is now 480 units of 10 um / 5 um in two fingers, which is
+how it will be drawn, and its series resistance fell to 0.076 Ohm. The VDD pin
+then keeps 14.5 mV at 800 MHz. The PB and NS holds are single devices,
+because their 35 and 15 Ohm are small beside their reactance of about
+400 Ohm at 100 MHz.
+
+Supply-pin levers
+-----------------
+
+With 400 mV at the generator, the first supply-pin runs on the design as it
+stood (no decap, PB and NS held only by their own gate loads) gave 0.150 mV
+at 100 MHz at tt and 0.198 mV worst at ss_cold. PB followed VDD to 0.353 of
+the pin's 0.393 V, so MT and M7 saw about 40 mV of gate-source ripple. Each
+lever was tried on its own in ``signoff sim`` of supply_pin at tt, with the
+schematic leaves and the extracted core, and variants of the SPICE top.
+
+================================  ==========  ==========  ===========  ==========
+Lever                             Offset at   Offset      VDD pin at   PSRR at
+                                  100 MHz     worst of 3  100 / 800    100 MHz
+                                                          MHz
+================================  ==========  ==========  ===========  ==========
+None                              0.150 mV    0.150 mV    393 / 382    32.6 dB
+                                                          mV
+PB and NS holds (4 pF each)       0.018 mV    0.018 mV    398 / 386    40.8 dB
+                                                          mV
+Decap (107 pF)                    0.012 mV    0.012 mV    112 / 15 mV  32.6 dB
+Both                              0.0014 mV   0.0014 mV   113 / 15 mV  40.8 dB
+================================  ==========  ==========  ===========  ==========
+
+Both were kept. The holds are MOS capacitors in bias_gen (MCPB from PB to
+VDD, a PMOS, and MCNS from NS to VSS, an NMOS), both inverted at every corner.
+They also raise the PSRR at 10 MHz from 40.2 to 46.9 dB (psrr bench at tt),
+and leave it unchanged at 1 and 100 kHz (110.0 and 100.2 dB). The decap is the
+leaf ``decap``, sized so that the pin keeps less than a third of the
+generator's amplitude at 100 MHz. It resonates with the 5 uH at about 6.7 MHz,
+which the generator's 50 Ohm damps, and it raises the pin amplitude at 3 MHz
+from 374 to 386 mV. With both, the worst supply-pin offset over the four
+corners is 0.0034 mV (ff_hot, 3 MHz) in the same runs.
+
+The supply row catches no slip in the new parts
+-----------------------------------------------
+
+Slips that a designer could make in the decap and the holds were planted in
+variants of the SPICE top and of bias_gen and run in ``signoff sim`` of
+supply_pin. The worst offsets, against the row's 50 mV, were as follows.
+
+=============================================  ==============================
+Slip                                           Worst of 3, 100 and 800 MHz
+=============================================  ==============================
+Decap left off                                 0.018 mV (tt)
+PB's hold to VSS in place of VDD               0.55 mV (tt)
+The two holds' gates swapped                   0.62 mV (tt), 2.01 mV (ss_cold)
+Decap on ENB in place of VSS                   0.015 mV (tt)
+Decap on NS in place of VSS                    no figure at tt, the 100 MHz
+                                               mean still drifting near
+                                               0.7 mV
+Decap on PB in place of VDD                    17.4 mV (tt), 26.0 mV
+                                               (ss_cold), 15.2 mV (ss_hot),
+                                               4.45 mV (ff_hot)
+=============================================  ==============================
+
+The follower rejects the supply by its symmetry, so no slip in these parts
+comes near 50 mV. The project's goal of 10 mV is therefore a gating row of
+its own (supply_pin_goal), and the last slip is the planted fault
+decap_on_pb, which that row catches at three corners. The 50 mV row does not
+catch it.
+
+The first faults check (``signoff run signoff/ibastil.toml --only faults``)
+did not count decap_on_pb as caught, although the goal row missed at three
+corners, because at ff_hot the bench gave no figure. There the 3 MHz mean
+was still falling by 0.3 mV a microsecond 3.3 us after the onset, as PB and
+the IBIAS filter settled. The 3 MHz run now settles for 16 periods in place
+of 4 (8.5 us in all), after which the faulty ff_hot run gives 4.45 mV with its
+last two windows 0.07 mV apart. The whole bench takes about a minute a corner.
+The figures in the table above for this slip come from the longer run.

@@ -36,6 +36,7 @@ class EmiOffset:
     inp_amplitude_mv: float
     src_amplitude_mv: float
     supply_current: float | None
+    pin_amplitude_mv: float | None = None
 
 
 def _window(time, values, start, stop, min_points):
@@ -113,6 +114,7 @@ def emi_offset(
     sinks=(),
     sink_expect=None,
     sink_tolerance=SINK_TOLERANCE,
+    pin=None,
 ):
     # Check the arguments
     if not freq > 0 or not amplitude > 0:
@@ -127,7 +129,7 @@ def emi_offset(
 
     # Check every vector against time
     time = np.asarray(time, dtype=float)
-    named = {"out": out, "inp": inp, "src": src, "supply": supply}
+    named = {"out": out, "inp": inp, "src": src, "supply": supply, "pin": pin}
     named.update({f"sink {index}": sink for index, sink in enumerate(sinks)})
     for name, values in named.items():
         if values is not None and np.shape(values) != time.shape:
@@ -221,6 +223,7 @@ def emi_offset(
             f"{amplitude * 1e3:.2f} mV within {SOURCE_TOLERANCE:.0%}",
         )
     inp_amplitude = amplitude_of(inp, after_both)
+    pin_amplitude = None if pin is None else amplitude_of(pin, after_both)
 
     # Check the mean has settled over the last two windows
     settle_mean = mean(out, settle)
@@ -244,6 +247,7 @@ def emi_offset(
         inp_amplitude_mv=inp_amplitude * 1e3,
         src_amplitude_mv=src_amplitude * 1e3,
         supply_current=supply_current,
+        pin_amplitude_mv=None if pin_amplitude is None else pin_amplitude * 1e3,
     )
 
 
@@ -260,9 +264,11 @@ def worst(figures):
     return label, value
 
 
-def report(result, prefix=""):
+def report(result, prefix="", decimals=4):
     names = ("offset_mv", "shift_mv", "inp_amplitude_mv", "src_amplitude_mv")
-    return [f"{prefix}{name} = {getattr(result, name):.4f}" for name in names]
+    if result.pin_amplitude_mv is not None:
+        names += ("pin_amplitude_mv",)
+    return [f"{prefix}{name} = {getattr(result, name):.{decimals}f}" for name in names]
 
 
 def _arguments(argv):

@@ -46,20 +46,24 @@ def terms(params, freq, amplitude):
         dV_OUT = sum_k z_k * delta_k,   delta_k = A^2 Re(H^H G_k H) / 4
 
     with H the transfers from the generator to the device's nets (H_F at G1
-    and G2, Hc at TAIL, the mirror diode's at D1, Hd at D2) and G_k the
-    device's second derivatives against those nets.
+    and G2, Hc at TAIL, the mirror diode's at D1, Hd at D2, and VDD's own
+    for a generator on the supply pin) and G_k the device's second
+    derivatives against those nets.
     """
     if not amplitude > 0:
         raise ModelError("amplitude must be positive")
     phasors = net_phasors(params, freq)
     per_device = {}
+
+    # Groups other than the input stage's four, such as the bias generator's,
+    # come after them
     groups = dict.fromkeys(GROUPS, 0.0)
     for name, device in device_table(params).items():
         drive = amplitude * np.array([phasors[net] for net in device["nets"]])
         delta = rectified_current(device["hessian"], drive)
         shift = device["z_out"] * delta
         per_device[name] = shift
-        groups[device["group"]] += shift
+        groups[device["group"]] = groups.get(device["group"], 0.0) + shift
     return Terms(freq, amplitude, per_device, groups)
 
 

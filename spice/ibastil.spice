@@ -23,6 +23,9 @@ xtail VDD PB TAIL stage1_load
 * output stage
 xout VDD VSS D2 OUT PB ENB stage2
 
+* supply decoupling
+xdecap VDD VSS decap
+
 * pair n-wells to substrate
 cwell TAIL VSS {c_well}
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from datasheet.curves import CurveError, disagreement, emirr_db, model_sweep_record, outside_square_law, pin_amplitude
+from datasheet.curves import (CurveError, disagreement, emirr_db, model_sweep_record, outside_square_law, pin_amplitude,
+                              supply_model)
 
 LADDER = [0.05, 0.1, 0.2, 0.4, 0.8, 1.2]
 POST_LOG = Path(__file__).parent / "cases" / "datasheet" / "emi_compare_post.log"
@@ -150,3 +151,47 @@ def test_broken_pin_amplitude_fails(tmp_path, change, says):
 def test_missing_post_log_fails(tmp_path):
     with pytest.raises(CurveError, match="no run log"):
         pin_amplitude(tmp_path / "post.log", "emi_800mhz")
+
+
+# Supply-pin curve of the model sweep
+
+def supply_record(path, **changes):
+    freqs = np.logspace(6, 9, 7)
+    record = {"corner": "tt", "freqs": freqs.tolist(), "supply_offset_400mv": (-2e-6 * freqs / 1e8).tolist(),
+              "supply_pin_400mv": (0.4 / np.sqrt(1 + (freqs / 3e7) ** 2)).tolist()}
+    record.update(changes)
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_supply_curve_reads_back(tmp_path):
+    freqs, offset, pin = supply_model(supply_record(tmp_path / "sweep.json"), "tt")
+    assert freqs.size == 7
+    assert offset[3] == pytest.approx(-2e-6 * freqs[3] / 1e8)
+    assert pin[0] == pytest.approx(0.4 / math.sqrt(1 + (1e6 / 3e7) ** 2))
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"supply_offset_400mv": None}, "supply_offset_400mv"),
+    ({"supply_pin_400mv": [0.9] * 7}, "outside 0 to twice the generator"),
+    ({"supply_offset_400mv": [0.0] * 6}, "holds 6 values"),
+])
+def test_broken_supply_curve_fails(tmp_path, change, says):
+    path = supply_record(tmp_path / "sweep.json", **change)
+    if change.get("supply_offset_400mv", 1) is None:
+        record = json.loads(path.read_text())
+        del record["supply_offset_400mv"]
+        path.write_text(json.dumps(record))
+    with pytest.raises(CurveError, match=says):
+        supply_model(path, "tt")
+
+
+def test_missing_or_garbled_supply_curve_fails(tmp_path):
+    with pytest.raises(CurveError, match="wrote no sweep"):
+        supply_model(tmp_path / "none.json", "tt")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ not json")
+    with pytest.raises(CurveError, match="not a model sweep"):
+        supply_model(garbled, "tt")
+    with pytest.raises(CurveError, match="expected ss_cold"):
+        supply_model(supply_record(tmp_path / "sweep.json"), "ss_cold")

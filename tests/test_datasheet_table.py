@@ -30,7 +30,8 @@ def test_good_values_give_known_rows():
     rows = table_rows(build(GOOD / "values.csv", LIMITS, PENDING, CONFIG, DESIGN))
     print(f"table has rows {', '.join(rows)}")
     assert list(rows) == ["noise_100khz", "offset_sigma", "dc_gain", "headroom", "ct_residual", "startup",
-                          "model_agreement", "input_cap_100mhz", "input_cap_800mhz", "gain2_phase_margin"]
+                          "model_agreement", "input_cap_100mhz", "input_cap_800mhz", "gain2_phase_margin",
+                          "supply_pin_offset", "psrr_1khz", "psrr_100khz"]
 
     # Corners and limits
     noise = rows["noise_100khz"]
@@ -60,6 +61,13 @@ def test_good_values_give_known_rows():
         row = rows[name]
         assert (row["Min"], row["Typ (tt)"], row["Max"], row["Unit"]) == expected
         assert (row["Min limit"], row["Max limit"], row["Corners"]) == ("", "", "all four")
+
+    # Supply rows, the offset with the project's own limit
+    supply = rows["supply_pin_offset"]
+    assert (supply["Min"], supply["Typ (tt)"], supply["Max"], supply["Max limit"]) == ("0.000908", "0.00137",
+                                                                                        "0.00345", "50")
+    psrr = rows["psrr_100khz"]
+    assert (psrr["Min"], psrr["Typ (tt)"], psrr["Max"], psrr["Unit"]) == ("90.9", "100", "111", "dB")
 
 
 def test_sources_follow_the_run_folders():

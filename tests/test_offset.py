@@ -155,6 +155,26 @@ def test_known_shift_with_supply_and_sink():
     assert result.supply_current == pytest.approx(0.6e-3)
 
 
+def test_supply_pin_amplitude_is_reported():
+    # Ride a 115 mV tone on a 3.3 V supply pin, as the supply-pin bench sees it
+    run = follower_run()
+    on = run["time"] > T_ON
+    pin = 3.3 + np.where(on, 0.115 * np.sin(2 * np.pi * FREQ * (run["time"] - T_ON) + 1.1), 0.0)
+    result = extract(run, pin=pin)
+
+    assert result.pin_amplitude_mv == pytest.approx(115.0, rel=1e-3)
+    assert result.inp_amplitude_mv == pytest.approx(360.0, rel=1e-3)
+    assert report(result)[-1] == "pin_amplitude_mv = 115.0000"
+    assert extract(run).pin_amplitude_mv is None
+    assert not any(line.startswith("pin_") for line in report(extract(run)))
+
+
+def test_supply_pin_of_the_wrong_length_is_refused():
+    run = follower_run()
+    with pytest.raises(ValueError, match="pin has"):
+        extract(run, pin=np.zeros(run["time"].size - 1))
+
+
 def test_whole_period_averaging():
     time = np.append(np.arange(0.0, T_END, PERIOD / 37.3), T_END)
     run = follower_run(shift_before=0.0, shift_after=5e-3, ripple=0.3, time=time)

@@ -29,3 +29,24 @@ figure = "gain2.gain2_pm_deg"
 unit = "deg"
 stretch = true
 about = "phase margin in a gain of 2"
+
+[[spec]]
+name = "supply_pin_offset"
+figure = "supply_pin.offset_mv"
+max = 50
+unit = "mV"
+about = "supply-pin EMI offset"
+
+[[spec]]
+name = "psrr_1khz"
+figure = "psrr.psrr_1khz_db"
+unit = "dB"
+stretch = true
+about = "supply rejection, 1 kHz"
+
+[[spec]]
+name = "psrr_100khz"
+figure = "psrr.psrr_100khz_db"
+unit = "dB"
+stretch = true
+about = "supply rejection, 100 kHz"
