@@ -1,4 +1,4 @@
-* Supply-pin EMI offset, 400 mV at 3, 100 and 800 MHz
+* Supply-pin EMI offset, 400 mV at 3, 20, 100 and 800 MHz
 .include $ROOT/spice/ibastil.spice
 
 .param freq=3e6 amp=0.4 ton=1.2u
@@ -28,6 +28,16 @@ save v(out) v(inp) v(src) v(vdd) i(vdd)
 save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
 tran 0.8333n 8.5333u 0 0.8333n
 write supply_3mhz.raw
+
+* 20 MHz, near the model's peak between the resonance and the decap's
+* corner, 40 + 2 x 5 periods after 0.3 us
+alterparam freq=20e6
+alterparam ton=0.3u
+reset
+save v(out) v(inp) v(src) v(vdd) i(vdd)
+save @n.xprobe_ms1.nsg13_hv_nmos[ids] @n.xprobe_ms2.nsg13_hv_nmos[ids]
+tran 0.5n 2.8u 0 0.5n
+write supply_20mhz.raw
 
 * 100 MHz, 60 + 2 x 10 periods after 0.3 us, since the onset rings the 5 uH
 * against the pin and moves its mean for about 0.5 us

@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 3620 -280 0 1 {name=l96 lab=VSS}
 C {devices/lab_pin.sym} 3580 -280 0 0 {name=l97 lab=NS}
 T {4 pF, NS stays on VSS at RF} 3710 -290 0 0 0.2 0.2 {}
 T {Without them MT, M7 and the sinks see supply ripple
-between gate and source. Both are inverted at every corner.} 3540 -120 0 0 0.2 0.2 {}
+between gate and source. MCPB is strongly inverted, MCNS only moderately.} 3540 -120 0 0 0.2 0.2 {}
 T {start-up} 2940 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -600 0 0 {name=MPS1 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -630 0 1 {name=l98 lab=VDD}

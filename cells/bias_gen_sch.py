@@ -85,7 +85,7 @@ rppd("R1", col["beta"], row(7), "2e-6", "58e-6", "res_top", "VSS", "7.6 kOhm set
 text(col["hold"] - 60, -760, "RF holds", 0.4)
 mos("pmos", "MCPB", col["hold"], row(0), "100u", "10u", 10, "VDD", "PB", "VDD", "VDD", "4 pF, PB rides on VDD at RF")
 mos("nmos", "MCNS", col["hold"], row(2), "100u", "10u", 10, "VSS", "NS", "VSS", "VSS", "4 pF, NS stays on VSS at RF")
-text(col["hold"] - 60, row(3), "Without them MT, M7 and the sinks see supply ripple\nbetween gate and source. Both are inverted at every corner.", 0.2)
+text(col["hold"] - 60, row(3), "Without them MT, M7 and the sinks see supply ripple\nbetween gate and source. MCPB is strongly inverted, MCNS only moderately.", 0.2)
 
 text(col["start"] - 60, -760, "start-up", 0.4)
 mos("pmos", "MPS1", col["start"], row(0), "0.5u", "100u", 1, "pull_1", "VSS", "VDD", "VDD", "long L limits 0.2 uA")

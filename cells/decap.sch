@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {supply decoupling} -60 -120 0 0 0.4 0.4 {}
-T {about 105 pF, gate on VDD, inverted} 40 -40 0 0 0.2 0.2 {}
+T {about 108 pF, gate on VDD, inverted} 40 -40 0 0 0.2 0.2 {}
 T {480 units in parallel, each with its own gate resistance} 40 -20 0 0 0.2 0.2 {}
 T {5 um fingers keep the channel RC far above 800 MHz} 40 0 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -60 0 0 {name=p1 lab=VDD}

@@ -349,10 +349,15 @@ of series resistance at every frequency and for any finger count, and a
 single 5 um / 5 um device gave 37 Ohm. The kit's model adds a fixed gate
 resistance to every instance (rgo, 35 Ohm for the NMOS and 15 Ohm for the
 PMOS). The decap is now 480 units of 10 um / 5 um in two fingers, which is
-how it will be drawn, and its series resistance fell to 0.076 Ohm. The VDD pin
-then keeps 14.5 mV at 800 MHz. The PB and NS holds are single devices,
-because their 35 and 15 Ohm are small beside their reactance of about
-400 Ohm at 100 MHz.
+how it will be drawn, and its series resistance fell to 0.076 Ohm
+(107.7 pF at tt). The VDD pin then keeps 14.5 mV at 800 MHz. That resistance
+comes from the count of instances, not from the channel, so the drawn decap
+must keep 480 separate devices in its extraction. The kit's model with its
+channel resistance (rfmode 1) gives 0.30 Ohm, which changes the 800 MHz pin
+amplitude by about 1 %. The PB and NS holds are single devices, because
+their 15 and 35 Ohm are small beside their reactance of about 400 Ohm at
+100 MHz. At 800 MHz MCNS's 35 Ohm is comparable to its 50 Ohm of reactance,
+which the full simulations include.
 
 Supply-pin levers
 -----------------
@@ -374,18 +379,23 @@ None                              0.150 mV    0.150 mV    393 / 382    32.6 dB
 PB and NS holds (4 pF each)       0.018 mV    0.018 mV    398 / 386    40.8 dB
                                                           mV
 Decap (107 pF)                    0.012 mV    0.012 mV    112 / 15 mV  32.6 dB
-Both                              0.0014 mV   0.0014 mV   113 / 15 mV  40.8 dB
+Both                              0.0014 mV   0.0034 mV   113 / 15 mV  40.8 dB
 ================================  ==========  ==========  ===========  ==========
 
+The first three rows come from runs with 20 settling periods at 100 MHz,
+and the last from the sign-off run of the design with 60 (next entries).
 Both were kept. The holds are MOS capacitors in bias_gen (MCPB from PB to
-VDD, a PMOS, and MCNS from NS to VSS, an NMOS), both inverted at every corner.
+VDD, a PMOS, and MCNS from NS to VSS, an NMOS). MCPB is strongly inverted
+(PB sits 1.02 V below VDD at tt). MCNS is only moderately inverted, because
+NS is 0.70 V at tt against a threshold near 0.59 V, so it gives less than
+4 pF.
 They also raise the PSRR at 10 MHz from 40.2 to 46.9 dB (psrr bench at tt),
 and leave it unchanged at 1 and 100 kHz (110.0 and 100.2 dB). The decap is the
 leaf ``decap``, sized so that the pin keeps less than a third of the
 generator's amplitude at 100 MHz. It resonates with the 5 uH at about 6.7 MHz,
 which the generator's 50 Ohm damps, and it raises the pin amplitude at 3 MHz
 from 374 to 386 mV. With both, the worst supply-pin offset over the four
-corners is 0.0034 mV (ff_hot, 3 MHz) in the same runs.
+corners is 0.0034 mV (ff_hot, 3 MHz) in the sign-off run of the design.
 
 The supply row catches no slip in the new parts
 -----------------------------------------------
@@ -423,3 +433,36 @@ the IBIAS filter settled. The 3 MHz run now settles for 16 periods in place
 of 4 (8.5 us in all), after which the faulty ff_hot run gives 4.45 mV with its
 last two windows 0.07 mV apart. The whole bench takes about a minute a corner.
 The figures in the table above for this slip come from the longer run.
+
+The holds moved the input-pin figures
+-------------------------------------
+
+The sign-off run of the design with the decap and the holds (``make check``
+of commit 94c830d) moved some binding figures against the run before them,
+although no other circuit or bench had changed. The worst EMI offset at
+3 MHz went from 0.62 to 0.99 mV at ss_hot, at 100 MHz from 1.57 to 1.65 mV,
+the start-up time after the 1 us ramp from 1.21 to 1.51 us at ss_hot, and
+the model's agreement from 0.50 to 0.58 dB at ff_hot. ``signoff sim`` of
+emi_3mhz at ss_hot on variants of bias_gen gave 0.62 mV with no holds,
+0.64 mV with MCNS alone and 0.98 mV with MCPB alone, so the PB hold causes
+the 3 MHz move. Its mechanism was not traced. Every figure stays far inside
+its limit and the project's goals, and MCPB was kept for its supply-pin and
+PSRR figures. The crossings were not run again with the holds.
+
+The supply-pin figures at 100 MHz were not settled
+---------------------------------------------------
+
+The first supply-pin bench ran 20 periods at 100 MHz before its windows, as
+the input-pin benches do. The model bench's own injection transient, which
+must resolve a few microvolts, showed that this was short. The sine starts
+at zero phase and leaves the 5 uH with a DC current that rings with the
+6.8 nF at about 0.86 MHz and moves the pin's mean for about 0.5 us. The
+offset extraction accepted the figures because its settling floor is 50 uV,
+but at ss_hot the last two windows differed by 0.55 uV on a 0.91 uV figure.
+The 100 MHz run now settles 60 periods, which gives 1.14 uV at ss_hot
+(1.44 uV at tt) with the last windows within 0.006 uV, and the bench
+refuses a figure whose last two windows differ by more than 0.1 uV or 10 %.
+The review of the bench also found the largest supply-pin offset between the
+three frequencies of the row, where the model peaks near 20 MHz and a review
+run at 22.4 MHz gave 17 and 19 uV at ss_hot and ff_hot. The bench now also
+runs 20 MHz and reports it beside the row.

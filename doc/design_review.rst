@@ -431,3 +431,108 @@ drawn.
        ratio and EMIRR are taken from the pin amplitude. The budget is not
        met.
      - input_cap; emi_compare's ratio_pin
+
+One reviewer on the supply-pin work
+-----------------------------------
+
+One reviewer who had no part in the supply-pin work read its benches,
+the decap, the holds, the rows, the planted fault and the design notes, as
+an integrator's designer would, after the first sign-off run of the design
+(commit 94c830d). It ran ten simulations of its own, among them the
+injection rig at 22.4 MHz at ss_hot and ff_hot and the decap's impedance
+with and without the kit's channel resistance. It did not read the tests,
+the layout or the kit's reliability rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Z1
+     - The row's three frequencies miss the worst band. The model peaks near
+       17 uV at 22.4 MHz at ss_hot, and the reviewer's transistor runs there
+       gave 17.4 uV (ss_hot) and 18.7 uV (ff_hot), about five times the
+       row's worst, while the datasheet said "every frequency".
+     - medium
+     - The bench also runs 20 MHz and reports it (row
+       supply_pin_offset_20mhz), the datasheet names the band and its
+       figure, and the row keeps its three frequencies.
+     - supply_pin at every corner; the datasheet's supply-pin curve
+   * - Z2
+     - The holds moved binding figures without a note: 3 MHz EMI 0.62 to
+       0.99 mV (ss_hot), 100 MHz 1.57 to 1.65 mV, start-up 1.21 to 1.51 us,
+       model agreement 0.50 to 0.58 dB.
+     - medium
+     - Recorded in the design notes with the variant runs that trace the
+       3 MHz move to MCPB. Every figure keeps its margin. The crossings were
+       not run again.
+     - the emi rows, startup and model at every corner
+   * - Z3
+     - The likely slips in the new parts (decap left off, on ENB, holds to
+       the wrong rail or swapped) are caught by no row. Only the planted
+       fault is, at three corners.
+     - medium
+     - The VDD pin's amplitude at 100 MHz now gates at 150 mV (109 to
+       117 mV landed, 398 mV with the decap left off, 347 mV with it on
+       PB). A gate on PSRR at 100 MHz for the holds was not added, since
+       whether it catches their slips was not checked.
+     - supply_pin_amplitude_100mhz at every corner
+   * - Z4
+     - The extraction's 50 uV settling floor cannot refuse microvolt
+       figures, and the first 100 MHz figures were up to 26 % off (0.91
+       against 1.14 uV at ss_hot).
+     - medium
+     - The 100 MHz run settles 60 periods and the bench refuses last
+       windows more than 0.1 uV or 10 % apart. The generator's onset was
+       not ramped.
+     - supply_pin at every corner; ``tests/test_supply_pin_post.py``
+   * - Z5
+     - No package is modelled (1 to 3 nH with 108 pF resonates near 290 to
+       480 MHz, estimate), the level of -4 dBm available power is low for
+       direct power injection, and IBIAS and EN are held clean.
+     - low
+     - Stated in the datasheet. No package variant was run.
+     - none, the datasheet's section Supply-pin immunity
+   * - Z6
+     - The decap's 7.4 nm oxide carries 3.6 V at ff_hot over about
+       24,000 um2, and its rating for that area is unchecked.
+     - low
+     - Stated as unchecked in the datasheet. It must be checked against the
+       kit's rules before the decap is drawn.
+     - none yet
+   * - Z7
+     - The decap's 0.076 Ohm comes from 480 instances each with the kit's
+       35 Ohm gate offset, so a drawing extracted as fewer devices would
+       lose it (164 mV at 800 MHz with one device). The channel model gives
+       0.30 Ohm. Its capacitance was quoted as 105, 107 and 110 pF.
+     - low
+     - The notes say that the drawing must extract 480 devices, and the
+       capacitance is quoted as 108 pF (107 to 115 pF at the pin). The pin
+       amplitude row guards it.
+     - supply_pin_amplitude_100mhz once the decap is drawn
+   * - Z8
+     - MCNS is only moderately inverted (NS 0.70 V against a threshold near
+       0.59 V at tt), so the notes' "inverted at every corner" and "4 pF"
+       overstate it.
+     - low
+     - Wording fixed in the notes and in bias_gen's schematic. The full
+       simulations include its real capacitance.
+     - supply_pin and psrr at every corner
+   * - Z9
+     - The operating point failed at ss_cold in two variant runs, which left
+       the sinks dead.
+     - low
+     - Those variants were copies of bias_gen that lacked the start-up
+       devices, a slip of the exploration script. The landed design finds its
+       operating point at every corner, and the benches refuse a dead one.
+     - the sink checks of every EMI and supply-pin run
+   * - Z10
+     - The datasheet credited the decap for the PSRR at 100 MHz, although
+       the PSRR bench's supply is ideal.
+     - low
+     - Fixed. The holds raise it, from 32.6 to 40.8 dB at tt.
+     - psrr_sweep

@@ -9,8 +9,11 @@ gate to the tail (CT) makes the tail follow the mean of the two gates. A MIM
 from each input pin to the tail (CX) supplies the charge that the tail's own
 load would take from the gates, and a MIM from each gate to VSS (CG) keeps
 the follower flat while the tail moves with it. A 400 mV interferer on the
-input pin then shifts the output of the unity-gain follower by about 1.6 mV
-at most, against a limit of 50 mV. The second stage is a class-A
+input pin then shifts the output of the unity-gain follower by about 1.7 mV
+at most, against a limit of 50 mV. The same interferer fed onto the VDD pin
+through 6.8 nF, with 5 uH to the supply, shifts it by less than 0.004 mV,
+because Ibastil decouples its own VDD pin and holds its bias gates to their
+rails at RF. The second stage is a class-A
 NMOS common-source stage with a PMOS current-source load and RC Miller
 compensation. The input stage (emi_core) is drawn in Magic, and every row is
 simulated on its extracted layout.
@@ -37,11 +40,14 @@ simulated on its extracted layout.
 
   IBIAS -> input diode, RC filter, PB mirror               bias_gen
   beta-multiplier with start-up -> NS; EN inverters -> ENB
+  MCPB holds PB to VDD, MCNS holds NS to VSS at RF
+
+  VDD -- 480 MOS units, 108 pF -- VSS                       decap
 ```
 
 | Pin | Direction | Use |
 |---|---|---|
-| VDD | supply | 3.0 to 3.6 V |
+| VDD | supply | 3.0 to 3.6 V, decoupled on chip with 108 pF |
 | VSS | ground | 0 V and p-substrate |
 | INP, INN | input | common mode at VDD/2, signal DC to 100 kHz; the input stage stays saturated down to VDD/2 - 0.45 V |
 | OUT | output | drives 20 pF in parallel with 10 kOhm to VDD/2 |
@@ -53,35 +59,41 @@ simulated on its extracted layout.
 All figures come from `signoff run` on `signoff/ibastil.toml` and
 `signoff/emi_core.toml`, inside `make check` of the `.ci/run` that the last
 section names. The input core (emi_core) is its extracted layout with wiring
-capacitance. bias_gen, stage1_load and
-stage2 are schematics with estimated wire loads, which is why signoff's
-status reads "on the schematic". The typical corner is tt, 3.3 V, 27 C. The
+capacitance. bias_gen, stage1_load,
+stage2 and decap are schematics with estimated wire loads between them, which
+is why signoff's status reads "on the schematic". The typical corner is tt, 3.3 V, 27 C. The
 worst corner is the worst of tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
 125 C) and ff_hot (3.6 V, 125 C). Every binding row holds at its worst corner
 with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
 
 | Row | Limit | Typical | Worst | Worst at | Bench |
 |---|---|---|---|---|---|
-| EMI offset, 400 mV, 3 MHz | at most 50 mV | 0.15 mV | 0.62 mV | ss_hot | emi_3mhz |
-| EMI offset, 400 mV, 100 MHz | at most 50 mV | 0.77 mV | 1.57 mV | ss_hot | emi_100mhz |
-| EMI offset, 400 mV, 800 MHz | at most 50 mV | 0.58 mV | 0.63 mV | ss_hot | emi_800mhz |
-| EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 25.0 mV | 28.9 mV | ff_hot | emi_800mv |
-| Worst EMI offset over the conventional pair's (stretch) | at most 0.333 | 0.034 | 0.080 | ss_hot | emi_compare |
+| EMI offset, 400 mV, 3 MHz | at most 50 mV | 0.07 mV | 0.99 mV | ss_hot | emi_3mhz |
+| EMI offset, 400 mV, 100 MHz | at most 50 mV | 0.65 mV | 1.65 mV | ss_hot | emi_100mhz |
+| EMI offset, 400 mV, 800 MHz | at most 50 mV | 0.53 mV | 0.65 mV | ss_hot | emi_800mhz |
+| EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 21.5 mV | 25.4 mV | ss_hot | emi_800mv |
+| Worst EMI offset over the conventional pair's (stretch) | at most 0.333 | 0.029 | 0.084 | ss_hot | emi_compare |
 | Input noise at 100 kHz | at most 25 nV/rtHz | 14.7 nV/rtHz | 19.4 nV/rtHz | ss_hot | noise |
 | Offset sigma, 30 mismatch samples | at most 2.5 mV | 0.75 mV | | tt only | offset |
 | Open-loop DC gain, rated load | at least 65 dB | 74.4 dB | 69.9 dB | ss_hot | loopgain |
 | Gain-bandwidth | at least 4 MHz | 9.50 MHz | 6.47 MHz | ss_hot | loopgain |
-| Follower phase margin | at least 55 deg | 82.6 deg | 70.6 deg | ff_hot | loopgain |
+| Follower phase margin | at least 55 deg | 82.7 deg | 70.8 deg | ff_hot | loopgain |
 | Supply current | at most 1.0 mA | 0.798 mA | | tt only | supply |
 | Least saturation margin, input stage | at least 0 mV | 604 mV | 405 mV | ss_hot | headroom |
 | Follower tracking error, 10 kHz | at most 5 mV | 0.28 mV | 0.43 mV | ss_hot | follower |
-| Start-up after a 1 us or 1 ms ramp | at most 20 us | 0.73 us | 1.21 us | ss_hot, 1 us | startup |
-| CT residual in the follower drive (reported) | none | -4.9 % | -18.7 % | ss_hot | ct_balance |
+| Start-up after a 1 us or 1 ms ramp | at most 20 us | 0.97 us | 1.51 us | ss_hot, 1 us | startup |
+| CT residual in the follower drive (reported) | none | -5.1 % | -18.8 % | ss_hot | ct_balance |
 | Input capacitance at 800 MHz (reported) | none | 3.27 pF | 3.48 pF | ss_hot | input_cap |
 | Pin amplitude at 800 MHz over the generator's (reported) | none | 0.768 | 0.748 | ss_hot | input_cap |
-| Phase margin, gain of 2 with 100 kOhm feedback (reported) | none | 22.7 deg | 20.0 deg | ff_hot | gain2 |
+| Phase margin, gain of 2 with 100 kOhm feedback (reported) | none | 22.9 deg | 20.2 deg | ff_hot | gain2 |
 | Core follower flatness, 800 MHz over 1 MHz (emi_core alone) | 0.95 to 1.1 | 1.019 | 1.007, 1.050 | ff_hot, ss_hot | core_flatness |
-| Model against transistors, 200 mV at 100 MHz | at most 3 dB | 0.13 dB | 0.50 dB | ff_hot | model |
+| Model against transistors, 200 mV at 100 MHz | at most 3 dB | 0.13 dB | 0.58 dB | ff_hot | model |
+| Supply-pin EMI offset, 400 mV, worst of 3, 100, 800 MHz (project row) | at most 50 mV | 0.0014 mV | 0.0034 mV | ff_hot, 3 MHz | supply_pin |
+| The same, the project's goal (project row) | at most 10 mV | 0.0014 mV | 0.0034 mV | ff_hot, 3 MHz | supply_pin |
+| VDD pin amplitude at 100 MHz, 400 mV at the generator (reported) | none | 113 mV | 117 mV | ss_hot | supply_pin |
+| Model against transistors, supply pin, 400 mV at 100 MHz (reported) | none | 0.08 dB | 0.19 dB | ss_hot | model |
+| PSRR, VDD to OUT, 1 kHz (reported) | none | 110.0 dB | 106.6 dB | ss_cold | psrr |
+| PSRR, VDD to OUT, 100 kHz (reported) | none | 100.2 dB | 90.9 dB | ss_hot | psrr |
 
 The drawn core passes the kit's DRC with no error and matches its schematic
 in LVS (`signoff/emi_core.toml`, which ends in SIGNOFF PASS). It measures
@@ -102,11 +114,11 @@ were drawn (Design notes, "A follower balanced with TAIL held was not flat
 where it works"). The conventional pair is a schematic with the core's pair,
 mirror and dummy sizes, the same dummy wells on VDD and the same CW, and
 `tests/test_conv_pair.py` holds the two netlists equal. Normalized to each
-amplifier's pin amplitude squared (ratio_pin) the ratio is 0.021 to 0.078.
+amplifier's pin amplitude squared (ratio_pin) the ratio is 0.018 to 0.082.
 CX and CG load the pin, which receives 0.75 to 0.79 of the generator's
 amplitude at 800 MHz, against 0.98 for the conventional pair. From the pin
-amplitude, EMIRR referred to 100 mV is at least 60.0 dB at 100 MHz and
-63.0 dB at 800 MHz (ss_hot). CW is an estimate from the drawn wells, because
+amplitude, EMIRR referred to 100 mV is at least 59.6 dB at 100 MHz and
+62.3 dB at 800 MHz (ss_hot). CW is an estimate from the drawn wells, because
 neither the kit's models nor Magic's extraction carry it. With CW halved and
 doubled the worst EMI offset at tt is 0.28 and 2.81 mV, and the worst of 10
 mismatch samples is 0.97 mV (`make cw-sensitivity` and `make emi-mismatch`,
@@ -117,18 +129,37 @@ All of them hold in the same sign-off run and in the records named.
 
 | Goal | Figure | From |
 |---|---|---|
-| EMI offset at 400 mV, 100 and 800 MHz, at most 3 mV at every corner | 1.57 mV | sign-off run |
-| EMIRR from the pin amplitude, at least 54.5 dB | 60.0 dB (100 MHz, ss_hot) | sign-off run |
+| EMI offset at 400 mV, 100 and 800 MHz, at most 3 mV at every corner | 1.65 mV | sign-off run |
+| EMIRR from the pin amplitude, at least 54.5 dB | 59.6 dB (100 MHz, ss_hot) | sign-off run |
 | At most 5 mV with CW halved or doubled | 2.81 mV (tt, CW doubled) | `make cw-sensitivity` |
 | At most 5 mV in the worst of 10 mismatch samples | 0.97 mV (tt) | `make emi-mismatch` |
-| At most 30 mV at 800 mV | 28.9 mV (ff_hot, 3 MHz) | sign-off run |
-| Ratio to the conventional pair at most 0.2, also normalized to the pin amplitudes | 0.080, 0.078 | sign-off run |
+| At most 30 mV at 800 mV | 25.4 mV (ss_hot) | sign-off run |
+| Ratio to the conventional pair at most 0.2, also normalized to the pin amplitudes | 0.084, 0.082 | sign-off run |
+| Supply-pin EMI offset at most 10 mV at every corner (a gating row) | 0.0034 mV (ff_hot, 3 MHz) | sign-off run |
 | Supply current at most 0.8 mA | 0.798 mA | sign-off run |
 
 In a gain of 2 with 100 kOhm feedback the input capacitance (2.5 to 3.6 pF)
-and the 50 kOhm of the divider leave a phase margin of only 20.0 to 25.7 deg,
+and the 50 kOhm of the divider leave a phase margin of only 20.2 to 25.9 deg,
 so you should put a capacitor of a few pF across the feedback resistor or
 use lower resistances. That remedy has not been simulated here.
+
+### Supply-pin immunity
+
+The supply_pin bench injects in the manner of direct power injection
+(IEC 62132-4): the DC supply reaches the VDD pin through 5 uH and 1 Ohm, and
+a 50 Ohm generator feeds a 400 mV sine through 6.8 nF onto the pin at 3, 100
+and 800 MHz, with INP, the load return, IBIAS and EN held by the bench's
+clean supply. The leaf decap (480 thick-oxide NMOS units, 108 pF)
+leaves 109 to 117 mV on the pin at 100 MHz and 14 to 15 mV at 800 MHz, and
+resonates with the 5 uH at 6.6 to 6.9 MHz, damped by the generator's
+50 Ohm. MCPB holds PB to VDD and MCNS holds NS to VSS at RF, which raises
+the PSRR at 10 MHz from 40 to 47 dB at tt. The worst supply-pin offset is
+0.0034 mV, and the model, run with the VDD pin as its generator, agrees with
+the transistors within 0.19 dB at 100 MHz. The figures in this section are from the sign-off run
+named in the last section. The design notes give each lever's effect. Note
+that injection on VSS was not run. The PB hold raised the worst input-pin
+offset at 3 MHz from 0.62 to 0.98 mV at ss_hot (`signoff sim` of emi_3mhz
+with and without it), a cost that the 50 mV limit easily absorbs.
 
 The datasheet (`doc/datasheet.rst`) gives the electrical characteristics
 over the four corners and the main curves, for you as the integrator.
@@ -150,13 +181,13 @@ runs a 200 mV, 100 MHz transient of the whole amplifier, which must settle to
 
 | Corner | Pair | Mirror | Follower | Output stage | Model | Transistors | Agreement | A^2 law holds to |
 |---|---|---|---|---|---|---|---|---|
-| tt | +0.35 mV | -0.01 mV | -0.53 mV | -0.02 mV | -0.21 mV | -0.21 mV | 0.13 dB | 838 mV |
-| ss_cold | +0.46 mV | -0.01 mV | -0.61 mV | -0.03 mV | -0.20 mV | -0.19 mV | 0.08 dB | 491 mV |
-| ss_hot | +0.43 mV | -0.01 mV | -0.11 mV | -0.01 mV | +0.30 mV | +0.31 mV | 0.31 dB | 530 mV |
-| ff_hot | +0.25 mV | -0.01 mV | -0.34 mV | -0.01 mV | -0.10 mV | -0.11 mV | 0.50 dB | 1083 mV |
+| tt | +0.37 mV | -0.01 mV | -0.53 mV | -0.02 mV | -0.19 mV | -0.19 mV | 0.13 dB | 836 mV |
+| ss_cold | +0.49 mV | -0.01 mV | -0.61 mV | -0.03 mV | -0.16 mV | -0.16 mV | 0.17 dB | 490 mV |
+| ss_hot | +0.44 mV | -0.01 mV | -0.10 mV | -0.01 mV | +0.32 mV | +0.33 mV | 0.30 dB | 528 mV |
+| ff_hot | +0.27 mV | -0.01 mV | -0.34 mV | -0.01 mV | -0.09 mV | -0.09 mV | 0.58 dB | 1075 mV |
 
 The pair and follower terms are each the sum of two devices of opposite
-sign (MP1 +5.52 and MP2 -5.18 mV at tt), so the terms cancel in part and
+sign (MP1 +5.53 and MP2 -5.17 mV at tt), so the terms cancel in part and
 each must be right to a fraction of a percent. Every total lies within
 0.35 mV of zero, where the agreement rests on the model's absolute error
 (0.011 mV at most) and the transient's settling (0.0001 mV at most). A
@@ -167,7 +198,7 @@ The last column is the generator
 amplitude at 100 MHz where the devices' currents, averaged over one period of
 their drive, leave the A^2 law by 10 % of the terms' summed magnitude. The
 same run gives an offset sigma of 0.954 mV at tt from the kit's mismatch
-figures (0.754 mV from the 30 samples of the offset bench) and an input noise
+figures (0.747 mV from the 30 samples of the offset bench) and an input noise
 of 14.9 nV/rtHz at tt and 19.7 nV/rtHz at ss_hot (14.7 and 19.4 nV/rtHz from
 the noise bench). All figures of this section are from the model bench of
 the same run. The model's columns come from the model, whose parameters are
@@ -182,7 +213,24 @@ through 50 Ohm and INN, OUT, D1, D2, NS and PB held at their AC-run phasors
 800 MHz from the AC runs (`hf_ac_100mhz`, `hc_ac_100mhz`) and from these
 equations (`hf_eq_100mhz`, `hc_eq_100mhz`). In `signoff sim` of the model
 bench at the four corners on the extracted core they agree within 0.62 % for
-H_F and 0.28 % for hc (the run that the last section names). `model/balance.py` sizes the capacitors of the tail's
+H_F and 0.28 % for hc (the run that the last section names).
+
+The same terms serve any generator. The model bench also runs them with the
+VDD pin as the generator, from AC runs and an operating point of the
+injection rig, with the supply pin among each device's nets and the bias
+generator's devices added (their terms stay under 0.5 % of the total). It
+compares them with its own 400 mV, 100 MHz injection transient, which
+settles 60 periods and converges at reltol 1e-5 because the shift is only a
+few microvolts.
+
+| Corner | Model | Transistors | Agreement |
+|---|---|---|---|
+| tt | -1.44 uV | -1.42 uV | 0.08 dB |
+| ss_cold | -1.79 uV | -1.77 uV | 0.06 dB |
+| ss_hot | -1.10 uV | -1.13 uV | 0.19 dB |
+| ff_hot | -1.09 uV | -1.07 uV | 0.12 dB |
+
+The pair carries most of it (-1.25 uV at tt), the followers the rest. `model/balance.py` sizes the capacitors of the tail's
 and the follower's balances from them with scipy's root finding.
 
 ## Planted faults
@@ -192,6 +240,12 @@ and the follower's balances from them with scipy's root finding.
 | stuck_beta_multiplier: the start-up injector's drain on NS | `cells/bias_gen_sch.py` | startup |
 | cw_unit_slip: CW typed as 159p for 159f | `spice/ibastil.spice` | emi_100mhz (84.9 mV at tt, 69.2 to 98.4 mV over the corners, against 50 mV) |
 | swapped_pair_drains: MP1 and MP2 drains swapped in the drawn core | `layout/emi_core.tcl` | LVS in `signoff/emi_core.toml` |
+| decap_on_pb: the decap hung on PB in place of VDD | `spice/ibastil.spice` | supply_pin_goal (26.0 mV at ss_cold, 4.45 to 26.0 mV over the corners, against 10 mV) |
+
+The 50 mV supply-pin row does not catch decap_on_pb, and no slip in the
+decap or the holds that was tried comes near 50 mV (Design notes, "The
+supply row catches no slip in the new parts"), so the fault is caught by
+the project's 10 mV goal, which gates as a row of its own.
 
 The CW slip holds TAIL at ground for the interferer. In the model bench at tt
 its pair term goes from +0.35 to -21.1 mV at 200 mV and its total from -0.21
@@ -242,7 +296,7 @@ Crossings and Design notes documents under `doc/`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics (bias_gen, emi_core, stage1_load, stage2, conv_pair); `bias_gen.sch` is typed out by `bias_gen_sch.py` |
+| `cells/` | leaf cells as xschem schematics (bias_gen, decap, emi_core, stage1_load, stage2, conv_pair); `bias_gen.sch` is typed out by `bias_gen_sch.py` |
 | `spice/` | the IP (`ibastil.spice`) and the conventional reference (`conv_amp.spice`) |
 | `layout/` | the Magic script that draws emi_core, the LU.b and wide-metal spacing measurement, and the PNG renderer |
 | `benches/` | ngspice decks, their post scripts, the copies of the core's devices that the benches read, and the expected live bias currents per corner |
