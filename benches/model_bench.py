@@ -547,21 +547,27 @@ def square_law(params, freq):
     return {name: [terms.devices[name] for terms in ladder] for name in params["devices"]}
 
 
-def transistor_shift():
-    """Signed shift of OUT in the 200 mV, 100 MHz transient, settled to 0.02 mV."""
-    run_ngspice("transient.sp", transient_deck())
+def follower_offset(raw, label, amplitude, window_periods, pin=None):
+    """Offset of one follower transient at FREQ, with the extraction's refusals."""
     try:
-        data = live.load("emi.raw")
+        data = live.load(raw)
         sink_expect, sink_tolerance = live.sink_window()
-        result = emi_offset(
+        return emi_offset(
             vector(data, "time"), vector(data, "v(out)"), vector(data, "v(inp)"),
-            vector(data, "v(src)"), FREQ, T_ON, AMPLITUDE, WINDOW_PERIODS,
+            vector(data, "v(src)"), FREQ, T_ON, amplitude, window_periods,
             supply=vector(data, "i(vdd)"),
             sinks=[vector(data, name) for name in live.SINKS],
             sink_expect=sink_expect, sink_tolerance=sink_tolerance,
+            pin=None if pin is None else vector(data, pin),
         )
     except (NoFigure, RawError, ValueError) as error:
-        raise BenchError(f"transient: {error}") from None
+        raise BenchError(f"{label}: {error}") from None
+
+
+def transistor_shift():
+    """Signed shift of OUT in the 200 mV, 100 MHz transient, settled to 0.02 mV."""
+    run_ngspice("transient.sp", transient_deck())
+    result = follower_offset("emi.raw", "transient", AMPLITUDE, WINDOW_PERIODS)
     drift = result.after_mean - result.settle_mean
     if abs(drift) > DRIFT_LIMIT:
         raise BenchError(
@@ -574,19 +580,7 @@ def transistor_shift():
 def supply_transistor_shift():
     """Signed shift of OUT in the 400 mV, 100 MHz supply-pin transient, its drift and the pin's amplitude."""
     run_ngspice("supply_transient.sp", supply_transient_deck())
-    try:
-        data = live.load("supply.raw")
-        sink_expect, sink_tolerance = live.sink_window()
-        result = emi_offset(
-            vector(data, "time"), vector(data, "v(out)"), vector(data, "v(inp)"),
-            vector(data, "v(src)"), FREQ, T_ON, SUPPLY_AMPLITUDE, SUPPLY_WINDOW_PERIODS,
-            supply=vector(data, "i(vdd)"),
-            sinks=[vector(data, name) for name in live.SINKS],
-            sink_expect=sink_expect, sink_tolerance=sink_tolerance,
-            pin=vector(data, "v(vdd)"),
-        )
-    except (NoFigure, RawError, ValueError) as error:
-        raise BenchError(f"supply transient: {error}") from None
+    result = follower_offset("supply.raw", "supply transient", SUPPLY_AMPLITUDE, SUPPLY_WINDOW_PERIODS, pin="v(vdd)")
     shift = result.shift_mv * 1e-3
     drift = result.after_mean - result.settle_mean
     check_resolved(shift, drift)

@@ -24,11 +24,15 @@ Target                     Runs
 =========================  ====================================================
 
 The runs recorded here are of the drawn core with CX at six units, CG and
-the pair wells of CW 159 fF, the design of the sign-off run that the README
-names. The core's layout script was changed once after these runs, to place
-every MIM unit through one procedure; the GDS it draws was compared by XOR
-with the one before and is the same, so these runs stand for the signed-off
-core. The EMI benches start from the operating point.
+the pair wells of CW 159 fF, on the design of commit ae51076. The core's
+layout script was changed once after these runs, to place every MIM unit
+through one procedure; the GDS it draws was compared by XOR with the one
+before and is the same. The supply decoupling (decap) and the PB and NS
+holds in bias_gen came later (commit 94c830d), and none of these runs was
+repeated with them. In the sign-off run they moved the worst EMI offset at
+3 MHz from 0.62 to 0.99 mV (ss_hot), so the crossings' EMI figures may sit a
+little low for the present design. The EMI benches start from the operating
+point.
 
 The live gates of the benches know the sink current of the four sign-off
 corners only. At a crossing they accept any sink current from 40 to 160 uA,

@@ -90,7 +90,8 @@ with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
 | Model against transistors, 200 mV at 100 MHz | at most 3 dB | 0.13 dB | 0.58 dB | ff_hot | model |
 | Supply-pin EMI offset, 400 mV, worst of 3, 100, 800 MHz (project row) | at most 50 mV | 0.0014 mV | 0.0034 mV | ff_hot, 3 MHz | supply_pin |
 | The same, the project's goal (project row) | at most 10 mV | 0.0014 mV | 0.0034 mV | ff_hot, 3 MHz | supply_pin |
-| VDD pin amplitude at 100 MHz, 400 mV at the generator (reported) | none | 113 mV | 117 mV | ss_hot | supply_pin |
+| Supply-pin EMI offset, 400 mV, 20 MHz (reported) | none | 0.0004 mV | 0.018 mV | ff_hot | supply_pin |
+| VDD pin amplitude at 100 MHz, 400 mV at the generator (project row) | at most 150 mV | 113 mV | 117 mV | ss_hot | supply_pin |
 | Model against transistors, supply pin, 400 mV at 100 MHz (reported) | none | 0.08 dB | 0.19 dB | ss_hot | model |
 | PSRR, VDD to OUT, 1 kHz (reported) | none | 110.0 dB | 106.6 dB | ss_cold | psrr |
 | PSRR, VDD to OUT, 100 kHz (reported) | none | 100.2 dB | 90.9 dB | ss_hot | psrr |
@@ -153,8 +154,10 @@ clean supply. The leaf decap (480 thick-oxide NMOS units, 108 pF)
 leaves 109 to 117 mV on the pin at 100 MHz and 14 to 15 mV at 800 MHz, and
 resonates with the 5 uH at 6.6 to 6.9 MHz, damped by the generator's
 50 Ohm. MCPB holds PB to VDD and MCNS holds NS to VSS at RF, which raises
-the PSRR at 10 MHz from 40 to 47 dB at tt. The worst supply-pin offset is
-0.0034 mV, and the model, run with the VDD pin as its generator, agrees with
+the PSRR at 10 MHz from 40 to 47 dB at tt. The worst supply-pin offset at
+the row's three frequencies is 0.0034 mV. The band between the resonance and
+the decap's corner carries more, and the bench's extra point at 20 MHz gives
+up to 0.018 mV. The model, run with the VDD pin as its generator, agrees with
 the transistors within 0.19 dB at 100 MHz. The figures in this section are from the sign-off run
 named in the last section. The design notes give each lever's effect. Note
 that injection on VSS was not run. The PB hold raised the worst input-pin
