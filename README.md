@@ -319,11 +319,11 @@ Crossings and Design notes documents under `doc/`.
 checks that ngspice, xschem, Magic, signoff and the kit are there, prints the
 pending list and runs `make check`, which netlists the cells, draws and
 measures the core, runs the tests and runs `signoff run` on both
-configurations. On a clean clone of commit 74277b5 with an empty HOME it
-took 3 min 14 s on 8 cores on 2026-12-24, of which `make check` took 190 s,
-within the 20 minutes that a whole sign-off run may take (an earlier
-clean-clone run, of commit 8e2ca8a on a busier machine, took 5 min 6 s).
-The results above are from that run of 74277b5, whose values file gives the
-same electrical characteristics table, figure for figure, as the run of
-8e2ca8a; the model's figures are from its model bench.
-
+configurations. On a clean clone of commit 806b090 with an empty HOME it
+took 6 min 20 s on 8 cores on 2026-12-24, of which `make check` took 376 s,
+within the 20 minutes that a whole sign-off run may take. The supply-pin
+bench, the longer model bench and the supply fault's reruns account for
+most of the rise from 3 min 14 s before the supply-pin work. The results
+above are from that run, whose values file is the same, figure for figure,
+as that of the `make check` run of commit a5d721d from which the datasheet's
+table was made; the model's figures are from its model bench.
