@@ -321,9 +321,10 @@ pending list and runs `make check`, which netlists the cells, draws and
 measures the core, runs the tests and runs `signoff run` on both
 configurations. On a clean clone of commit 806b090 with an empty HOME it
 took 6 min 20 s on 8 cores on 2026-12-24, of which `make check` took 376 s,
-within the 20 minutes that a whole sign-off run may take. The supply-pin
-bench, the longer model bench and the supply fault's reruns account for
-most of the rise from 3 min 14 s before the supply-pin work. The results
+within the 20 minutes that a whole sign-off run may take. The rise from
+3 min 14 s before the supply-pin work comes with the supply-pin bench, the
+longer model bench and the supply fault's reruns, which were not timed
+apart. The results
 above are from that run, whose values file is the same, figure for figure,
 as that of the `make check` run of commit a5d721d from which the datasheet's
 table was made; the model's figures are from its model bench.
