@@ -140,6 +140,19 @@ def corner_text():
     return ", ".join(CORNERS)
 
 
+def finish_corner_plot(figure, axis, span, ylabel, title, bench, name):
+    """Axes, footnote and file of a one-axis sweep with a curve for each corner."""
+    axis.set_xlim(*span)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.grid(True, which="major", linewidth=0.4)
+    axis.legend(fontsize=8)
+    figure.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.2)
+    footnote(figure, f"signoff sim {CONFIG} {bench}, corners {corner_text()}", RUNS / name)
+    save(figure, f"{name}.png")
+
+
 def loop_gain():
     folder = simulate(CONFIG, "loop_sweep", "loop_gain", ["--corner", ",".join(CORNERS)])
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=FIGURE_INCHES, sharex=True)
@@ -200,16 +213,8 @@ def noise_density():
               label=f"limit {NOISE_LIMIT_NV:g} nV/rtHz at 100 kHz")
     axis.hlines(NOISE_LIMIT_NV, NOISE_LIMIT_HZ / 3, NOISE_LIMIT_HZ * 3, color="black", linewidth=0.8)
 
-    # Label the axes
-    axis.set_xlim(10, 10e6)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise (nV/rtHz)")
-    axis.set_title("Input-referred noise density, 50 Ohm source included", fontsize=10)
-    axis.grid(True, which="major", linewidth=0.4)
-    axis.legend(fontsize=8)
-    figure.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.2)
-    footnote(figure, f"signoff sim {CONFIG} noise_sweep, corners {corner_text()}", RUNS / "noise_density")
-    save(figure, "noise_density.png")
+    finish_corner_plot(figure, axis, (10, 10e6), "input noise (nV/rtHz)",
+                       "Input-referred noise density, 50 Ohm source included", "noise_sweep", "noise_density")
 
 
 def psrr_curve():
@@ -228,16 +233,8 @@ def psrr_curve():
         print(f"   {corner}: {psrr[0]:.1f} dB at 1 kHz, {psrr[-1]:.1f} dB at 100 MHz", flush=True)
         axis.semilogx(frequency, psrr, color=COLOURS[corner], label=corner, linewidth=1.2)
 
-    # Label the axes
-    axis.set_xlim(1e3, 1e8)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR, VDD to OUT (dB)")
-    axis.set_title("Supply rejection of the follower, 20 pF parallel 10 kOhm", fontsize=10)
-    axis.grid(True, which="major", linewidth=0.4)
-    axis.legend(fontsize=8)
-    figure.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.2)
-    footnote(figure, f"signoff sim {CONFIG} psrr_sweep, corners {corner_text()}", RUNS / "psrr")
-    save(figure, "psrr.png")
+    finish_corner_plot(figure, axis, (1e3, 1e8), "PSRR, VDD to OUT (dB)",
+                       "Supply rejection of the follower, 20 pF parallel 10 kOhm", "psrr_sweep", "psrr")
 
 
 def offset_sigma_of_run(values_path):

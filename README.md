@@ -154,7 +154,8 @@ clean supply. The leaf decap (480 thick-oxide NMOS units, 108 pF)
 leaves 109 to 117 mV on the pin at 100 MHz and 14 to 15 mV at 800 MHz, and
 resonates with the 5 uH at 6.6 to 6.9 MHz, damped by the generator's
 50 Ohm. MCPB holds PB to VDD and MCNS holds NS to VSS at RF, which raises
-the PSRR at 10 MHz from 40 to 47 dB at tt. The worst supply-pin offset at
+the PSRR at 10 MHz from 40 to 47 dB at tt (`signoff sim` runs of the psrr
+bench with and without them, Design notes, "Supply-pin levers"). The worst supply-pin offset at
 the row's three frequencies is 0.0034 mV. The band between the resonance and
 the decap's corner carries more, and the bench's extra point at 20 MHz gives
 up to 0.018 mV. The model, run with the VDD pin as its generator, agrees with
