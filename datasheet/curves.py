@@ -315,14 +315,20 @@ def span(path, key, values, first, last):
         raise CurveError(f"{path}: {key} spans {values[0]:g} to {values[-1]:g}, expected {first:g} to {last:g}")
 
 
-def model_sweep_record(path, corner):
-    # Read one corner's model sweep and check that it is whole
+def read_sweep(path):
+    # Read a model sweep file, which must exist and parse
     if not path.is_file():
         raise CurveError(f"{path}: the model bench wrote no sweep")
     try:
         record = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise CurveError(f"{path}: not a model sweep ({error.msg})") from None
+    return record
+
+
+def model_sweep_record(path, corner):
+    # Read one corner's model sweep and check that it is whole
+    record = read_sweep(path)
     missing = [key for key in SWEEP_KEYS if key not in record]
     if missing:
         raise CurveError(f"{path}: no {', '.join(missing)}")
@@ -654,12 +660,7 @@ def emirr(records, points, pins):
 
 def supply_model(path, corner):
     # Read one corner's supply-pin curve from its model sweep
-    if not path.is_file():
-        raise CurveError(f"{path}: the model bench wrote no sweep")
-    try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CurveError(f"{path}: not a model sweep ({error.msg})") from None
+    record = read_sweep(path)
     if record.get("corner") != corner:
         raise CurveError(f"{path}: sweep of corner {record.get('corner')}, expected {corner}")
     for key in ("supply_offset_400mv", "supply_pin_400mv"):
