@@ -320,8 +320,8 @@ Crossings and Design notes documents under `doc/`.
 checks that ngspice, xschem, Magic, signoff and the kit are there, prints the
 pending list and runs `make check`, which netlists the cells, draws and
 measures the core, runs the tests and runs `signoff run` on both
-configurations. On a clean clone of commit df962c6 with an empty HOME it
-took 6 min 18 s on 8 cores on 2026-12-24, of which `make check` took 375 s,
+configurations. On a clean clone of commit 6e90550 with an empty HOME it
+took 6 min 25 s on 8 cores on 2026-12-24, of which `make check` took 381 s,
 within the 20 minutes that a whole sign-off run may take. The rise from
 3 min 14 s before the supply-pin work comes with the supply-pin bench, the
 longer model bench and the supply fault's reruns, which were not timed
