@@ -5,6 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias_gen decap emi_core stage1_load stage2 conv_pair
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
+# Leaves drawn by layout/CELL.tcl
+DRAWN := emi_core
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EMI := emi_3mhz emi_100mhz emi_800mhz
 # EMI benches that make emi runs at once
 EMI_JOBS ?= 3
@@ -25,12 +28,18 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@tail -n 1 $@ | grep -qx '.end' || { echo "netlist $@ is cut off"; rm -f $@; exit 1; }
 
-# Draw emi_core. Magic exits 0 after a script error, so demand a fresh GDS.
-layout:
-	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/emi_core.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/emi_core.tcl < /dev/null
-	@test -s build/layout/emi_core.gds || { echo "layout: no build/layout/emi_core.gds"; exit 1; }
+# Draw every drawn leaf, each in a folder of its own, because Magic names the kit's
+# device cells at random and writes them beside the cell. Magic exits 0 after a script
+# error, so demand a fresh GDS.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@rm -rf build/layout/$* $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/$*.tcl < /dev/null > ../$*.log 2>&1 || { cat ../$*.log; exit 1; }
+	@grep -E ' = |row:|array:|centroid' build/layout/$*.log || true
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*.log; echo "layout: no GDS for $*"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # Run the three EMI benches side by side at typical and tabulate their offsets.
 # signoff sim gives each bench a folder of its own (build/signoff/ibastil.sim.BENCH),
