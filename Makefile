@@ -8,15 +8,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 # Leaves drawn by layout/CELL.tcl
 DRAWN := emi_core
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
-EMI := emi_3mhz emi_100mhz emi_800mhz
-# EMI benches that make emi runs at once
-EMI_JOBS ?= 3
+EMI := emi_800mhz emi_100mhz emi_3mhz
+EMI_LOGS := $(EMI:%=build/emi/%.log)
 # The design that the datasheet shows: the last commit of its sources, and whether they have changed since
 DESIGN_COMMIT := $(shell git log -1 --format=%h -- cells layout spice 2>/dev/null)
 DESIGN_DIRTY := $(shell git status --porcelain -- cells layout spice 2>/dev/null)
 DESIGN := $(if $(DESIGN_COMMIT),the design of commit $(DESIGN_COMMIT)$(if $(DESIGN_DIRTY), with uncommitted changes),a design with no git history)
 
-.PHONY: all netlist layout emi check test rules signoff crossings emi-mismatch cw-sensitivity noise-budget layout-png clean
+.PHONY: all netlist layout emi FORCE check test rules signoff crossings emi-mismatch cw-sensitivity noise-budget layout-png clean
 
 all: emi
 
@@ -41,34 +40,28 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*.log; echo "layout: no GDS for $*"; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
-# Run the three EMI benches side by side at typical and tabulate their offsets.
-# signoff sim gives each bench a folder of its own (build/signoff/ibastil.sim.BENCH),
-# so the runs share no files. The longest bench starts first, which keeps a
-# smaller EMI_JOBS nearly as fast.
-emi: netlist layout
+# Tabulate the three EMI benches at typical. make -j3 emi runs them side by side, and
+# the longest is listed first.
+emi: $(EMI_LOGS)
+	@python3 benches/emi_table.py $(EMI_LOGS)
+
+# Run one EMI bench at typical. signoff sim gives each bench a folder of its own
+# (build/signoff/ibastil.sim.BENCH), so the runs share no files.
+build/emi/%.log: netlist layout FORCE
 	@mkdir -p build/emi
-	@rm -f build/emi/*.rc build/emi/*.running
-	@for bench in $(filter emi_800mhz,$(EMI)) $(filter-out emi_800mhz,$(EMI)); do \
-	  while [ $$(ls build/emi | grep -c '\.running$$') -ge $(EMI_JOBS) ]; do sleep 1; done; \
-	  echo "running $$bench at tt"; \
-	  touch build/emi/$$bench.running; \
-	  { signoff sim signoff/ibastil.toml $$bench --corner tt > build/emi/$$bench.log 2>&1; \
-	    echo $$? > build/emi/$$bench.rc; rm -f build/emi/$$bench.running; } & \
-	done; \
-	wait; \
-	failed=0; \
-	for bench in $(EMI); do \
-	  [ "$$(cat build/emi/$$bench.rc 2>/dev/null)" = 0 ] && continue; \
-	  echo "$$bench failed:"; cat build/emi/$$bench.log; failed=1; \
-	done; \
-	exit $$failed
-	@python3 benches/emi_table.py $(EMI:%=build/emi/%.log)
+	@echo "running $* at tt"
+	@signoff sim signoff/ibastil.toml $* --corner tt > $@.part 2>&1 || { echo "$* failed:"; cat $@.part; exit 1; }
+	@mv $@.part $@
+
+FORCE:
 
 check: netlist layout test rules signoff
 
-# Measure LU.b and the wide-metal spaces on the drawn core
+# Measure LU.b and the wide-metal spaces on every drawn leaf
 rules: layout
-	python3 layout/rule_check.py build/layout/emi_core.gds emi_core
+	@for cell in $(DRAWN); do \
+	  python3 layout/rule_check.py build/layout/$$cell.gds $$cell || exit 1; \
+	done
 
 test:
 	python3 -m pytest -q tests

@@ -2,8 +2,9 @@
 
 * Each device below is a copy of one emi_core device, driven by ideal copies of
 * the nets around it, so its current, margins and small-signal values can be
-* read whether the core is a schematic or an extracted layout. Sizes must equal
-* cells/emi_core.sch (tests/test_core_probes.py compares them).
+* read whether the core and the tail source are schematics or extracted layouts.
+* Sizes must equal cells/emi_core.sch and cells/stage1_load.sch
+* (tests/test_core_probes.py compares them).
 
 * copies of the nets (INN is OUT in every rig at DC)
 EP_VDD p_vdd 0 vdd 0 1
@@ -13,6 +14,7 @@ EP_G1 p_g1 0 xdut.g1 0 1
 EP_G2 p_g2 0 xdut.g2 0 1
 EP_NS p_ns 0 xdut.ns 0 1
 EP_TAIL p_tail 0 xdut.tail 0 1
+EP_PB p_pb 0 xdut.pb 0 1
 EP_D1 p_d1 0 xdut.d1 0 1
 EP_D2 p_d2 0 xdut.d2 0 1
 
@@ -27,6 +29,9 @@ xprobe_ms2 p_g2 p_ns 0 0 sg13_hv_nmos w=200u l=2u ng=8
 * pair
 xprobe_mp1 p_d1 p_g1 p_tail p_tail sg13_hv_pmos w=150u l=2u ng=10
 xprobe_mp2 p_d2 p_g2 p_tail p_tail sg13_hv_pmos w=150u l=2u ng=10
+
+* tail source
+xprobe_mt p_tail p_pb p_vdd p_vdd sg13_hv_pmos w=100u l=1u ng=10
 
 * mirror
 xprobe_m3 p_d1 p_d1 0 0 sg13_hv_nmos w=140u l=8u ng=10

@@ -24,7 +24,7 @@ let margin_mp1_mv = (@n.xprobe_mp1.nsg13_hv_pmos[vds] - @n.xprobe_mp1.nsg13_hv_p
 let margin_mp2_mv = (@n.xprobe_mp2.nsg13_hv_pmos[vds] - @n.xprobe_mp2.nsg13_hv_pmos[vdss]) * 1000
 let margin_m3_mv = (@n.xprobe_m3.nsg13_hv_nmos[vds] - @n.xprobe_m3.nsg13_hv_nmos[vdss]) * 1000
 let margin_m4_mv = (@n.xprobe_m4.nsg13_hv_nmos[vds] - @n.xprobe_m4.nsg13_hv_nmos[vdss]) * 1000
-let margin_mt_mv = (@n.xdut.xtail.xmt.nsg13_hv_pmos[vds] - @n.xdut.xtail.xmt.nsg13_hv_pmos[vdss]) * 1000
+let margin_mt_mv = (@n.xprobe_mt.nsg13_hv_pmos[vds] - @n.xprobe_mt.nsg13_hv_pmos[vdss]) * 1000
 print margin_mf1_mv margin_mf2_mv margin_ms1_mv margin_ms2_mv margin_mp1_mv margin_mp2_mv margin_m3_mv margin_m4_mv margin_mt_mv
 
 * Least margin

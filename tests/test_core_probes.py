@@ -6,10 +6,14 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATIC = ROOT / "cells" / "emi_core.sch"
+CORE = ROOT / "cells" / "emi_core.sch"
+TAIL = ROOT / "cells" / "stage1_load.sch"
 PROBES = ROOT / "benches" / "core_probes.inc"
 
-PROBED = ("MF1", "MF2", "MS1", "MS2", "MP1", "MP2", "M3", "M4", "CB2", "CT2", "CG2")
+PROBED = {
+    **{name: CORE for name in ("MF1", "MF2", "MS1", "MS2", "MP1", "MP2", "M3", "M4", "CB2", "CT2", "CG2")},
+    "MT": TAIL,
+}
 
 
 def value(text):
@@ -20,9 +24,9 @@ def value(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def schematic_sizes():
+def schematic_sizes(schematic):
     sizes = {}
-    for line in SCHEMATIC.read_text().splitlines():
+    for line in schematic.read_text().splitlines():
         found = re.search(r"\{name=(\S+) (.*)\}", line)
         if not line.startswith("C {sg13g2_pr/") or not found:
             continue
@@ -53,8 +57,10 @@ def test_every_probe_is_found():
 
 @pytest.mark.parametrize("device", PROBED)
 def test_probe_matches_schematic(device):
-    schematic = schematic_sizes()
-    assert device in schematic, f"{device} is not in {SCHEMATIC.name}"
+    source = PROBED[device]
+    print(f"comparing {device} with {source.name}")
+    schematic = schematic_sizes(source)
+    assert device in schematic, f"{device} is not in {source.name}"
     assert probe_sizes()[device] == pytest.approx(schematic[device], rel=1e-9)
 
 

@@ -272,14 +272,14 @@ needs numpy and scipy, and the datasheet's curves need matplotlib. All of them
 come from PyPI, and `.ci/run` installs them.
 
 ```
-make          # netlist the cells, draw the core and print the three EMI offsets at typical
+make -j3      # netlist the cells, draw the leaves and print the three EMI offsets at typical
 make check    # run the tests, the rule measurements and signoff run on every configuration in signoff/
 ```
 
-`make` writes the netlists to `build/netlist/` and the core's GDS to
-`build/layout/`, and runs emi_3mhz, emi_100mhz and emi_800mhz side by side at
-tt on the extracted core through `signoff sim` (`EMI_JOBS` caps how many run
-at once). While you work on one bench, run
+`make` writes the netlists to `build/netlist/` and the drawn leaves' GDS to
+`build/layout/`, and runs emi_3mhz, emi_100mhz and emi_800mhz at tt on the
+extracted core through `signoff sim`, one log each in `build/emi/`. Give it
+`-j3` to run the three side by side. While you work on one bench, run
 `signoff sim signoff/ibastil.toml BENCH --corner tt`, with `--schematic` to
 simulate the core's schematic instead.
 
