@@ -6,7 +6,7 @@ CELLS := bias_gen decap emi_core stage1_load stage2 conv_pair
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 # Leaves drawn by layout/CELL.tcl
-DRAWN := emi_core
+DRAWN := emi_core stage1_load stage2
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EMI := emi_800mhz emi_100mhz emi_3mhz
 EMI_LOGS := $(EMI:%=build/emi/%.log)
@@ -88,9 +88,10 @@ noise-budget: netlist
 	signoff sim crossings/crossings.toml noise_budget --corner ss_hot --schematic
 	@cat build/signoff/crossings.sim.noise_budget/spec/noise_budget/ss_hot/post.log
 
-# Render the drawn core for the docs
+# Render the drawn core, and the other leaves side by side, for the docs
 layout-png: layout
-	python3 layout/render.py $(PDK_ROOT) build/layout/emi_core.gds doc/emi_core_layout.png
+	python3 layout/render.py $(PDK_ROOT) doc/emi_core_layout.png build/layout/emi_core.gds
+	python3 layout/render.py $(PDK_ROOT) doc/leaves_layout.png $(filter-out build/layout/emi_core.gds,$(LAYOUTS))
 
 clean:
 	rm -rf build

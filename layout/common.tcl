@@ -11,6 +11,9 @@ set bar_pitch 2.6
 set trunk_x {}
 set trunk_half {}
 
+# MIM area placed through mim_unit, um2
+set mim_area 0.0
+
 # Round to the 5 nm grid. Magic already has a snap command, so this helper has another name.
 proc on_grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -259,6 +262,8 @@ proc gate_tap {row side net} {
 
 # Place one cap_cmim unit centred on x, y
 proc mim_unit {name x y w l} {
+    global mim_area
+    set mim_area [expr {$mim_area + $w * $l}]
     set x1 [on_grid [expr {$x - $w / 2.0 - 0.6}]]
     set y1 [on_grid [expr {$y - $l / 2.0 - 0.6}]]
     box values $x1 $y1 $x1 $y1

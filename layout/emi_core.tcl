@@ -427,6 +427,7 @@ foreach group [dict get $pairs groups] {
 puts [format "pair wells area_um2 = %.2f" $area]
 puts [format "pair wells perimeter_um = %.2f" $perimeter]
 
-# Report the size and write the cell
+# Report the MIM area and the size, and write the cell
+puts [format "mim area_um2 = %.1f" $mim_area]
 finish_cell emi_core
 quit -noprompt
