@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 20 520 0 1 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l39 lab=ENB}
 T {short L switch, mirror off} 110 510 0 0 0.2 0.2 {}
 T {IBIAS input and RC filter} 540 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -600 0 0 {name=MN5 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -600 0 0 {name=MN5 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -630 0 1 {name=l40 lab=IBIAS}
 C {devices/lab_pin.sym} 620 -570 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 620 -600 0 1 {name=l42 lab=VSS}
@@ -85,26 +85,26 @@ C {devices/lab_pin.sym} 1220 -570 0 1 {name=l49 lab=PB}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l51 lab=PB}
 T {fixed by PB loads, 20 uA} 1310 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -280 0 0 {name=MN6a l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -280 0 0 {name=MN6a l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l52 lab=PB}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=l55 lab=mirror_gate}
 T {unit of MN5, 2x total} 1310 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -120 0 0 {name=MN6b l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -120 0 0 {name=MN6b l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -150 0 1 {name=l56 lab=PB}
 C {devices/lab_pin.sym} 1220 -90 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 1180 -120 0 0 {name=l59 lab=mirror_gate}
 T {unit of MN5, 2x total} 1310 -130 0 0 0.2 0.2 {}
 T {beta-multiplier} 1740 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -600 0 0 {name=MP4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -600 0 0 {name=MP4 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l60 lab=VDD}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l61 lab=pgate}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l63 lab=pgate}
 T {long L for rout} 1910 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -600 0 0 {name=MP3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -600 0 0 {name=MP3 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -630 0 1 {name=l64 lab=VDD}
 C {devices/lab_pin.sym} 2420 -570 0 1 {name=l65 lab=NS}
 C {devices/lab_pin.sym} 2420 -600 0 1 {name=l66 lab=VDD}

@@ -46,6 +46,7 @@ proc half_width {net} {
 # A group given as {role fingers bare} gets no guard ring. Its well then ends 0.62 um past
 # the diffusion, except where a tie stripe beside the outer fingers widens it, on the side
 # away from x = 0 (on both sides for the middle group). The first group needs its ring.
+# Role keys D and S name the nets of a group's even and odd diffusion columns from its left end, not drain and source.
 proc fet_row {name kind size groups gap y roles tracks tie {dummy_tie ""}} {
     if {$dummy_tie eq ""} {set dummy_tie $tie}
     set wf [expr {[dict get $size w] / double([dict get $size nf])}]
@@ -268,6 +269,44 @@ proc mim_unit {name x y w l} {
     set y1 [on_grid [expr {$y - $l / 2.0 - 0.6}]]
     box values $x1 $y1 $x1 $y1
     magic::gencell sg13g2::cap_cmim $name w $w l $l
+}
+
+# Draw one capacitor as a grid of equal cap_cmim units, the array's lower left corner at
+# x, y, with the bottom plates joined on Metal5 and the top plates on TopMetal1. Returns
+# the units' centres by column and by row, bottom row first.
+proc mim_array {name side columns rows x y} {
+    global cap_gap
+    set pitch [expr {$side + 1.2 + $cap_gap}]
+    set xs {}
+    set ys {}
+    for {set index 0} {$index < $columns} {incr index} {
+        lappend xs [expr {$x + ($side + 1.2) / 2.0 + $index * $pitch}]
+    }
+    for {set index 0} {$index < $rows} {incr index} {
+        lappend ys [expr {$y + ($side + 1.2) / 2.0 + $index * $pitch}]
+    }
+
+    # Place the units and join each to its left and lower neighbours
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $rows} {incr row} {
+            set cx [lindex $xs $column]
+            set cy [lindex $ys $row]
+            mim_unit ${name}_${column}_$row $cx $cy $side $side
+            foreach layer {metal5 metal6} {
+                if {$column > 0} {draw $layer [expr {$cx - $pitch}] [expr {$cy - 2}] $cx [expr {$cy + 2}]}
+                if {$row > 0} {draw $layer [expr {$cx - 2}] [expr {$cy - $pitch}] [expr {$cx + 2}] $cy}
+            }
+        }
+    }
+    puts [format "%s array: %d units of %.3f um square, %.2f um2" $name [expr {$columns * $rows}] \
+        $side [expr {$columns * $rows * $side * $side}]]
+    return [dict create columns $xs rows $ys]
+}
+
+# Cover resistor bodies with EXTBlock (111/0), which Magic does not write for rppd, as
+# mask hints of the edit cell. Each box is {x1 y1 x2 y2} in um.
+proc extblock {boxes} {
+    property MASKHINTS_EXTBLOCK [join [lmap box $boxes {format "%.3f %.3f %.3f %.3f" {*}$box}]]
 }
 
 # Draw one Metal4 bar a net in order (an empty name leaves a free track), then run every

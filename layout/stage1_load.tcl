@@ -23,10 +23,5 @@ pin TAIL metal2 $x $y1 [expr {$x + 1.0}] $y2
 set y [dict get $row gates top]
 pin PB metal2 $x [expr {$y - 0.15}] [expr {$x + 1.0}] [expr {$y + 0.15}]
 
-# Report the drain's junction, the stripes between the gates on TAIL
-set stripes [expr {[dict get $tail nf] / 2}]
-set finger_w [expr {[dict get $tail w] / double([dict get $tail nf])}]
-puts [format "tail drain area_um2 = %.2f" [expr {$stripes * 0.38 * $finger_w}]]
-
 finish_cell stage1_load
 quit -noprompt

@@ -77,12 +77,11 @@ move w [on_grid [expr {($a1 + $a2) / 2.0 - $rz_x}]]
 move s [on_grid [expr {($b1 + $b2) / 2.0 - $rz_y}]]
 select clear
 
-# Magic writes rppd without EXTBlock, so cover RZ's poly with it as a mask hint,
-# 0.18 um past the poly on every side (Rppd.d). The hint is given in um.
+# Cover RZ's poly with EXTBlock, 0.18 um past the poly on every side (Rppd.d)
 set half_x [expr {[dict get $rz w] / 2.0 + 0.18}]
 set half_y [expr {$rz_l / 2.0 + 0.43 + 0.18}]
-property MASKHINTS_EXTBLOCK [format "%.3f %.3f %.3f %.3f" [expr {$rz_x - $half_x}] \
-    [expr {$rz_y - $half_y}] [expr {$rz_x + $half_x}] [expr {$rz_y + $half_y}]]
+extblock [list [list [expr {$rz_x - $half_x}] [expr {$rz_y - $half_y}] [expr {$rz_x + $half_x}] \
+    [expr {$rz_y + $half_y}]]]
 
 # Draw a Metal2 pad on each end contact of RZ, with Via2 beyond the contact
 foreach sign {1 -1} {
@@ -104,26 +103,11 @@ lassign [lindex [dict get $m6 spans OUT] 0] y1 y2
 trunk OUT [dict get $trunk_x OUT] $y2 $out_y
 draw metal3 [dict get $trunk_x OUT] [expr {$out_y - 0.45}] $rz_x [expr {$out_y + 0.45}]
 
-# Place the CC units right of RZ, bottom plates joined on Metal5 and top plates on TopMetal1
-set pitch [expr {$cc_unit + 1.2 + $cap_gap}]
+# Place the CC units right of RZ
 set cap_left [on_grid [expr {$rz_x + 6.0}]]
-set x0 [expr {$cap_left + ($cc_unit + 1.2) / 2.0}]
-set y0 [expr {$cap_bottom + ($cc_unit + 1.2) / 2.0}]
-for {set column 0} {$column < $cc_side} {incr column} {
-    for {set row 0} {$row < $cc_side} {incr row} {
-        set cx [expr {$x0 + $column * $pitch}]
-        set cy [expr {$y0 + $row * $pitch}]
-        mim_unit cc_${column}_$row $cx $cy $cc_unit $cc_unit
-        if {$column > 0} {
-            draw metal5 [expr {$cx - $pitch}] [expr {$cy - 2}] $cx [expr {$cy + 2}]
-            draw metal6 [expr {$cx - $pitch}] [expr {$cy - 2}] $cx [expr {$cy + 2}]
-        }
-        if {$row > 0} {
-            draw metal5 [expr {$cx - 2}] [expr {$cy - $pitch}] [expr {$cx + 2}] $cy
-            draw metal6 [expr {$cx - 2}] [expr {$cy - $pitch}] [expr {$cx + 2}] $cy
-        }
-    }
-}
+set cc [mim_array cc $cc_unit $cc_side $cc_side $cap_left $cap_bottom]
+set x0 [lindex [dict get $cc columns] 0]
+set y0 [lindex [dict get $cc rows] 0]
 
 # Take the top plate (D2) down from the corner unit to the D2 run
 set xt $x0
@@ -162,9 +146,7 @@ box values [on_grid [expr {$xb - 0.8}]] [on_grid [expr {$cz_y - 0.8}]] \
 label CZ c metal4
 
 # Report the MIM area
-set units [expr {$cc_side * $cc_side}]
-puts [format "cc array: %d units of %.3f um square" $units $cc_unit]
-puts [format "mim area_um2 = %.1f" [expr {$units * $cc_unit * $cc_unit}]]
+puts [format "mim area_um2 = %.1f" $mim_area]
 
 finish_cell stage2
 quit -noprompt
