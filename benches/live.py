@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.measure import band_violation
 from measure.offset import window_mean
 from measure.raw import read_raw, vector
 
@@ -60,6 +61,19 @@ def check_sinks(data, start, stop, sinks=SINKS, corner=None):
                 f"{name} carries {current * 1e6:.2f} uA from {start * 1e6:g} to "
                 f"{stop * 1e6:g} us, expected {expect * 1e6:.1f} uA within {tolerance:.0%}"
             )
+
+
+def not_ready(data, out_band, final_span):
+    """Samples where OUT is off INP by more than out_band, or a sink is off the
+    mean of the run's last final_span by more than its tolerance."""
+    time = vector(data, "time")
+    end = time[-1]
+    violation = band_violation(vector(data, "v(out)"), vector(data, "v(inp)"), out_band)
+    for name in SINKS:
+        sink = vector(data, name)
+        final = window_mean(time, sink, end - final_span, end, min_points=2)
+        violation |= band_violation(sink, final, SINK_TOLERANCE * final)
+    return violation
 
 
 def fail(reason):

@@ -6,8 +6,7 @@ import sys
 import numpy as np
 
 from benches import live
-from measure.measure import NotSettled, band_violation, settle_time
-from measure.offset import window_mean
+from measure.measure import NotSettled, settle_time
 from measure.raw import RawError, vector
 
 OUT_BAND = 5e-3
@@ -33,11 +32,7 @@ def main():
             return
 
         # Out of band while OUT is off INP or a sink is off its final value
-        violation = band_violation(vector(data, "v(out)"), vector(data, "v(inp)"), OUT_BAND)
-        for name in live.SINKS:
-            sink = vector(data, name)
-            final = window_mean(time, sink, end - FINAL_SPAN, end, min_points=2)
-            violation |= band_violation(sink, final, live.SINK_TOLERANCE * final)
+        violation = live.not_ready(data, OUT_BAND, FINAL_SPAN)
 
         try:
             settle_us = settle_time(time, violation, ramp) * 1e6
