@@ -6,7 +6,7 @@ CELLS := bias_gen decap emi_core stage1_load stage2 conv_pair
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 # Leaves drawn by layout/CELL.tcl
-DRAWN := emi_core stage1_load stage2
+DRAWN := bias_gen decap emi_core stage1_load stage2
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EMI := emi_800mhz emi_100mhz emi_3mhz
 EMI_LOGS := $(EMI:%=build/emi/%.log)
