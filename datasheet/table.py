@@ -17,6 +17,7 @@ COLUMNS = ("Row", "Description", "Min limit", "Max limit", "Unit", "Min", "Typ (
 WIDTHS = (12, 30, 6, 6, 7, 6, 6, 6, 10, 11)
 
 # Reported rows of the sign-off configuration that the integrator needs beside the locked ones
+LEAVES = ("bias_gen", "decap", "emi_core", "stage1_load", "stage2")
 PROJECT_ROWS = ("input_cap_100mhz", "input_cap_800mhz", "gain2_phase_margin", "supply_pin_offset", "psrr_1khz",
                 "psrr_100khz")
 
@@ -113,18 +114,20 @@ def is_pending(row, name, pending):
 
 
 def netlist_source(runs, bench):
-    # Tell the extracted core from its schematic by signoff's header of each run's cells
+    # Tell the extracted leaves from their schematics by signoff's header of each run's cells
     cells = sorted(Path(runs).glob(f"{bench}/*/cells.spice"))
     if not cells:
         raise TableError(f"{runs}: no run folder of bench {bench}, so its netlist is unknown")
     kinds = set()
     for path in cells:
-        headers = [line for line in path.read_text().splitlines() if re.match(r"\* emi_core\b", line)]
-        if len(headers) != 1:
-            raise TableError(f"{path}: expected one '* emi_core' header, found {len(headers)}")
-        kinds.add("extracted layout" if "extracted by Magic" in headers[0] else "schematic")
+        lines = path.read_text().splitlines()
+        for leaf in LEAVES:
+            headers = [line for line in lines if re.match(rf"\* {leaf}\b", line)]
+            if len(headers) != 1:
+                raise TableError(f"{path}: expected one '* {leaf}' header, found {len(headers)}")
+            kinds.add("extracted layout" if "extracted by Magic" in headers[0] else "schematic")
     if len(kinds) != 1:
-        raise TableError(f"{runs}/{bench}: runs of one bench mix the schematic and the extracted core")
+        raise TableError(f"{runs}/{bench}: runs of one bench mix schematics and extracted leaves")
     return kinds.pop()
 
 

@@ -466,3 +466,79 @@ The review of the bench also found the largest supply-pin offset between the
 three frequencies of the row, where the model peaks near 20 MHz and a review
 run at 22.4 MHz gave 17 and 19 uV at ss_hot and ff_hot. The bench now also
 runs 20 MHz and reports it beside the row.
+
+The decap as 480 units would have slowed every simulation
+----------------------------------------------------------
+
+The decap's schematic held 480 units of 10 um by 5 um (ng 2), because the
+kit's model adds about 35 Ohm of gate resistance to each instance. Magic
+extracts one instance a finger, so that drawing would have put 960
+transistors into every simulation of the amplifier. The leaf is drawn as 128
+fingers of 37.5 um by 5 um in two rows, the same 24,000 um2 of gate, and the
+schematic is one device with m=128. A finger wider than about 38 um would put
+its middle more than 20 um from the guard ring (LU.b). Even so, the extracted
+decap doubles the run time of the amplifier's benches: emi_100mhz at tt took
+41.7 s with it and 19.5 s with its schematic (``signoff sim`` of both, the
+rest of the amplifier drawn). The supply-pin figures at tt moved from 1.44 to
+1.42 uV and from 112.5 to 111.9 mV at the pin when the schematic went from
+480 to 128 units.
+
+The decap's wiring had seven times the devices' resistance
+-----------------------------------------------------------
+
+The first drawing labelled VDD and VSS at the left ends of Metal4 bars
+346 um long. Its own row ran on the capacitance-only extraction (0.35 Ohm
+of ESR), and the review's extraction with wire resistance gave 2.64 Ohm and
+3.29 Ohm at 800 MHz, over the row's 2.5 Ohm. The bars and 32 trunks are now
+strapped on every metal up to TopMetal2, the ports sit at the middle of the
+supply edge, and the leaf's configuration extracts wire resistance: 0.55 Ohm
+and at most 1.96 Ohm at 800 MHz (ss_hot). What remains sits in each finger's
+gate pad and poly. Stacked vias on the same metal made Magic write cuts that
+broke V4.a and TV1.a, so the script alternates two sets of vias along each
+strap.
+
+Narrow fingers moved the sink current
+-------------------------------------
+
+The first bias_gen drawing split MN1, the MN2 units, MP7 and the mirrors into
+two or four fingers where the schematic had one. LVS merges parallel fingers,
+so it matched, but the extracted sink current differed from the schematic's
+by up to 1.8 % (ff_hot, bias_gen_ref), and MP7 in 5 um fingers against MT's
+and M7's 10 um fingers moved the tail ratio by about -1.2 %. MN1 and each
+MN2 unit are now one 25 um finger, as the sinks are, MP7 one 10 um finger,
+and the schematic gives ng as drawn for the rest. The extracted and
+schematic sink currents now agree to five digits at every corner.
+
+MT alone puts 33 fF on TAIL
+---------------------------
+
+The plan budgets 20 fF for TAIL's load outside the core, MT's drain and the
+wire, and the amplifier's SPICE level carries 20 fF for the wire between the
+leaves. The drawn MT, with its sources on the outer stripes, puts 32.5 to
+37.0 fF on TAIL over the corners (tail_current bench, PB held to VDD at RF),
+and its schematic device 33.1 to 37.0 fF, so the drawing adds nothing to
+what the simulations already held. With TAIL on the outer stripes instead,
+LVS still matches and TAIL carries 37.7 to 42.9 fF. stage1_load therefore
+judges TAIL's capacitance (at most 38 fF), and that slip is a planted fault.
+
+The output stage gives 25 dB, not 29
+------------------------------------
+
+The plan's gain budget gave the output stage about 29 dB from gm6 into the
+10 kOhm load. The drawn stage2 gives 23.0 to 25.6 dB (stage2_gain bench),
+and so does its schematic, because the output resistances of M6 and M7
+nearly halve the load. The loop's DC gain is unchanged (74.4 dB at tt), so
+the first stage carries more than its budgeted 46 dB. stage2's row holds the
+stage to at least 21 dB, the 65 dB floor less the first stage's budget and
+the followers' loss.
+
+EN-low currents still fall after 500 us
+---------------------------------------
+
+With EN low, G1 and G2 keep charging through the followers in weak inversion
+(G2 0.99, 1.035, 1.063 and 1.076 V at 12, 20, 40 and 59 us after EN falls),
+and the supply current falls roughly as 1/t. The en_low bench therefore
+reads its currents over the last 100 us of 500 us disabled and refuses a
+figure whose two half-windows differ by more than 5 % or 1 nA. The figures
+still fall by 1 to 11 % across that window, so they are upper bounds on the
+DC leakage.

@@ -536,3 +536,112 @@ the layout or the kit's reliability rules.
      - low
      - Fixed. The holds raise it, from 32.6 to 40.8 dB at tt.
      - psrr_sweep
+
+One reviewer on the drawn leaves
+--------------------------------
+
+The plan for the whole amplifier was reviewed before the leaves were drawn
+(findings Y1 to Y5 of the plan's review). Y1, Y2 and Y5 bear on the leaves
+and are listed here with what now covers them. Y3 and Y4 belong to the
+macro and stay open with it. After the four leaves were drawn, one reviewer
+who had no part in them read ``layout/bias_gen.tcl``, ``layout/stage2.tcl``,
+``layout/stage1_load.tcl`` and ``layout/decap.tcl`` against their schematics,
+configurations and benches, as a layout designer would. It extracted each
+leaf in a scratch copy, ran the leaves' short benches and a few variants
+(the decap with wire resistance, MT with its roles swapped, a copy of the
+drawn MP7), and relied on signoff's reports for DRC. It did not run the
+amplifier's sign-off, the crossings or the antenna rules, and read the
+core's script and the model only in part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Y1
+     - A drawn stage1_load renumbers MT, and ``alive.inc`` and
+       ``headroom.sp`` read MT by name, so every bench that includes the
+       live gate would give no figure.
+     - high
+     - The tail current and MT's margin come from ``xprobe_mt``, a copy of
+       MT in ``core_probes.inc`` driven from the VDD, PB and TAIL nets. No
+       bench names a device inside a drawn leaf.
+     - every row of ``ibastil.toml`` at every corner with every leaf drawn;
+       ``tests/test_core_probes.py`` (MT against ``stage1_load.sch``)
+   * - Y2
+     - A schematic-only start-up fault stops reaching the simulation once
+       bias_gen is drawn.
+     - high
+     - ``stuck_beta_multiplier.patch`` makes the same slip (MNS4's drain on
+       NS) in ``bias_gen_sch.py`` and ``bias_gen.tcl``, and the fault's build
+       draws bias_gen again. LVS still matches the patched pair.
+     - the faults check of ``ibastil.toml`` (startup, 60 us against 20 us)
+       and of ``bias_gen.toml`` (sink_reference at every corner)
+   * - Y5
+     - MIM is a chip's scarce layer, and the kit's generator stops at 30 um.
+     - medium
+     - The decap is MOS capacitance. CC is nine units of 24.335 um and C1
+       four units of 29 um, each one device of the same area in its
+       schematic. Every script prints its MIM area. The total is
+       26,792 um2.
+     - DRC and LVS of ``stage2.toml`` and ``bias_gen.toml``; ``make layout``
+   * - AA1
+     - The decap's pins sat at the ends of Metal4 bars 346 um long. With
+       wire resistance extracted its ESR was 2.64 Ohm and its impedance at
+       800 MHz 3.29 Ohm (tt, measured), over the row's 2.5 Ohm, while the
+       row ran on a capacitance-only extraction.
+     - medium
+     - The supply bars and 32 trunks are strapped on Metal4 to TopMetal2,
+       the ports sit at the middle of the supply edge, and ``decap.toml``
+       extracts the leaf with wire resistance: ESR 0.55 Ohm, 1.96 Ohm at
+       800 MHz (ss_hot). The amplifier's configuration keeps the decap's
+       capacitance-only extraction.
+     - decap_z_100mhz and decap_z_800mhz at every corner
+   * - AA2
+     - bias_gen drew MN1, the MN2 units and MP7 in narrower fingers than
+       the devices they mirror into, and several devices in more fingers
+       than their schematic. LVS merged them, but the extracted sink
+       current moved by up to 1.8 % (ff_hot) and the tail ratio by about
+       -1.2 % (measured).
+     - low
+     - MN1 and each MN2 unit are one 25 um finger (the sinks' finger), MP7
+       one 10 um finger (MT's and M7's), and the schematic's ng equals the
+       drawing elsewhere. Extracted and schematic sink currents now agree
+       to five digits at every corner.
+     - sink_reference, extracted and with ``--schematic``
+   * - AA3
+     - The stage1_load and stage2 rows gave the same figure on the
+       schematic as on the drawing. MT with its roles swapped (TAIL on the
+       outer stripes) still matched in LVS and kept its current, while
+       TAIL's capacitance rose from 33.5 to 39.0 fF (tt, measured).
+     - low
+     - stage1_load also judges tail_cap, at most 38 fF, and the fault
+       ``mt_drain_on_outer_stripes`` plants that slip. The printed drain
+       area, which came from a formula, is gone.
+     - tail_cap at every corner; the faults check of ``stage1_load.toml``
+   * - AA4
+     - bias_gen wrote EXTBlock through a hand-written GDS writer, with a
+       comment that Magic has no layer for it, while stage2 used a mask
+       hint. The MIM unit array was drawn three ways.
+     - low
+     - Both use the ``extblock`` proc (mask hints), and C1 and CC both use
+       ``mim_array`` in ``common.tcl``. EXTBlock covers every rppd body in
+       both GDS files (klayout check).
+     - DRC and LVS of ``bias_gen.toml`` and ``stage2.toml``
+   * - AA5
+     - ``fet_row``'s role keys D and S name the even and odd diffusion
+       columns, not the drain and source, so MT reads ``{D VDD S TAIL}``.
+     - low
+     - A comment above ``fet_row`` says so. The keys stay, because the
+       planted patches rest on them.
+     - LVS of every leaf
+   * - AA6
+     - The dummy fingers sit in rings of their own, so the end fingers face
+       a ring, not a poly neighbour, as in the core.
+     - low
+     - None. Every matched group is ringed alike, so the ratios hold.
+     - none

@@ -1,5 +1,6 @@
 # Characteristics table tests
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -153,3 +154,13 @@ def test_a_table_that_names_no_design_is_refused():
     print("design name of blanks only")
     with pytest.raises(TableError, match="no design is named"):
         build(GOOD / "values.csv", LIMITS, PENDING, CONFIG, "  ")
+
+
+def test_runs_that_mix_schematic_and_drawn_leaves_fail(tmp_path):
+    print("gain2 run with stage2 as a schematic and the other leaves drawn")
+    runs = tmp_path / "runs"
+    shutil.copytree(GOOD, runs)
+    cells = runs / "gain2" / "tt" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* stage2, extracted by Magic", "* stage2"))
+    with pytest.raises(TableError, match=r"gain2: runs of one bench mix schematics and extracted leaves"):
+        build(GOOD / "values.csv", LIMITS, PENDING, CONFIG, DESIGN, runs=runs)
