@@ -18,8 +18,8 @@ WIDTHS = (12, 30, 6, 6, 7, 6, 6, 6, 10, 11)
 
 # Reported rows of the sign-off configuration that the integrator needs beside the locked ones
 LEAVES = ("bias_gen", "decap", "emi_core", "stage1_load", "stage2")
-PROJECT_ROWS = ("input_cap_100mhz", "input_cap_800mhz", "gain2_phase_margin", "supply_pin_offset", "psrr_1khz",
-                "psrr_100khz")
+PROJECT_ROWS = ("input_cap_100mhz", "input_cap_800mhz", "gain2_phase_margin", "gain2_cf_phase_margin",
+                "supply_pin_offset", "psrr_1khz", "psrr_100khz", "en_low_supply", "en_low_out_leakage", "enable_time")
 
 
 class TableError(Exception):

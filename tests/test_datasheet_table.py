@@ -32,7 +32,8 @@ def test_good_values_give_known_rows():
     print(f"table has rows {', '.join(rows)}")
     assert list(rows) == ["noise_100khz", "offset_sigma", "dc_gain", "headroom", "ct_residual", "startup",
                           "model_agreement", "input_cap_100mhz", "input_cap_800mhz", "gain2_phase_margin",
-                          "supply_pin_offset", "psrr_1khz", "psrr_100khz"]
+                          "gain2_cf_phase_margin", "supply_pin_offset", "psrr_1khz", "psrr_100khz",
+                          "en_low_supply", "en_low_out_leakage", "enable_time"]
 
     # Corners and limits
     noise = rows["noise_100khz"]
