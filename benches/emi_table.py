@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from measure.raw import RawError, schematic_leaves
+
 FIGURES = ("offset_mv", "shift_mv", "inp_amplitude_mv")
 
 
@@ -20,11 +22,12 @@ def figures(log):
 
 
 def netlist(log):
-    # Name the core's netlist from signoff's note of the cells it took as schematics
-    match = re.search(r"^Not a sign-off\. Schematic of ([^;]*);", Path(log).read_text(), re.MULTILINE)
-    if not match:
-        raise SystemExit(f"{log}: no note of the simulated netlists")
-    return "schematic core" if "emi_core" in match.group(1) else "extracted core"
+    # Name the leaves' netlists from signoff's note of the cells it took as schematics
+    try:
+        schematics = schematic_leaves(Path(log).read_text())
+    except RawError as error:
+        raise SystemExit(f"{log}: {error}")
+    return f"schematic {', '.join(schematics)}" if schematics else "extracted leaves"
 
 
 def main(logs):

@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.lines import Line2D
 
-from measure.raw import RawError, read_raw, vector
+from measure.raw import RawError, read_raw, schematic_leaves, vector
 
 CONFIG = "datasheet/datasheet.toml"
 SIGNOFF_CONFIG = "signoff/ibastil.toml"
@@ -76,12 +76,13 @@ def simulate(config, bench, name, extra):
         last = "\n".join(output.strip().splitlines()[-5:])
         raise CurveError(f"{bench}: signoff sim exited {completed.returncode} (log {log})\n{last}")
 
-    # Demand the extracted core, from signoff's note of the schematics it took
-    note = re.search(r"^Not a sign-off\. Schematic of ([^;]*);", output, re.MULTILINE)
-    if not note:
-        raise CurveError(f"{bench}: signoff printed no note of the simulated netlists (log {log})")
-    if "emi_core" in note.group(1):
-        raise CurveError(f"{bench}: ran on the schematic of emi_core, not on its extracted layout (log {log})")
+    # Demand every drawn leaf extracted, from signoff's note of the schematics it took
+    try:
+        schematics = schematic_leaves(output)
+    except RawError as error:
+        raise CurveError(f"{bench}: {error} (log {log})")
+    if schematics:
+        raise CurveError(f"{bench}: ran on the schematic of {', '.join(schematics)}, not on the layout (log {log})")
 
     print(f"   {bench} done in {time.monotonic() - started:.0f} s, log {log}", flush=True)
     return out / "spec" / bench

@@ -8,10 +8,11 @@ PMOS pair driven through NMOS source followers, with MIM capacitors that
 balance the followers and the tail. The balance keeps small the offset that
 an interferer on the input pin induces.
 The second stage is a class-A NMOS common-source stage with a PMOS
-current-source load and RC Miller compensation. The input core (emi_core) is
-a drawn layout, and the bias generator (bias_gen), the tail source
-(stage1_load), the output stage (stage2) and the supply decoupling (decap)
-are schematics with estimated wire loads between them.
+current-source load and RC Miller compensation. Every leaf is a drawn
+layout: the input core (emi_core), the tail source (stage1_load), the output
+stage (stage2), the bias generator (bias_gen) and the supply decoupling
+(decap). The wires between the leaves are estimates until the macro is
+drawn.
 
 The curves and the characteristics table show the drawn core with its
 capacitors from the input pins to the tail (CX, 1.5 pF each) and from the
@@ -112,6 +113,39 @@ start-up row of the characteristics gives the time from the end of a 1 us or
 PB to VDD and NS to VSS, and stage2 clamps its gate, which turns off every
 branch and leaves OUT high impedance.
 
+The en_low bench starts the follower enabled, takes EN low for 500 us and
+high again, and reads the currents over the last 100 us that EN is low. The
+currents still fall slowly there, so they are upper bounds on the DC
+leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - With EN low
+     - tt
+     - Worst
+     - Unit
+     - Worst at
+   * - Supply current
+     - 1.6
+     - 15.2
+     - nA
+     - ff_hot
+   * - Current that OUT gives to the load
+     - 0.55
+     - 3.5
+     - nA
+     - ff_hot
+   * - Time from EN's rise until OUT is within 5 mV of INP
+     - 1.63
+     - 1.93
+     - us
+     - ss_cold
+
+While EN is low, the gates of the followers keep drifting up through the
+followers in weak inversion, which is why the currents settle so slowly.
+
 Ibastil has no clocked logic. EN acts through transistor inverters in
 bias_gen, and no logic bench, logic flow or logic fault applies to it.
 
@@ -124,20 +158,65 @@ the last whole sign-off run (``signoff run signoff/ibastil.toml``, inside
 from: the last commit that changed ``cells``, ``layout`` or ``spice``, and
 whether they had uncommitted changes. The table below was generated from the
 values file of a ``make check`` run of 2026-12-24 on the design of commit
-a5d721d (397 s). Min and max are taken
+72853cd (1031 s). Min and max are taken
 over the four corners, and over the sweep points or mismatch samples where a
 row has them. Typ is the value at tt. Where a row is judged at one corner
 only, the Corners column names it.
 
 The Source column says which netlist the figure came from. "extracted
-layout" means emi_core extracted from its drawn layout with its wiring
-capacitance, and bias_gen, stage1_load, stage2 and decap as schematics.
-The sign-off report calls these rows "on the schematic" because of those
-four cells. "schematic" means every cell as a schematic, and "model" means the
+layout" means every leaf extracted from its drawn layout with its wiring
+capacitance, and the wires between the leaves as the estimates of
+``spice/ibastil.spice``. The conventional reference of the stretch row is a
+schematic. "schematic" means every cell as a schematic, and "model" means the
 Python error model. A row that is not measured yet reads "not measured,
 pending".
 
 .. include:: characteristics.rst
+
+Gain of 2
+---------
+
+Ibastil is meant for the unity-gain follower, but you can also use it in a
+non-inverting gain. Its input capacitance (2.5 to 3.3 pF at 1 MHz, row
+input_cap_1mhz) then forms a pole with the feedback divider. With 100 kOhm
+from OUT to INN and 100 kOhm from INN to VDD/2, that pole falls near the
+loop's crossover and leaves little phase margin. Put a capacitor across the
+feedback resistor so that RF CF is about RG Cin. With 3.3 pF the loop is
+well damped at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Gain of 2, 100 kOhm feedback, rated load
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Phase margin without CF (deg)
+     - 23.2
+     - 25.7
+     - 26.1
+     - 20.5
+   * - Crossover without CF (MHz)
+     - 2.03
+     - 1.96
+     - 1.55
+     - 2.03
+   * - Phase margin with CF = 3.3 pF (deg)
+     - 87.1
+     - 94.8
+     - 87.1
+     - 78.1
+   * - Crossover with CF = 3.3 pF (MHz)
+     - 4.78
+     - 4.90
+     - 3.06
+     - 4.43
+
+The figures are from the gain2 and gain2_cf benches of the ``make check``
+run that made the characteristics table. With lower resistances the pole
+moves up and CF can be smaller.
 
 Typical performance curves
 --------------------------
@@ -331,31 +410,32 @@ bench's own clean supply.
      - none, the generator drives the die's pad
 
 The figures of this section come from the ``make check`` run that made the
-characteristics table, with the extracted core and the other leaves as
-schematics, unless the text names another run. The figure is the shift of
+characteristics table, with every leaf extracted, unless the text names
+another run. The figure is the shift of
 OUT's mean, taken by the same extraction and
 refusals as the EMI rows, and the last two windows must also agree within
 0.1 uV or 10 %. Ibastil holds its own VDD pin with 108 pF of MOS decoupling
-(the leaf decap, 107 to 115 pF at the pin with the rest of the chip, and
-about 0.08 Ohm in series), so the pin keeps 109 to 117 mV of the
-generator's 400 mV at 100 MHz and 14 to 15 mV at 800 MHz, but still 386 mV at
-3 MHz. That capacitance resonates with the 5 uH at 6.6 to 6.9 MHz, and the
+(the leaf decap, 111 to 120 pF at the pin with the rest of the chip, and
+0.34 Ohm in series, 0.55 Ohm with its wiring), so the pin keeps 106 to
+113 mV of the generator's 400 mV at 100 MHz and 14 to 15 mV at 800 MHz, but
+still 386 mV at 3 MHz. That capacitance resonates with the 5 uH at 6.5 to
+6.7 MHz, and the
 generator's 50 Ohm damps the resonance, so the pin shows no peak. Inside,
 PB is held to VDD and NS to VSS by MOS capacitors in bias_gen, so that the
 tail source, the output stage's load and the follower sinks see little
 supply ripple between gate and source.
 
-At the row's three frequencies the supply-pin offset is at most 0.0035 mV
+At the row's three frequencies the supply-pin offset is at most 0.0046 mV
 at every corner (bench supply_pin), against the project's row of 50 mV and
 its goal of 10 mV. The band between the resonance and the decap's corner
 carries more, because the pin still keeps most of the generator's amplitude
 there while the loop's gain has fallen. The bench's 20 MHz point gives the
-figure of row supply_pin_offset_20mhz, at most 0.02 mV. At 100 MHz the model's terms, run with the VDD pin as the generator,
-agree with the model bench's own injection transient within 0.19 dB at every
+figure of row supply_pin_offset_20mhz, at most 0.03 mV. At 100 MHz the model's terms, run with the VDD pin as the generator,
+agree with the model bench's own injection transient within 0.33 dB at every
 corner (rows supply_model_100mhz, supply_transistor_100mhz and
 supply_model_agreement of the sign-off run). The model puts the largest
 supply-pin offset between about 7 and 30 MHz, near 0.02 mV, and the
-transistor points at 20 MHz (0.4 uV at tt, 16 to 18 uV at the other
+transistor points at 20 MHz (5.0 uV at tt, 19 to 29 uV at the other
 corners) lie on its curves. Injection on
 VSS was not run, so no figure is given for it. If your chip's ground carries
 interference, treat Ibastil's immunity to it as unknown. The same holds for
@@ -363,9 +443,12 @@ interference on IBIAS and EN, which the bench feeds from its clean supply.
 No package was modelled. Your bond wire and lead (1 to 3 nH) will resonate
 with the decap at roughly 290 to 480 MHz (an estimate, not simulated), so
 include them when you simulate your own supply network. The decap's thick
-oxide carries the full supply (3.6 V at ff_hot) over about 24,000 um2, and
-its rating for that area against the kit's reliability rules was not
-checked here.
+oxide carries the full supply (3.6 V at ff_hot) over 24,000 um2. The kit's
+process specification rates the HV devices' gate at 3.3 V (VGS maximum at
+27 C, L of at least 0.6 um), and its documents give no area or lifetime
+rating for the gate oxide, so at the 3.6 V corners the decap, like every
+gate that sees the whole supply, runs above that rating. This is stated, not
+resolved.
 
 .. figure:: supply_pin_offset.png
    :alt: Supply-pin EMI offset against frequency, model and transistors
@@ -403,3 +486,56 @@ Layout
    The drawn input core, emi_core, rendered by ``make layout-png``. Its area
    is 54,327 um2 (figure emi_core.area_um2 of
    ``signoff run signoff/emi_core.toml``, which passes DRC and LVS on it).
+
+.. figure:: leaves_layout.png
+   :alt: Drawn layouts of bias_gen, decap, stage1_load and stage2
+
+   The other drawn leaves, left to right bias_gen, decap, stage1_load and
+   stage2, rendered side by side by ``make layout-png``.
+
+Each leaf has its own sign-off configuration in ``signoff/``, which passes
+the kit's DRC and LVS on it and holds one or two rows on the leaf alone at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 22 32
+
+   * - Leaf
+     - Size
+     - Area
+     - MIM
+     - Own rows, worst corner
+   * - emi_core
+     - 159.0 x 341.7 um
+     - 54,327 um2
+     - 18,098 um2 (CB, CG, CT, CX)
+     - follower flatness 1.050 (ss_hot), 0.95 to 1.1
+   * - stage1_load
+     - 21.2 x 12.7 um
+     - 269 um2
+     - none
+     - tail current 200.5 uA (ss_hot), 160 to 240 uA; TAIL's load 37.0 fF
+       (ss_hot), at most 38 fF
+   * - stage2
+     - 131.3 x 88.6 um
+     - 11,637 um2
+     - 5,330 um2 (CC)
+     - gain from D2 23.0 dB (ss_hot), at least 21 dB
+   * - bias_gen
+     - 116.0 x 229.7 um
+     - 26,650 um2
+     - 3,364 um2 (C1)
+     - sink reference 59.8 uA (ss_cold), 40 to 160 uA
+   * - decap
+     - 346.3 x 110.3 um
+     - 38,170 um2
+     - none
+     - impedance 15.0 Ohm at 100 MHz, at most 20 Ohm; 1.96 Ohm at 800 MHz
+       with its wire resistance, at most 2.5 Ohm (both ss_hot)
+
+The leaves hold 26,792 um2 of MIM, which your chip's MIM budget must allow
+(the kit recommends at most 174,800 um2 for a whole chip, rule MIM.gR).
+Each layout script prints its leaf's MIM area. The figures come from the
+``make check`` run that made the characteristics table, and the sizes from
+``make layout``.

@@ -59,6 +59,8 @@ def main():
         box = view.active_cellview().cell.dbbox()
         height = 900
         width = max(200, int(height * box.width() / box.height()))
+        if width > 1600:
+            width, height = 1600, int(1600 * box.height() / box.width())
         print(f"rendering {gds.name} ({box.width():.1f} x {box.height():.1f} um) to {image}, {width} x {height} px")
         view.save_image(str(image), width, height)
 

@@ -1,5 +1,6 @@
 # ngspice raw file reader
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -166,3 +167,15 @@ def _check_time(path, time):
     if np.any(steps <= 0):
         where = int(np.argmax(steps <= 0)) + 1
         raise RawError(f"{path}: time does not increase at point {where} (t = {time[where]:g} s)")
+
+
+LEAVES = ("bias_gen", "decap", "emi_core", "stage1_load", "stage2")
+
+
+def schematic_leaves(output):
+    """The amplifier's drawn leaves that a signoff sim took as schematics, from its closing note."""
+    note = re.search(r"^Not a sign-off\. (?:Configured netlists|Schematic of ([^;]*));", output, re.MULTILINE)
+    if not note:
+        raise RawError("signoff printed no note of the simulated netlists")
+    named = re.split(r"[,\s]+", note.group(1) or "")
+    return [leaf for leaf in LEAVES if leaf in named]

@@ -5,6 +5,7 @@ import pytest
 
 from benches import live
 from measure.measure import NotSettled, band_violation, peak_error, settle_time
+from measure.raw import RawError, schematic_leaves
 
 
 def jittered(end, step, seed=3):
@@ -115,3 +116,19 @@ def test_missing_corner_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(SystemExit):
         live.sink_window()
+
+
+@pytest.mark.parametrize("output, leaves", [
+    ("Not a sign-off. Configured netlists; runs in build/x", []),
+    ("Not a sign-off. Schematic of bias_gen, decap; runs in build/x", ["bias_gen", "decap"]),
+    ("Not a sign-off. Schematic of emi_core; runs in build/x", ["emi_core"]),
+])
+def test_schematic_leaves_are_read_from_the_note(output, leaves):
+    print(f"note: {output}")
+    assert schematic_leaves(output) == leaves
+
+
+def test_output_without_a_note_is_refused():
+    print("signoff output cut off before its note")
+    with pytest.raises(RawError, match="no note of the simulated netlists"):
+        schematic_leaves("loop_sweep tt: gain_db=74.369\n")

@@ -9,14 +9,15 @@ gate to the tail (CT) makes the tail follow the mean of the two gates. A MIM
 from each input pin to the tail (CX) supplies the charge that the tail's own
 load would take from the gates, and a MIM from each gate to VSS (CG) keeps
 the follower flat while the tail moves with it. A 400 mV interferer on the
-input pin then shifts the output of the unity-gain follower by about 1.7 mV
+input pin then shifts the output of the unity-gain follower by about 1.6 mV
 at most, against a limit of 50 mV. The same interferer fed onto the VDD pin
-through 6.8 nF, with 5 uH to the supply, shifts it by less than 0.004 mV,
+through 6.8 nF, with 5 uH to the supply, shifts it by less than 0.005 mV,
 because Ibastil decouples its own VDD pin and holds its bias gates to their
 rails at RF. The second stage is a class-A
 NMOS common-source stage with a PMOS current-source load and RC Miller
-compensation. The input stage (emi_core) is drawn in Magic, and every row is
-simulated on its extracted layout.
+compensation. Every leaf of the amplifier (emi_core, stage1_load, stage2,
+bias_gen and decap) is drawn in Magic, and every row is simulated on their
+extracted layouts.
 
 ## Block diagram
 
@@ -42,7 +43,7 @@ simulated on its extracted layout.
   beta-multiplier with start-up -> NS; EN inverters -> ENB
   MCPB holds PB to VDD, MCNS holds NS to VSS at RF
 
-  VDD -- 480 MOS units, 108 pF -- VSS                       decap
+  VDD -- 128 thick-oxide NMOS fingers, 108 pF -- VSS       decap
 ```
 
 | Pin | Direction | Use |
@@ -56,51 +57,75 @@ simulated on its extracted layout.
 
 ## Results
 
-All figures come from `signoff run` on `signoff/ibastil.toml` and
-`signoff/emi_core.toml`, inside `make check` of the `.ci/run` that the last
-section names. The input core (emi_core) is its extracted layout with wiring
-capacitance. bias_gen, stage1_load,
-stage2 and decap are schematics with estimated wire loads between them, which
-is why signoff's status reads "on the schematic". The typical corner is tt, 3.3 V, 27 C. The
+All figures come from `signoff run` on the configurations in `signoff/`,
+inside `make check` of the `.ci/run` that the last section names. Every leaf
+of the amplifier is its extracted layout with wiring capacitance. The wires
+between the leaves are still estimates in `spice/ibastil.spice` (PB and NS
+40 fF, TAIL, D2 and ENB 20 fF, OUT 30 fF), until the macro is drawn. The
+conventional reference of the stretch row is a schematic. The typical corner is tt, 3.3 V, 27 C. The
 worst corner is the worst of tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
 125 C) and ff_hot (3.6 V, 125 C). Every binding row holds at its worst corner
 with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
 
 | Row | Limit | Typical | Worst | Worst at | Bench |
 |---|---|---|---|---|---|
-| EMI offset, 400 mV, 3 MHz | at most 50 mV | 0.07 mV | 0.99 mV | ss_hot | emi_3mhz |
-| EMI offset, 400 mV, 100 MHz | at most 50 mV | 0.65 mV | 1.65 mV | ss_hot | emi_100mhz |
-| EMI offset, 400 mV, 800 MHz | at most 50 mV | 0.53 mV | 0.65 mV | ss_hot | emi_800mhz |
-| EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 21.5 mV | 25.4 mV | ss_hot | emi_800mv |
-| Worst EMI offset over the conventional pair's (stretch) | at most 0.333 | 0.029 | 0.084 | ss_hot | emi_compare |
+| EMI offset, 400 mV, 3 MHz | at most 50 mV | 0.19 mV | 1.12 mV | ss_hot | emi_3mhz |
+| EMI offset, 400 mV, 100 MHz | at most 50 mV | 0.61 mV | 1.61 mV | ss_hot | emi_100mhz |
+| EMI offset, 400 mV, 800 MHz | at most 50 mV | 0.54 mV | 0.65 mV | ss_hot | emi_800mhz |
+| EMI offset, 800 mV, worst frequency (stretch) | at most 150 mV | 20.1 mV | 24.3 mV | ff_hot | emi_800mv |
+| Worst EMI offset over the conventional pair's (stretch) | at most 0.333 | 0.026 | 0.081 | ss_hot | emi_compare |
 | Input noise at 100 kHz | at most 25 nV/rtHz | 14.7 nV/rtHz | 19.4 nV/rtHz | ss_hot | noise |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV | 0.75 mV | | tt only | offset |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV | 0.86 mV | | tt only | offset |
 | Open-loop DC gain, rated load | at least 65 dB | 74.4 dB | 69.9 dB | ss_hot | loopgain |
-| Gain-bandwidth | at least 4 MHz | 9.50 MHz | 6.47 MHz | ss_hot | loopgain |
-| Follower phase margin | at least 55 deg | 82.7 deg | 70.8 deg | ff_hot | loopgain |
+| Gain-bandwidth | at least 4 MHz | 9.53 MHz | 6.48 MHz | ss_hot | loopgain |
+| Follower phase margin | at least 55 deg | 82.6 deg | 70.8 deg | ff_hot | loopgain |
 | Supply current | at most 1.0 mA | 0.798 mA | | tt only | supply |
 | Least saturation margin, input stage | at least 0 mV | 604 mV | 405 mV | ss_hot | headroom |
 | Follower tracking error, 10 kHz | at most 5 mV | 0.28 mV | 0.43 mV | ss_hot | follower |
-| Start-up after a 1 us or 1 ms ramp | at most 20 us | 0.97 us | 1.51 us | ss_hot, 1 us | startup |
+| Start-up after a 1 us or 1 ms ramp | at most 20 us | 0.86 us | 1.54 us | ss_cold, 1 us | startup |
 | CT residual in the follower drive (reported) | none | -5.1 % | -18.8 % | ss_hot | ct_balance |
-| Input capacitance at 800 MHz (reported) | none | 3.27 pF | 3.48 pF | ss_hot | input_cap |
+| Input capacitance at 800 MHz (reported) | none | 3.28 pF | 3.49 pF | ss_hot | input_cap |
 | Pin amplitude at 800 MHz over the generator's (reported) | none | 0.768 | 0.748 | ss_hot | input_cap |
-| Phase margin, gain of 2 with 100 kOhm feedback (reported) | none | 22.9 deg | 20.2 deg | ff_hot | gain2 |
+| Phase margin, gain of 2 with 100 kOhm feedback (reported) | none | 23.2 deg | 20.5 deg | ff_hot | gain2 |
+| The same with 3.3 pF across the feedback resistor (reported) | none | 87.1 deg | 78.1 deg | ff_hot | gain2_cf |
+| Supply current with EN low (reported) | none | 1.6 nA | 15.2 nA | ff_hot | en_low |
+| OUT's leakage into the load with EN low (reported) | none | 0.55 nA | 3.47 nA | ff_hot | en_low |
+| Time from EN's rise until OUT is within 5 mV (reported) | none | 1.63 us | 1.93 us | ss_cold | en_low |
 | Core follower flatness, 800 MHz over 1 MHz (emi_core alone) | 0.95 to 1.1 | 1.019 | 1.007, 1.050 | ff_hot, ss_hot | core_flatness |
-| Model against transistors, 200 mV at 100 MHz | at most 3 dB | 0.13 dB | 0.58 dB | ff_hot | model |
-| Supply-pin EMI offset, 400 mV, worst of 3, 100, 800 MHz (project row) | at most 50 mV | 0.0014 mV | 0.0034 mV | ff_hot, 3 MHz | supply_pin |
-| The same, the project's goal (project row) | at most 10 mV | 0.0014 mV | 0.0034 mV | ff_hot, 3 MHz | supply_pin |
-| Supply-pin EMI offset, 400 mV, 20 MHz (reported) | none | 0.0004 mV | 0.018 mV | ff_hot | supply_pin |
-| VDD pin amplitude at 100 MHz, 400 mV at the generator (project row) | at most 150 mV | 113 mV | 117 mV | ss_hot | supply_pin |
-| Model against transistors, supply pin, 400 mV at 100 MHz (reported) | none | 0.08 dB | 0.19 dB | ss_hot | model |
-| PSRR, VDD to OUT, 1 kHz (reported) | none | 110.0 dB | 106.6 dB | ss_cold | psrr |
-| PSRR, VDD to OUT, 100 kHz (reported) | none | 100.2 dB | 90.9 dB | ss_hot | psrr |
+| Model against transistors, 200 mV at 100 MHz | at most 3 dB | 0.16 dB | 0.65 dB | ff_hot | model |
+| Supply-pin EMI offset, 400 mV, worst of 3, 100, 800 MHz (project row) | at most 50 mV | 0.0016 mV | 0.0046 mV | ff_hot, 3 MHz | supply_pin |
+| The same, the project's goal (project row) | at most 10 mV | 0.0016 mV | 0.0046 mV | ff_hot, 3 MHz | supply_pin |
+| Supply-pin EMI offset, 400 mV, 20 MHz (reported) | none | 0.0050 mV | 0.029 mV | ss_cold | supply_pin |
+| VDD pin amplitude at 100 MHz, 400 mV at the generator (project row) | at most 150 mV | 109 mV | 113 mV | ss_hot | supply_pin |
+| Model against transistors, supply pin, 400 mV at 100 MHz (reported) | none | 0.01 dB | 0.33 dB | ss_hot | model |
+| PSRR, VDD to OUT, 1 kHz (reported) | none | 109.9 dB | 106.5 dB | ss_cold | psrr |
+| PSRR, VDD to OUT, 100 kHz (reported) | none | 99.2 dB | 89.6 dB | ss_hot | psrr |
 
-The drawn core passes the kit's DRC with no error and matches its schematic
-in LVS (`signoff/emi_core.toml`, which ends in SIGNOFF PASS). It measures
-159.0 um by 341.7 um. The project's own measurement of LU.b and of the
-wide-metal spacing rules finds no violation (`layout/rule_check.py` in
-`make check`).
+Each drawn leaf passes the kit's DRC with no error, matches its schematic
+in LVS and holds its own row at every corner in a configuration of its own,
+which ends in SIGNOFF PASS. The project's own measurement of LU.b and of the
+wide-metal spacing rules finds no violation on any of them
+(`layout/rule_check.py` in `make check`).
+
+| Leaf | Size | Area (signoff) | MIM | Own row | Worst figure |
+|---|---|---|---|---|---|
+| emi_core | 159.0 x 341.7 um | 54,327 um2 | 18,098 um2 | core_flatness, 0.95 to 1.1 | 1.050 (ss_hot) |
+| stage1_load | 21.2 x 12.7 um | 269 um2 | none | tail_current, 160 to 240 uA | 200.5 uA (ss_hot) |
+| | | | | tail_cap, at most 38 fF on TAIL | 37.0 fF (ss_hot) |
+| stage2 | 131.3 x 88.6 um | 11,637 um2 | 5,330 um2 (CC, 9 units) | stage2_gain, at least 21 dB | 23.0 dB (ss_hot) |
+| bias_gen | 116.0 x 229.7 um | 26,650 um2 | 3,364 um2 (C1, 4 units) | sink_reference, 40 to 160 uA | 59.8 uA (ss_cold), 114.2 uA (ff_hot) |
+| decap | 346.3 x 110.3 um | 38,170 um2 | none | decap_z_100mhz, at most 20 Ohm | 15.0 Ohm (ss_hot) |
+| | | | | decap_z_800mhz, at most 2.5 Ohm, with wire resistance | 1.96 Ohm (ss_hot) |
+
+The leaves hold 26,792 um2 of MIM in all, 15 % of the kit's recommended
+total for a whole chip (MIM.gR, 174,800 um2). The decap is thick-oxide MOS
+capacitance for that reason. CC and C1 are arrays of equal units, because
+the kit's generator draws at most 30 um a side, and each is one device of
+the same area in its schematic. No bench names a device inside a drawn leaf.
+The tail current and MT's margin are read from a copy of MT in
+`benches/core_probes.inc`, which `tests/test_core_probes.py` holds equal to
+the schematic. The decap is simulated in the amplifier with its capacitance
+only. Its own rows judge it with wire resistance (ESR 0.55 Ohm).
 
 CX (1.5 pF each, six units, bottom plates on the pins) supplies the charge
 that TAIL's own load would otherwise take from the gates, so TAIL follows the
@@ -115,34 +140,48 @@ were drawn (Design notes, "A follower balanced with TAIL held was not flat
 where it works"). The conventional pair is a schematic with the core's pair,
 mirror and dummy sizes, the same dummy wells on VDD and the same CW, and
 `tests/test_conv_pair.py` holds the two netlists equal. Normalized to each
-amplifier's pin amplitude squared (ratio_pin) the ratio is 0.018 to 0.082.
+amplifier's pin amplitude squared (ratio_pin) the ratio is 0.019 to 0.080.
 CX and CG load the pin, which receives 0.75 to 0.79 of the generator's
 amplitude at 800 MHz, against 0.98 for the conventional pair. From the pin
-amplitude, EMIRR referred to 100 mV is at least 59.6 dB at 100 MHz and
-62.3 dB at 800 MHz (ss_hot). CW is an estimate from the drawn wells, because
+amplitude, EMIRR referred to 100 mV is at least 59.8 dB at 100 MHz and
+62.7 dB at 800 MHz (ss_hot). CW is an estimate from the drawn wells, because
 neither the kit's models nor Magic's extraction carry it. With CW halved and
-doubled the worst EMI offset at tt is 0.28 and 2.81 mV, and the worst of 10
-mismatch samples is 0.97 mV (`make cw-sensitivity` and `make emi-mismatch`,
-recorded in the Crossings document).
+doubled the worst EMI offset at tt was 0.28 and 2.81 mV, and the worst of 10
+mismatch samples 0.97 mV (`make cw-sensitivity` and `make emi-mismatch`,
+recorded in the Crossings document). Those two runs were made before the
+other leaves were drawn and were not repeated.
 
 The project also keeps goals of its own beside the specification's limits.
 All of them hold in the same sign-off run and in the records named.
 
 | Goal | Figure | From |
 |---|---|---|
-| EMI offset at 400 mV, 100 and 800 MHz, at most 3 mV at every corner | 1.65 mV | sign-off run |
-| EMIRR from the pin amplitude, at least 54.5 dB | 59.6 dB (100 MHz, ss_hot) | sign-off run |
+| EMI offset at 400 mV, 100 and 800 MHz, at most 3 mV at every corner | 1.61 mV | sign-off run |
+| EMIRR from the pin amplitude, at least 54.5 dB | 59.8 dB (100 MHz, ss_hot) | sign-off run |
 | At most 5 mV with CW halved or doubled | 2.81 mV (tt, CW doubled) | `make cw-sensitivity` |
 | At most 5 mV in the worst of 10 mismatch samples | 0.97 mV (tt) | `make emi-mismatch` |
-| At most 30 mV at 800 mV | 25.4 mV (ss_hot) | sign-off run |
-| Ratio to the conventional pair at most 0.2, also normalized to the pin amplitudes | 0.084, 0.082 | sign-off run |
-| Supply-pin EMI offset at most 10 mV at every corner (a gating row) | 0.0034 mV (ff_hot, 3 MHz) | sign-off run |
+| At most 30 mV at 800 mV | 24.3 mV (ff_hot) | sign-off run |
+| Ratio to the conventional pair at most 0.2, also normalized to the pin amplitudes | 0.081, 0.080 | sign-off run |
+| Supply-pin EMI offset at most 10 mV at every corner (a gating row) | 0.0046 mV (ff_hot, 3 MHz) | sign-off run |
+| Every binding row at least 20 % inside its limit with every leaf drawn | held | sign-off run |
 | Supply current at most 0.8 mA | 0.798 mA | sign-off run |
 
 In a gain of 2 with 100 kOhm feedback the input capacitance (2.5 to 3.6 pF)
-and the 50 kOhm of the divider leave a phase margin of only 20.2 to 25.9 deg,
-so you should put a capacitor of a few pF across the feedback resistor or
-use lower resistances. That remedy has not been simulated here.
+and the 50 kOhm of the divider leave a phase margin of only 20.5 to 26.1 deg.
+With 3.3 pF across the feedback resistor it is 78.1 to 94.8 deg at every
+corner (gain2 and gain2_cf benches), so put that capacitor in when you use
+Ibastil with gain.
+
+With EN low Ibastil draws at most 15 nA and OUT gives at most 3.5 nA to the
+load (ff_hot). Both still fall slowly after 500 us, so they are upper bounds.
+After EN rises, OUT is within 5 mV of INP in 1.3 to 1.9 us.
+
+The process specification of the kit rates the HV devices' gate at 3.3 V
+(VGS maximum at 27 C, L of at least 0.6 um), while the specification's supply
+reaches 3.6 V. Every gate that sees the whole supply, and above all the
+decap's 24,000 um2, is therefore above that rating at the 3.6 V corners. No
+area or lifetime rating for the gate oxide was found in the kit's documents,
+so this is stated and not resolved.
 
 ### Supply-pin immunity
 
@@ -150,16 +189,16 @@ The supply_pin bench injects in the manner of direct power injection
 (IEC 62132-4): the DC supply reaches the VDD pin through 5 uH and 1 Ohm, and
 a 50 Ohm generator feeds a 400 mV sine through 6.8 nF onto the pin at 3, 100
 and 800 MHz, with INP, the load return, IBIAS and EN held by the bench's
-clean supply. The leaf decap (480 thick-oxide NMOS units, 108 pF)
-leaves 109 to 117 mV on the pin at 100 MHz and 14 to 15 mV at 800 MHz, and
-resonates with the 5 uH at 6.6 to 6.9 MHz, damped by the generator's
+clean supply. The leaf decap (128 thick-oxide NMOS fingers, 108 pF)
+leaves 106 to 113 mV on the pin at 100 MHz and 14 to 15 mV at 800 MHz, and
+resonates with the 5 uH at 6.5 to 6.7 MHz, damped by the generator's
 50 Ohm. MCPB holds PB to VDD and MCNS holds NS to VSS at RF, which raises
 the PSRR at 10 MHz from 40 to 47 dB at tt (`signoff sim` runs of the psrr
 bench with and without them, Design notes, "Supply-pin levers"). The worst supply-pin offset at
-the row's three frequencies is 0.0034 mV. The band between the resonance and
+the row's three frequencies is 0.0046 mV. The band between the resonance and
 the decap's corner carries more, and the bench's extra point at 20 MHz gives
-up to 0.018 mV. The model, run with the VDD pin as its generator, agrees with
-the transistors within 0.19 dB at 100 MHz. The figures in this section are from the sign-off run
+up to 0.029 mV. The model, run with the VDD pin as its generator, agrees with
+the transistors within 0.33 dB at 100 MHz. The figures in this section are from the sign-off run
 named in the last section. The design notes give each lever's effect. Note
 that injection on VSS was not run. The PB hold raised the worst input-pin
 offset at 3 MHz from 0.62 to 0.98 mV at ss_hot (`signoff sim` of emi_3mhz
@@ -241,10 +280,12 @@ and the follower's balances from them with scipy's root finding.
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| stuck_beta_multiplier: the start-up injector's drain on NS | `cells/bias_gen_sch.py` | startup |
-| cw_unit_slip: CW typed as 159p for 159f | `spice/ibastil.spice` | emi_100mhz (84.9 mV at tt, 69.2 to 98.4 mV over the corners, against 50 mV) |
+| stuck_beta_multiplier: the start-up injector's drain on NS | `cells/bias_gen_sch.py` and `layout/bias_gen.tcl` | startup (60 us against 20 us at tt) in `ibastil.toml`, sink_reference at every corner in `bias_gen.toml` |
+| cw_unit_slip: CW typed as 159p for 159f | `spice/ibastil.spice` | emi_100mhz (69.3 to 98.7 mV over the corners, against 50 mV) |
 | swapped_pair_drains: MP1 and MP2 drains swapped in the drawn core | `layout/emi_core.tcl` | LVS in `signoff/emi_core.toml` |
-| decap_on_pb: the decap hung on PB in place of VDD | `spice/ibastil.spice` | supply_pin_goal (26.0 mV at ss_cold, 4.45 to 26.0 mV over the corners, against 10 mV) |
+| decap_on_pb: the decap hung on PB in place of VDD | `spice/ibastil.spice` | supply_pin_goal (26.3 mV at ss_cold, 4.9 to 26.3 mV over the corners, against 10 mV) |
+| mt_drain_off_tail: MT's drain stripes strapped to VDD | `layout/stage1_load.tcl` | LVS in `signoff/stage1_load.toml` |
+| mt_drain_on_outer_stripes: MT's roles swapped, TAIL on the outer stripes | `layout/stage1_load.tcl` | tail_cap (42.9 fF at ss_hot, 3 of 4 corners over 38 fF) |
 
 The 50 mV supply-pin row does not catch decap_on_pb, and no slip in the
 decap or the holds that was tried comes near 50 mV (Design notes, "The
@@ -292,7 +333,7 @@ Crossings and Design notes documents under `doc/`.
 | `make emi-mismatch` | emi_100mhz and emi_800mhz over 10 fixed-seed mismatch samples |
 | `make cw-sensitivity` | emi_100mhz and emi_800mhz with CW halved and doubled |
 | `make noise-budget` | the input noise by device at ss_hot |
-| `make layout-png` | `doc/emi_core_layout.png`, the drawn core |
+| `make layout-png` | `doc/emi_core_layout.png`, the drawn core, and `doc/leaves_layout.png`, the other leaves |
 | `make datasheet` | the datasheet's curves (PNG files in `doc/`) and its table of characteristics |
 | `python3 -m model.size_balance FOLDER` | CX and CG sized from the model bench's parameter sets of the four corners in FOLDER |
 
@@ -302,17 +343,19 @@ Crossings and Design notes documents under `doc/`.
 |---|---|
 | `cells/` | leaf cells as xschem schematics (bias_gen, decap, emi_core, stage1_load, stage2, conv_pair); `bias_gen.sch` is typed out by `bias_gen_sch.py` |
 | `spice/` | the IP (`ibastil.spice`) and the conventional reference (`conv_amp.spice`) |
-| `layout/` | the Magic script that draws emi_core, the LU.b and wide-metal spacing measurement, and the PNG renderer |
+| `layout/` | the Magic script of each drawn leaf, the procs they share (`common.tcl`), the LU.b and wide-metal spacing measurement, and the PNG renderer |
 | `benches/` | ngspice decks, their post scripts, the copies of the core's devices that the benches read, and the expected live bias currents per corner |
 | `model/` | the error and noise model (EMI terms, mismatch, noise budget) |
 | `measure/` | the offset extraction (raw reader, EMI offset, time-domain measurements) |
 | `datasheet/` | the generators of the datasheet's curves and table, and their decks |
 | `crossings/` | the configuration and driver of the runs outside CI |
 | `tests/` | pytest cases; their inputs are written to `tests/cases/`; planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (`ibastil.toml`, `emi_core.toml`), the locked limits and the pending list |
-| `doc/` | the datasheet with its curves, the design review table, the design notes, the crossings and the picture of the drawn core |
+| `signoff/` | the sign-off configurations (`ibastil.toml` and one for each drawn leaf), the locked limits and the pending list |
+| `doc/` | the datasheet with its curves, the design review table, the design notes, the crossings and the pictures of the drawn leaves |
 
 ![emi_core layout](doc/emi_core_layout.png)
+
+![bias_gen, decap, stage1_load and stage2 layouts](doc/leaves_layout.png)
 
 ## Continuous integration
 
