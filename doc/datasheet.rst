@@ -214,7 +214,7 @@ well damped at every corner.
      - 3.06
      - 4.43
 
-The figures are from the gain2 and gain2_cf benches of the ``make check``
+The figures are from the gain2 bench of the ``make check``
 run that made the characteristics table. With lower resistances the pole
 moves up and CF can be smaller.
 

@@ -542,3 +542,16 @@ reads its currents over the last 100 us of 500 us disabled and refuses a
 figure whose two half-windows differ by more than 5 % or 1 nA. The figures
 still fall by 1 to 11 % across that window, so they are upper bounds on the
 DC leakage.
+
+Three offset samples found their operating point only by a transient
+--------------------------------------------------------------------
+
+With every leaf drawn, the operating point of three of the offset bench's 30
+mismatch samples (samples 2, 5 and 20 at tt, ``make check`` of commit
+72853cd) failed gmin and source stepping, and ngspice found it by its
+transient fallback, which signoff notes. Such a fallback can leave a
+start-up circuit in a false state. The bench's live gate (both sinks, the
+tail and OUT within 50 mV of INP) passed on all three, so their figures are
+from a live amplifier, and the sigma of the 30 samples is 0.86 mV against
+2.5 mV. The earlier sign-off run with the first drawing of bias_gen had no
+such sample, and the cause in the drawn bias_gen's mismatch was not traced.

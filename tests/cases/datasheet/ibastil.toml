@@ -32,7 +32,7 @@ about = "phase margin in a gain of 2"
 
 [[spec]]
 name = "gain2_cf_phase_margin"
-figure = "gain2_cf.gain2_cf_pm_deg"
+figure = "gain2.gain2_cf_pm_deg"
 unit = "deg"
 stretch = true
 about = "phase margin in a gain of 2 with 3.3 pF across the feedback resistor"

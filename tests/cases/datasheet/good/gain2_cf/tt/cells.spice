@@ -1,16 +1,0 @@
-* The cells of bench gain2_cf
-* emi_core, extracted by Magic
-.subckt emi_core VDD VSS INP INN NS TAIL D1 D2 G1 G2
-.ends
-* bias_gen, extracted by Magic
-.subckt bias_gen VDD VSS
-.ends
-* decap, extracted by Magic
-.subckt decap VDD VSS
-.ends
-* stage1_load, extracted by Magic
-.subckt stage1_load VDD VSS
-.ends
-* stage2, extracted by Magic
-.subckt stage2 VDD VSS
-.ends

@@ -62,7 +62,9 @@ inside `make check` of the `.ci/run` that the last section names. Every leaf
 of the amplifier is its extracted layout with wiring capacitance. The wires
 between the leaves are still estimates in `spice/ibastil.spice` (PB and NS
 40 fF, TAIL, D2 and ENB 20 fF, OUT 30 fF), until the macro is drawn. The
-conventional reference of the stretch row is a schematic. The typical corner is tt, 3.3 V, 27 C. The
+conventional reference of the stretch row is a schematic. One item stands in
+`signoff/pending`: the macro (the top cell with its pins, its LEF and its
+symbol), which is not drawn yet. The typical corner is tt, 3.3 V, 27 C. The
 worst corner is the worst of tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
 125 C) and ff_hot (3.6 V, 125 C). Every binding row holds at its worst corner
 with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
@@ -87,7 +89,7 @@ with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
 | Input capacitance at 800 MHz (reported) | none | 3.28 pF | 3.49 pF | ss_hot | input_cap |
 | Pin amplitude at 800 MHz over the generator's (reported) | none | 0.768 | 0.748 | ss_hot | input_cap |
 | Phase margin, gain of 2 with 100 kOhm feedback (reported) | none | 23.2 deg | 20.5 deg | ff_hot | gain2 |
-| The same with 3.3 pF across the feedback resistor (reported) | none | 87.1 deg | 78.1 deg | ff_hot | gain2_cf |
+| The same with 3.3 pF across the feedback resistor (reported) | none | 87.1 deg | 78.1 deg | ff_hot | gain2 |
 | Supply current with EN low (reported) | none | 1.6 nA | 15.2 nA | ff_hot | en_low |
 | OUT's leakage into the load with EN low (reported) | none | 0.55 nA | 3.47 nA | ff_hot | en_low |
 | Time from EN's rise until OUT is within 5 mV (reported) | none | 1.63 us | 1.93 us | ss_cold | en_low |
@@ -169,7 +171,7 @@ All of them hold in the same sign-off run and in the records named.
 In a gain of 2 with 100 kOhm feedback the input capacitance (2.5 to 3.6 pF)
 and the 50 kOhm of the divider leave a phase margin of only 20.5 to 26.1 deg.
 With 3.3 pF across the feedback resistor it is 78.1 to 94.8 deg at every
-corner (gain2 and gain2_cf benches), so put that capacitor in when you use
+corner (gain2 bench), so put that capacitor in when you use
 Ibastil with gain.
 
 With EN low Ibastil draws at most 15 nA and OUT gives at most 3.5 nA to the
@@ -362,13 +364,5 @@ Crossings and Design notes documents under `doc/`.
 `.ci/run` installs the Debian and Python packages that the project uses,
 checks that ngspice, xschem, Magic, signoff and the kit are there, prints the
 pending list and runs `make check`, which netlists the cells, draws and
-measures the core, runs the tests and runs `signoff run` on both
-configurations. On a clean clone of commit 6e90550 with an empty HOME it
-took 6 min 25 s on 8 cores on 2026-12-24, of which `make check` took 381 s,
-within the 20 minutes that a whole sign-off run may take. The rise from
-3 min 14 s before the supply-pin work comes with the supply-pin bench, the
-longer model bench and the supply fault's reruns, which were not timed
-apart. The results
-above are from that run, whose values file is the same, figure for figure,
-as that of the `make check` run of commit a5d721d from which the datasheet's
-table was made; the model's figures are from its model bench.
+measures every drawn leaf, runs the tests and runs `signoff run` on every
+configuration in `signoff/` (ibastil and the five leaves). CI_TIME_PENDING
