@@ -23,16 +23,11 @@ Target                     Runs
 ``make noise-budget``      the input noise by device at ss_hot (schematic)
 =========================  ====================================================
 
-The runs recorded here are of the drawn core with CX at six units, CG and
-the pair wells of CW 159 fF, on the design of commit ae51076. The core's
-layout script was changed once after these runs, to place every MIM unit
-through one procedure; the GDS it draws was compared by XOR with the one
-before and is the same. The supply decoupling (decap) and the PB and NS
-holds in bias_gen came later (commit 94c830d), and none of these runs was
-repeated with them. In the sign-off run they moved the worst EMI offset at
-3 MHz from 0.62 to 0.99 mV (ss_hot), so the crossings' EMI figures may sit a
-little low for the present design. The EMI benches start from the operating
-point.
+The runs recorded here are of the design of commit 72853cd, with every leaf
+of the amplifier drawn and extracted: the core with CX at six units, CG and
+the pair wells of CW 159 fF, the tail source, the output stage, the bias
+generator with its PB and NS holds, and the decap. The EMI benches start
+from the operating point.
 
 The live gates of the benches know the sink current of the four sign-off
 corners only. At a crossing they accept any sink current from 40 to 160 uA,
@@ -58,18 +53,17 @@ followers' Vgs and the mirror's Vgs together. Slow cold transistors with
 low-ohmic resistors (ss_cold_bcs) raise the beta-multiplier's sinks, which
 scale as one over R squared.
 
-Results on the extracted core
------------------------------
+Results on the drawn leaves
+---------------------------
 
-Every figure below is from ``make crossings`` of 2026-12-24, with the
-extracted emi_core (capacitance only) and the other cells as schematics. All
-42 runs gave a figure and every row is met at every crossing. Four runs at
-ss_cold_bcs (headroom, headroom at the trough, emi_3mhz and emi_100mhz) found
-no GDS in the first run, because the core was redrawn for its picture while
-they started, and were run again with the same commands, which the table
-gives. The least margin at the trough is the headroom bench with INP at
-VDD/2 - 0.45 V. The trough margin of the 3 MHz run is the least Vds - Vdsat
-of MS1, MS2, MP1 and MP2 while the interferer runs.
+Every figure below is from ``make crossings`` of 2026-12-24 on the design of
+commit 72853cd, with every leaf extracted from its drawn layout (capacitance
+only) and the wires between the leaves as the estimates of
+``spice/ibastil.spice``. The run took 393 s. All 42 runs gave a figure and
+every row is met at every crossing. The least margin at the trough is the
+headroom bench with INP at VDD/2 - 0.45 V. The trough margin of the 3 MHz
+run is the least Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -82,79 +76,82 @@ of MS1, MS2, MP1 and MP2 while the interferer runs.
      - ss_cold_bcs
      - ff_hot_wcs
    * - Follower error (mV)
-     - 0.342
-     - 0.312
-     - 0.288
-     - 0.283
-     - 0.276
-     - 0.365
+     - 0.344
+     - 0.313
+     - 0.289
+     - 0.285
+     - 0.277
+     - 0.367
    * - Start-up, 1 us ramp (us)
-     - 1.137
-     - 0.535
-     - 0.731
-     - 0.692
-     - 0.769
-     - 0.937
+     - 0.743
+     - 1.251
+     - 1.434
+     - 1.442
+     - 1.545
+     - 0.503
    * - DC gain (dB)
-     - 70.821
-     - 76.658
-     - 75.009
-     - 75.7
-     - 74.975
-     - 72.493
+     - 70.822
+     - 76.662
+     - 75.01
+     - 75.702
+     - 74.976
+     - 72.496
    * - GBW (MHz)
-     - 7.4682
-     - 12.126
-     - 11.73
-     - 11.714
-     - 11.08
-     - 7.3776
+     - 7.4577
+     - 12.222
+     - 11.788
+     - 11.773
+     - 11.102
+     - 7.4008
    * - Phase margin (deg)
-     - 70.625
-     - 91.254
-     - 85.102
-     - 85.719
-     - 78.076
-     - 84.457
+     - 70.884
+     - 90.844
+     - 84.934
+     - 85.554
+     - 78.117
+     - 84.516
    * - Least margin (mV)
-     - 475.73
-     - 703.94
-     - 420.27
-     - 562.2
-     - 451.09
-     - 509.08
+     - 475.66
+     - 703.81
+     - 420.17
+     - 562.19
+     - 451
+     - 509.16
    * - Least margin at trough (mV)
-     - 88.499
-     - 338.62
-     - 56.851
-     - 198.41
-     - 89.019
-     - 343.46
+     - 88.43
+     - 338.5
+     - 56.778
+     - 198.4
+     - 88.954
+     - 343.37
    * - EMI 3 MHz (mV)
-     - 0.2638
-     - 0.0403
-     - 0.0509
-     - 0.121
-     - 0.1473
-     - 0.1457
+     - 0.1861
+     - 0.2219
+     - 0.2359
+     - 0.1499
+     - 0.1135
+     - 0.3056
    * - Trough margin, 3 MHz run (mV)
-     - 94
-     - 361.8
-     - 78.3
-     - 229.3
-     - 110.5
-     - 349.9
+     - 91.8
+     - 359.7
+     - 76.2
+     - 227.2
+     - 108.6
+     - 347.5
    * - EMI 100 MHz (mV)
-     - 0.1882
-     - 1.1779
-     - 0.7912
-     - 1.3461
-     - 0.9701
-     - 0.113
+     - 0.2718
+     - 0.962
+     - 0.6216
+     - 1.1322
+     - 0.801
+     - 0.0066
 
-The least margin at the trough is 57 mV at sf_cold (MP2), as before CX and
-CG, which add nothing at DC. The largest 100 MHz offset is 1.35 mV at fs_cold
-(12.1 mV before CX), against the 50 mV of the specification.
+The least margin at the trough is 57 mV at sf_cold (MP2), the same as with
+the leaves as schematics, and the largest 100 MHz offset is 1.13 mV at
+fs_cold, against the 50 mV of the specification. Against the run before the
+leaves were drawn, the start-up times moved from 0.54 to 1.14 us to 0.50 to
+1.55 us and the EMI figures by at most 0.22 mV, while the gain, the phase
+margins and the headroom moved by less than 1 %.
 
 Failures met at the crossings
 -----------------------------
@@ -174,27 +171,28 @@ notes give both failures with their fixes.
 EMI offset over mismatch
 ------------------------
 
-From ``make emi-mismatch`` of 2026-12-24 (tt, extracted core, 10 fixed-seed
-samples, the same design as the crossings above). The offset is the shift of
-OUT's mean, so the amplifier's own DC offset does not enter it.
+From ``make emi-mismatch`` of 2026-12-24 (tt, every leaf extracted, 10
+fixed-seed samples, the same design as the crossings above, 305 s). The
+offset is the shift of OUT's mean, so the amplifier's own DC offset does not
+enter it.
 
 ======  ===========================  ===========================
 Sample  emi_100mhz offset (mV)       emi_800mhz offset (mV)
 ======  ===========================  ===========================
-1       0.88                         0.63
-2       0.69                         0.55
-3       0.75                         0.58
-4       0.74                         0.57
-5       0.79                         0.58
-6       0.97                         0.66
-7       0.76                         0.58
-8       0.85                         0.61
-9       0.75                         0.58
-10      0.81                         0.59
-Worst   0.97                         0.66
+1       0.40                         0.45
+2       0.69                         0.57
+3       0.68                         0.58
+4       0.58                         0.53
+5       0.63                         0.56
+6       0.62                         0.54
+7       0.50                         0.49
+8       0.82                         0.64
+9       0.56                         0.52
+10      0.58                         0.53
+Worst   0.82                         0.64
 ======  ===========================  ===========================
 
-Without mismatch the same benches give 0.77 and 0.58 mV, so mismatch moves
+Without mismatch the same benches give 0.61 and 0.54 mV, so mismatch moves
 the EMI offset by 0.21 mV at most.
 
 CW sensitivity
@@ -204,18 +202,19 @@ CW, the pair wells' junction to the substrate, is an estimate, because neither
 the kit's MOS models nor Magic's extraction carry it. It is computed in
 ``spice/ibastil.spice`` from the three drawn wells on TAIL (881 um2 and
 206 um, printed by ``make layout``) as 159 fF. From ``make cw-sensitivity``
-of 2026-12-24 (tt, extracted core, the same design as the crossings above):
+of 2026-12-24 (tt, every leaf extracted, the same design as the crossings
+above, 126 s):
 
 ==========  ======================  ======================
 CW          emi_100mhz (mV)         emi_800mhz (mV)
 ==========  ======================  ======================
-79.5 fF     0.28                    0.07
-159 fF      0.77                    0.58
-318 fF      2.81                    1.80
+79.5 fF     0.45                    0.10
+159 fF      0.61                    0.54
+318 fF      2.66                    1.77
 ==========  ======================  ======================
 
 CX was sized for the least worst case over this range, not for a null at
-the estimate. The offset keeps the nominal sign at twice CW (-2.81 mV at
-100 MHz) and changes sign at half (+0.28 mV). The model's equations give
+the estimate. The offset keeps the nominal sign at twice CW (-2.66 mV at
+100 MHz) and changes sign at half (+0.45 mV). The model's equations give
 2.65 mV as the worst over the four corners and this range (Design notes).
 At twice the estimate the offset stays below the project's goal of 5 mV.

@@ -148,10 +148,9 @@ amplitude at 800 MHz, against 0.98 for the conventional pair. From the pin
 amplitude, EMIRR referred to 100 mV is at least 59.8 dB at 100 MHz and
 62.7 dB at 800 MHz (ss_hot). CW is an estimate from the drawn wells, because
 neither the kit's models nor Magic's extraction carry it. With CW halved and
-doubled the worst EMI offset at tt was 0.28 and 2.81 mV, and the worst of 10
-mismatch samples 0.97 mV (`make cw-sensitivity` and `make emi-mismatch`,
-recorded in the Crossings document). Those two runs were made before the
-other leaves were drawn and were not repeated.
+doubled the worst EMI offset at tt is 0.45 and 2.66 mV, and the worst of 10
+mismatch samples is 0.82 mV (`make cw-sensitivity` and `make emi-mismatch`
+on the drawn leaves, recorded in the Crossings document).
 
 The project also keeps goals of its own beside the specification's limits.
 All of them hold in the same sign-off run and in the records named.
@@ -160,8 +159,8 @@ All of them hold in the same sign-off run and in the records named.
 |---|---|---|
 | EMI offset at 400 mV, 100 and 800 MHz, at most 3 mV at every corner | 1.61 mV | sign-off run |
 | EMIRR from the pin amplitude, at least 54.5 dB | 59.8 dB (100 MHz, ss_hot) | sign-off run |
-| At most 5 mV with CW halved or doubled | 2.81 mV (tt, CW doubled) | `make cw-sensitivity` |
-| At most 5 mV in the worst of 10 mismatch samples | 0.97 mV (tt) | `make emi-mismatch` |
+| At most 5 mV with CW halved or doubled | 2.66 mV (tt, CW doubled) | `make cw-sensitivity` |
+| At most 5 mV in the worst of 10 mismatch samples | 0.82 mV (tt) | `make emi-mismatch` |
 | At most 30 mV at 800 mV | 24.3 mV (ff_hot) | sign-off run |
 | Ratio to the conventional pair at most 0.2, also normalized to the pin amplitudes | 0.081, 0.080 | sign-off run |
 | Supply-pin EMI offset at most 10 mV at every corner (a gating row) | 0.0046 mV (ff_hot, 3 MHz) | sign-off run |
