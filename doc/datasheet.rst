@@ -100,9 +100,9 @@ ff_hot      ff       3.6 V   125 C   bcs
 ==========  =======  ======  ======  ==============================
 
 The input stage also stays saturated with INP at VDD/2 - 0.45 V. The least
-margin there is 57 mV at sf_cold, on the extracted layout, from the
+margin there is 57 mV at sf_cold, on the extracted leaves, from the
 ``make crossings`` run recorded in the Crossings document (section "Results
-on the extracted core").
+on the drawn leaves").
 
 Enable and start-up
 -------------------
@@ -227,8 +227,10 @@ the extracted layout at the corners of the sign-off configuration, two
 simulations at a time. The footnote of each picture names its commands,
 corners, run folders and the design, as the table's title does.
 ``make datasheet`` makes the curves and the table together and prints the
-wall time at its end. The last run of ``make datasheet``, on 2026-12-24 on
-the design of commit a5d721d, took 598 s.
+wall time at its end. The curves were last made by ``make datasheet-curves``
+on 2026-12-24 on the design of commit 7b9cbdf, which differs from the
+table's commit 72853cd only in the picture renderer under ``layout/``. That
+run took 1472 s while the crossings ran beside it.
 
 Open-loop gain and phase
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -306,14 +308,16 @@ run above. A line is dashed where 400 mV lies above the model's square-law
 limit, which is interpolated in log frequency between the points where the
 bench computes it. There the model is outside its A^2 range, and you read
 the transistor points instead. In that run this happens at ss_cold from
-11.2 MHz (9 of the 61 points) and at ss_hot from 6.3 MHz (13 points). The
-largest transistor point is 1.57 mV at ss_hot and 100 MHz, against 1.20 mV
-from the model, and the conventional pair reaches 27.6 mV at ss_cold and
-800 MHz. Every transistor point lies within 6 dB of the model at its corner,
-with the same sign, and every point at 100 and 800 MHz within 3.4 dB.
-Between the bench frequencies the model peaks at 16 to 22 MHz, at 1.6 to
-2.1 mV where it holds and at 3.8 mV at ss_hot, where 400 mV lies outside its
-A^2 range. No transistor run was made at those frequencies.
+11.2 MHz (9 of the 61 points) and at ss_hot from 6.3 MHz (12 points). The
+largest transistor point is 1.61 mV at ss_hot and 100 MHz, against 1.30 mV
+from the model, and the conventional pair reaches 27.9 mV at ss_cold and
+800 MHz. Every transistor point has the model's sign, and every point at 100
+and 800 MHz lies within 4.7 dB of the model at its corner. The one point
+more than 6 dB away is ff_hot at 3 MHz, 0.02 mV against 0.11 mV from the
+model. Between the bench frequencies the model peaks at 13 to 16 MHz, at
+2.2 to 2.5 mV at tt, ss_cold and ff_hot where it holds, and at 4.1 mV at
+ss_hot, where 400 mV lies outside its A^2 range (3.1 mV at 28 MHz, where it
+holds). No transistor run was made at those frequencies.
 
 EMI offset against amplitude
 ----------------------------
@@ -333,16 +337,16 @@ simulations of the extracted netlist at the corner), bench model_sweep of
 transistors at 200 mV (bench model of ``signoff/ibastil.toml``), 400 mV
 (bench emi_compare) and 800 mV (bench emi_800mv), all from the
 ``make datasheet-curves`` run. Each line turns dashed above that corner's
-square-law limit at 100 MHz, from 491 mV at ss_cold to 1083 mV at ff_hot,
+square-law limit at 100 MHz, from 533 mV at ss_cold to 1172 mV at ff_hot,
 where the model is outside its A^2 range. At 200 mV the model and the
-transistors agree within 0.5 dB at every corner (figure agreement_db of
-bench model), and at 400 mV within 3.4 dB. At 800 mV the transistors leave
-the A^2 line at every corner. ss_cold and ss_hot rise to +21.0 and
-+24.6 mV, where the model is outside its A^2 range, ff_hot stays at
--0.55 mV against -1.66 mV from the model, and tt changes sign to +1.55 mV
-against -3.39 mV. The plot shows magnitudes, so a change of sign is not
-visible on it. These four points are the only ones more than 6 dB from the
-model in the run. Read the transistor points above 400 mV.
+transistors agree within 0.7 dB at every corner (figure agreement_db of
+bench model), and at 400 mV within 4.7 dB. At 800 mV the transistors leave
+the A^2 line at every corner. ss_cold and ss_hot rise to +19.2 and
++22.5 mV, where the model is outside its A^2 range, ff_hot stays at
+-0.25 mV against -1.28 mV from the model, and tt changes sign to +1.26 mV
+against -2.76 mV. The plot shows magnitudes, so a change of sign is not
+visible on it. These four points are the only ones on this curve more than
+6 dB from the model in the run. Read the transistor points above 400 mV.
 
 EMIRR
 -----
@@ -375,10 +379,10 @@ curve. The points are computed from the offsets and pin amplitudes that
 bench emi_compare of ``signoff/ibastil.toml`` prints for each amplifier, in
 the same ``make datasheet-curves`` run. Each pin amplitude is that of the
 interferer's frequency on the amplifier's own input over the averaging
-windows. The lowest transistor points are 60.0 dB at 100 MHz and 63.0 dB at
-800 MHz, both at ss_hot. The model's lowest is 52.5 dB at ss_hot near
-16 MHz, where it lies outside its A^2 range, and 57.5 to 59.9 dB at the other
-corners, at 18 to 22 MHz.
+windows. The lowest transistor points are 59.8 dB at 100 MHz and 62.3 dB at
+800 MHz, both at ss_hot. The model's lowest is 51.7 dB at ss_hot near
+13 MHz and 55.5 dB at ss_cold near 16 MHz, where it lies outside its A^2
+range, and 56.1 and 57.1 dB at tt and ff_hot, near 14 MHz.
 
 Supply-pin immunity
 -------------------
@@ -434,7 +438,7 @@ figure of row supply_pin_offset_20mhz, at most 0.03 mV. At 100 MHz the model's t
 agree with the model bench's own injection transient within 0.33 dB at every
 corner (rows supply_model_100mhz, supply_transistor_100mhz and
 supply_model_agreement of the sign-off run). The model puts the largest
-supply-pin offset between about 7 and 30 MHz, near 0.02 mV, and the
+supply-pin offset between about 12 and 25 MHz, at 0.02 to 0.04 mV, and the
 transistor points at 20 MHz (5.0 uV at tt, 19 to 29 uV at the other
 corners) lie on its curves. Injection on
 VSS was not run, so no figure is given for it. If your chip's ground carries
@@ -469,9 +473,9 @@ Supply rejection
    the rated load. Extracted layout, bench psrr_sweep of
    ``datasheet/datasheet.toml`` at tt, ss_cold, ss_hot and ff_hot.
 
-The PSRR is 107 to 111 dB at 1 kHz and 91 to 111 dB at 100 kHz over the
+The PSRR is 107 to 111 dB at 1 kHz and 90 to 112 dB at 100 kHz over the
 four corners (bench psrr, rows psrr_1khz and psrr_100khz of the
-characteristics). It falls to 36 to 38 dB between 20 and 40 MHz and is 40 to
+characteristics). It falls to 34 to 36 dB between 20 and 35 MHz and is 40 to
 41 dB at 100 MHz. The PB and NS holds raise it there (32.6 dB without them
 at 100 MHz, tt, in the ``signoff sim`` runs of the Design notes, section
 "Supply-pin levers"). The decap plays no part in this bench, whose supply is an
