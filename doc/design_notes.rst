@@ -481,7 +481,13 @@ decap doubles the run time of the amplifier's benches: emi_100mhz at tt took
 41.7 s with it and 19.5 s with its schematic (``signoff sim`` of both, the
 rest of the amplifier drawn). The supply-pin figures at tt moved from 1.44 to
 1.42 uV and from 112.5 to 111.9 mV at the pin when the schematic went from
-480 to 128 units.
+480 to 128 units. Half as many fingers would halve that cost,
+but the kit's gate resistance grows with the finger's width: in
+``signoff sim`` of decap_impedance at tt with the schematic, 64 fingers of
+75 um give 0.94 Ohm of ESR and 64 of 37.5 um by 10 um give 0.65 Ohm, against
+0.37 Ohm for the 128 fingers (and 0.16 Ohm for 256 of 18.75 um). Longer
+fingers also slow the channel that the model does not carry. The 128 fingers
+stay, and ``make check`` keeps within its 20 minutes.
 
 The decap's wiring had seven times the devices' resistance
 -----------------------------------------------------------

@@ -225,16 +225,16 @@ runs a 200 mV, 100 MHz transient of the whole amplifier, which must settle to
 
 | Corner | Pair | Mirror | Follower | Output stage | Model | Transistors | Agreement | A^2 law holds to |
 |---|---|---|---|---|---|---|---|---|
-| tt | +0.37 mV | -0.01 mV | -0.53 mV | -0.02 mV | -0.19 mV | -0.19 mV | 0.13 dB | 836 mV |
-| ss_cold | +0.49 mV | -0.01 mV | -0.61 mV | -0.03 mV | -0.16 mV | -0.16 mV | 0.17 dB | 490 mV |
-| ss_hot | +0.44 mV | -0.01 mV | -0.10 mV | -0.01 mV | +0.32 mV | +0.33 mV | 0.30 dB | 528 mV |
-| ff_hot | +0.27 mV | -0.01 mV | -0.34 mV | -0.01 mV | -0.09 mV | -0.09 mV | 0.58 dB | 1075 mV |
+| tt | +0.38 mV | -0.01 mV | -0.53 mV | -0.02 mV | -0.17 mV | -0.18 mV | 0.16 dB | 858 mV |
+| ss_cold | +0.50 mV | -0.01 mV | -0.61 mV | -0.03 mV | -0.14 mV | -0.14 mV | 0.10 dB | 533 mV |
+| ss_hot | +0.44 mV | -0.00 mV | -0.10 mV | -0.01 mV | +0.32 mV | +0.33 mV | 0.25 dB | 579 mV |
+| ff_hot | +0.28 mV | -0.01 mV | -0.34 mV | -0.01 mV | -0.08 mV | -0.09 mV | 0.65 dB | 1172 mV |
 
 The pair and follower terms are each the sum of two devices of opposite
-sign (MP1 +5.53 and MP2 -5.17 mV at tt), so the terms cancel in part and
+sign (MP1 +5.53 and MP2 -5.14 mV at tt), so the terms cancel in part and
 each must be right to a fraction of a percent. Every total lies within
 0.35 mV of zero, where the agreement rests on the model's absolute error
-(0.011 mV at most) and the transient's settling (0.0001 mV at most). A
+(0.009 mV at most) and the transient's settling (0.0001 mV at most). A
 corner whose total comes within a few hundredths of a millivolt of zero
 cannot be shown against the model, which is why CG is drawn at CT's size
 rather than at the slightly larger value that is flat at tt (Design notes).
@@ -242,11 +242,11 @@ The last column is the generator
 amplitude at 100 MHz where the devices' currents, averaged over one period of
 their drive, leave the A^2 law by 10 % of the terms' summed magnitude. The
 same run gives an offset sigma of 0.954 mV at tt from the kit's mismatch
-figures (0.747 mV from the 30 samples of the offset bench) and an input noise
+figures (0.864 mV from the 30 samples of the offset bench) and an input noise
 of 14.9 nV/rtHz at tt and 19.7 nV/rtHz at ss_hot (14.7 and 19.4 nV/rtHz from
 the noise bench). All figures of this section are from the model bench of
 the same run. The model's columns come from the model, whose parameters are
-block simulations of the extracted core, and the transistors' column from
+block simulations of the extracted leaves, and the transistors' column from
 the extracted layout.
 
 The model also solves INP, G1, G2 and TAIL as coupled nodes from each
@@ -255,9 +255,9 @@ junctions and gate resistance) and the cells' capacitors, with INP driven
 through 50 Ohm and INN, OUT, D1, D2, NS and PB held at their AC-run phasors
 (`model/smallsignal.py`). The model bench prints H_F and hc at 100 and
 800 MHz from the AC runs (`hf_ac_100mhz`, `hc_ac_100mhz`) and from these
-equations (`hf_eq_100mhz`, `hc_eq_100mhz`). In `signoff sim` of the model
-bench at the four corners on the extracted core they agree within 0.62 % for
-H_F and 0.28 % for hc (the run that the last section names).
+equations (`hf_eq_100mhz`, `hc_eq_100mhz`). In the model bench of the
+run that the last section names, with every leaf extracted, they agree
+within 0.62 % for H_F and 0.28 % for hc at the four corners.
 
 The same terms serve any generator. The model bench also runs them with the
 VDD pin as the generator, from AC runs and an operating point of the
@@ -269,12 +269,12 @@ few microvolts.
 
 | Corner | Model | Transistors | Agreement |
 |---|---|---|---|
-| tt | -1.44 uV | -1.42 uV | 0.08 dB |
-| ss_cold | -1.79 uV | -1.77 uV | 0.06 dB |
-| ss_hot | -1.10 uV | -1.13 uV | 0.19 dB |
-| ff_hot | -1.09 uV | -1.07 uV | 0.12 dB |
+| tt | -1.58 uV | -1.58 uV | 0.01 dB |
+| ss_cold | -2.04 uV | -2.04 uV | 0.01 dB |
+| ss_hot | -1.20 uV | -1.25 uV | 0.33 dB |
+| ff_hot | -1.15 uV | -1.14 uV | 0.07 dB |
 
-The pair carries most of it (-1.25 uV at tt), the followers the rest. `model/balance.py` sizes the capacitors of the tail's
+The pair carries most of it (-1.43 uV at tt), the followers the rest. `model/balance.py` sizes the capacitors of the tail's
 and the follower's balances from them with scipy's root finding.
 
 ## Planted faults
