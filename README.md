@@ -364,4 +364,14 @@ Crossings and Design notes documents under `doc/`.
 checks that ngspice, xschem, Magic, signoff and the kit are there, prints the
 pending list and runs `make check`, which netlists the cells, draws and
 measures every drawn leaf, runs the tests and runs `signoff run` on every
-configuration in `signoff/` (ibastil and the five leaves). CI_TIME_PENDING
+configuration in `signoff/` (ibastil and the five leaves). On a clean clone
+of commit a5152b3 with an empty HOME it took 17 min 55 s on 8 cores on
+2026-12-24, of which `make check` took 1070 s, within the 20 minutes that a
+whole sign-off run may take. Every configuration ended in SIGNOFF PASS. The
+rise from 381 s before the leaves were drawn comes mostly from the extracted
+decap, whose 128 fingers double the time of each simulation of the
+amplifier (Design notes, "The decap as 480 units would have slowed every
+simulation"), and from the en_low bench. The results above are from the
+`make check` run of commit 72853cd, which made the datasheet's table; the
+values file of that CI run is the same, figure for figure, for every
+configuration. The model's figures are from its model bench.
