@@ -23,8 +23,9 @@ Target                     Runs
 ``make noise-budget``      the input noise by device at ss_hot (schematic)
 =========================  ====================================================
 
-The runs recorded here are of the design of commit 72853cd, with every leaf
-of the amplifier drawn and extracted: the core with CX at six units, CG and
+The runs recorded here are of the design of commit 72853cd (the same
+circuits and layouts as commit 7b9cbdf, which changed only the picture
+renderer), with every leaf of the amplifier drawn and extracted: the core with CX at six units, CG and
 the pair wells of CW 159 fF, the tail source, the output stage, the bias
 generator with its PB and NS holds, and the decap. The EMI benches start
 from the operating point.

@@ -157,8 +157,11 @@ the last whole sign-off run (``signoff run signoff/ibastil.toml``, inside
 ``make check``). Its title names that file and the design the run was made
 from: the last commit that changed ``cells``, ``layout`` or ``spice``, and
 whether they had uncommitted changes. The table below was generated from the
-values file of a ``make check`` run of 2026-12-24 on the design of commit
-72853cd (1031 s). Min and max are taken
+values file of the ``make check`` inside the clean-clone ``.ci/run`` of
+commit a5152b3 on 2026-12-24, whose design is that of commit 7b9cbdf
+(1070 s). Its values are the same, figure for figure, as those of the
+``make check`` run of commit 72853cd, which differs from it only in the
+picture renderer under ``layout/``. Min and max are taken
 over the four corners, and over the sweep points or mismatch samples where a
 row has them. Typ is the value at tt. Where a row is judged at one corner
 only, the Corners column names it.
@@ -228,9 +231,8 @@ simulations at a time. The footnote of each picture names its commands,
 corners, run folders and the design, as the table's title does.
 ``make datasheet`` makes the curves and the table together and prints the
 wall time at its end. The curves were last made by ``make datasheet-curves``
-on 2026-12-24 on the design of commit 7b9cbdf, which differs from the
-table's commit 72853cd only in the picture renderer under ``layout/``. That
-run took 1472 s while the crossings ran beside it.
+on 2026-12-24 on the design of commit 7b9cbdf, the table's design. That run
+took 1472 s while the crossings ran beside it.
 
 Open-loop gain and phase
 ~~~~~~~~~~~~~~~~~~~~~~~~

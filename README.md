@@ -371,7 +371,8 @@ whole sign-off run may take. Every configuration ended in SIGNOFF PASS. The
 rise from 381 s before the leaves were drawn comes mostly from the extracted
 decap, whose 128 fingers double the time of each simulation of the
 amplifier (Design notes, "The decap as 480 units would have slowed every
-simulation"), and from the en_low bench. The results above are from the
-`make check` run of commit 72853cd, which made the datasheet's table; the
-values file of that CI run is the same, figure for figure, for every
-configuration. The model's figures are from its model bench.
+simulation"), and from the en_low bench. The results above and the
+datasheet's table are from that run, whose values files are the same, figure
+for figure, for every configuration, as those of the `make check` run of
+commit 72853cd, which differs only in the picture renderer. The model's
+figures are from its model bench.
