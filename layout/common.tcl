@@ -424,6 +424,25 @@ proc trunk {net x y1 y2} {
     draw metal3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.7}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.7}]
 }
 
+# Stack vias from metal number low to metal number high over a box. Vias that share a
+# metal go in opposite halves of the box, because Magic merges overlapping ones into a
+# stacked type whose cuts break the via rules. TopVia1 is kept 0.35 um inside its half,
+# because Magic encloses it in TopMetal1 by less than TV1.d asks.
+proc stack {low high x1 y1 x2 y2} {
+    set along [expr {$x2 - $x1 >= $y2 - $y1}]
+    set middle [expr {$along ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}]
+    set halves [expr {$along ? [list [list $x1 $y1 $middle $y2] [list $middle $y1 $x2 $y2]] \
+        : [list [list $x1 $y1 $x2 $middle] [list $x1 $middle $x2 $y2]]}]
+    for {set level [expr {$low + 1}]} {$level < $high} {incr level} {
+        draw metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        lassign [lindex $halves [expr {($level - $low) % 2}]] a1 b1 a2 b2
+        set inset [expr {$level == 5 ? 0.35 : 0.0}]
+        draw via$level [expr {$a1 + $inset}] [expr {$b1 + $inset}] [expr {$a2 - $inset}] [expr {$b2 - $inset}]
+    }
+}
+
 # Label drawn metal as a port
 proc pin {name layer x1 y1 x2 y2} {
     box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
@@ -447,11 +466,16 @@ proc start_cell {name} {
     delete
 }
 
-# Report the size, then write every cell and the GDS
+# Report the size, then write every cell and the GDS. Magic draws the same sequence of
+# device cell names in every run, so each leaf prefixes its own, which lets the macro
+# hold every leaf in one session.
 proc finish_cell {name} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     puts [format "cell size_um = %.2f x %.2f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    foreach child [cellname list children $name] {
+        cellname rename $child ${name}_$child
+    }
     writeall force
     gds write $name
 }
