@@ -1,5 +1,6 @@
 * EMI offset of Ibastil and of the conventional pair, 400 mV
 .include $ROOT/spice/ibastil.spice
+.include $ROOT/build/product/c_well.spice
 .include $ROOT/spice/conv_amp.spice
 .include $ROOT/benches/follower_rig.inc
 

@@ -40,6 +40,11 @@ BIAS_CELLS = {
     "bias_gen": ("MP7", "MN6a", "MN6b", "MP3", "MP4", "MN1", "MN2a", "MN2b", "MN2c", "MN2d", "MN5"),
 }
 INSTANCES = {"emi_core": "xcore", "stage1_load": "xtail", "stage2": "xout", "bias_gen": "xbias"}
+# Nets labelled in the macro's top cell, the only inner nets that keep their
+# names in its flat extraction. A leaf's inner net takes its instance's name
+# as a prefix there (xbias_pgate), as signoff names it after LVS.
+LABELS = ("tail", "g1", "g2", "d1", "d2", "ns", "pb", "enb", "xout_cz",
+          *(f"xbias_{net}" for net in ("pgate", "en_buf", "start", "pull_1", "pull_2", "res_top", "mirror_gate")))
 GROUP = {
     "MF1": "follower", "MF2": "follower", "MS1": "follower", "MS2": "follower",
     "MP1": "pair", "MP2": "pair", "MT": "pair",
@@ -126,10 +131,10 @@ def cell_ports(text, cell):
 def read_devices(cells=CELLS, folder=NETLISTS):
     """Transistors of the simulated cells, with sizes from their schematic netlists.
 
-    The extracted core splits and renumbers its devices, so sizes come from
-    the schematic that LVS matched it to. A port keeps its name, which is the
-    amplifier's net of the same name, and an inner net is named after the
-    cell's instance (xbias.pgate).
+    The extraction splits and renumbers the devices, so sizes come from the
+    schematic that LVS matched it to. A port keeps its name, which is the
+    amplifier's net of the same name, and an inner net is named by its label
+    in the top cell, after its instance (xbias_pgate).
     """
     devices = {}
     for cell, names in cells.items():
@@ -148,8 +153,11 @@ def read_devices(cells=CELLS, folder=NETLISTS):
             missing = [key for key in ("w", "l", "ng") if key not in sizes]
             if missing:
                 raise BenchError(f"X{name} in {path.name} gives no {', '.join(missing)}")
-            nets = [net.lower() if net.lower() in ports else f"{INSTANCES[cell]}.{net.lower()}"
+            nets = [net.lower() if net.lower() in ports else f"{INSTANCES[cell]}_{net.lower()}"
                     for net in fields[1:5]]
+            unlabelled = [net for net in nets if net not in ports and net not in LABELS]
+            if unlabelled:
+                raise BenchError(f"X{name} in {path.name} reaches {unlabelled[0]}, which the top cell does not label")
             devices[name.lower()] = {
                 "group": GROUP[name],
                 "kind": fields[5],
@@ -212,7 +220,6 @@ def loop_deck(devices, nets, sweeps, generator=INPUT_PIN, prefix=""):
     """
     lines = [
         deck_head(f"Follower operating point and transfers, generator at {generator.name}"),
-        f".include {ROOT}/spice/ibastil.spice",
         *generator.lines,
         f".include {ROOT}/benches/core_probes.inc",
         "",
@@ -346,7 +353,6 @@ def device_deck(devices, dc, drives, op_values=True):
 def transient_deck():
     return "\n".join((
         deck_head("EMI offset, 200 mV at 100 MHz, for the model's agreement"),
-        f".include {ROOT}/spice/ibastil.spice",
         f".include {ROOT}/benches/follower_rig.inc",
         f".param freq={FREQ:g} amp={AMPLITUDE:g} ramp=1u ton={T_ON:g} points=100 powered=1",
         f".param settle_periods={WINDOW_PERIODS + 2} window_periods={WINDOW_PERIODS}",
@@ -361,7 +367,6 @@ def supply_transient_deck():
     stop = T_ON + (SUPPLY_SETTLE_PERIODS + 2 * SUPPLY_WINDOW_PERIODS) / FREQ
     return "\n".join((
         deck_head("Supply-pin EMI offset, 400 mV at 100 MHz, for the model's agreement"),
-        f".include {ROOT}/spice/ibastil.spice",
         *SUPPLY_PIN.lines,
         f".include {ROOT}/benches/core_probes.inc",
         f".option {SUPPLY_OPTIONS}",
@@ -393,26 +398,53 @@ def mim_values(sizes):
     return {size: values[name] for size, name in zip(sizes, names)}
 
 
-def linear_elements():
-    """Capacitors and resistors of the core, of the IP's own level and of the rig's source."""
-    _, core = netlist.subcircuit(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "emi_core")
-    text = (ROOT / "spice" / "ibastil.spice").read_text()
-    _, level = netlist.subcircuit(text, "ibastil")
-    elements = netlist.passives(core) + netlist.passives(level, netlist.parameters(text))
-    mims = mim_values(sorted({value[:2] for kind, _, _, value in elements if kind == "cap_cmim"}))
-    capacitors = [[first, second, value] for kind, first, second, value in elements if kind == "c"]
-    capacitors += [[first, second, mims[value[:2]] * value[2]]
+def linear_elements(text, mim=mim_values):
+    """Capacitors and resistors of the flat ibastil subcircuit, by net name.
+
+    Returns the capacitors and resistors as [first, second, value], and the
+    capacitance from each solved net to unlabelled nets.
+    """
+    ports, lines = netlist.subcircuit(text, "ibastil")
+    labelled = {*ports, *LABELS, *FIXED, "0"}
+    elements = netlist.passives(lines, netlist.parameters(text))
+    mims = mim(sorted({value[:2] for kind, _, _, value in elements if kind == "cap_cmim"}))
+    capacitors = [(first, second, value) for kind, first, second, value in elements if kind == "c"]
+    capacitors += [(first, second, mims[value[:2]] * value[2])
                    for kind, first, second, value in elements if kind == "cap_cmim"]
-    resistors = [[first, second, value] for kind, first, second, value in elements if kind == "r"]
-    resistors.append(["src", "inp", SOURCE_OHMS])
-    return capacitors, resistors
+    resistors = [(first, second, value) for kind, first, second, value in elements if kind == "r"]
+
+    # Hold unlabelled nets, which have no phasor, at VSS, so that capacitance
+    # to them loads a solved net as if to ground
+    def held(net):
+        return "vss" if net == "0" or net not in labelled else net
+
+    coordinate = dict.fromkeys(SOLVED, 0.0)
+    for first, second, value in capacitors:
+        for near, far in ((first, second), (second, first)):
+            if near in coordinate and far not in labelled:
+                coordinate[near] += value
+    for first, second, _ in resistors:
+        if {first, second} & set(SOLVED) and not {first, second} <= labelled:
+            raise BenchError(f"a resistor joins {first} and {second}, which the top cell does not both label")
+    capacitors = [[held(first), held(second), value] for first, second, value in capacitors
+                  if held(first) != held(second)]
+    resistors = [[held(first), held(second), value] for first, second, value in resistors
+                 if held(first) != held(second)]
+    return capacitors, resistors, coordinate
 
 
 def block_parameters(sweeps, generator=INPUT_PIN):
     """Parameter set of one generator: its rig's operating point, phasors and z_k, and the hessians there."""
     prefix = "" if generator is INPUT_PIN else f"{generator.name}_"
     devices = read_devices(generator.cells)
-    nets = sorted({net for device in devices.values() for net in moving_nets(device)})
+    nets = {net for device in devices.values() for net in moving_nets(device)}
+
+    # Linear elements of the product netlist, and a phasor for every net they reach
+    if generator is INPUT_PIN:
+        capacitors, resistors, coordinate = linear_elements(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        nets |= {net for element in capacitors + resistors for net in element[:2]} - FIXED
+        resistors.append(["src", "inp", SOURCE_OHMS])
+    nets = sorted(nets)
 
     # Operating point, phasors and transfers of the follower
     log = run_ngspice(f"{prefix}loop.sp", loop_deck(devices, nets, sweeps, generator, prefix))
@@ -474,11 +506,11 @@ def block_parameters(sweeps, generator=INPUT_PIN):
         return params, devices, dc
 
     # Linear elements and the closed loop, for the equations and the noise
-    capacitors, resistors = linear_elements()
     closed = read_columns("closed_loop.txt", ["re_out", "im_out"])
     params.update({
         "capacitors": capacitors,
         "resistors": resistors,
+        "coordinate_caps": coordinate,
         "closed_loop": {
             "freqs": closed["frequency"].tolist(),
             "real": closed["re_out"].tolist(),
@@ -668,6 +700,10 @@ def agreement(args):
     for name, shift in result.devices.items():
         print(f"{name}_mv = {shift * 1e3:.4f}")
     print(f"offset_mv = {result.offset * 1e3:.4f}")
+
+    # Capacitance from each solved net to unlabelled nets, held at VSS
+    for net, farads in params["coordinate_caps"].items():
+        print(f"coordinate_cap_{net}_ff = {farads * 1e15:.4f}")
 
     # H_F and hc from the AC runs and from the equations
     try:

@@ -52,21 +52,21 @@ def mismatch_jobs():
     ]
 
 
-def cw_jobs(c_well):
+def cw_jobs():
+    # The product netlist carries CW as a value, so each scale has a product netlist
+    # of its own, written by the script that adds CW
     jobs = []
-    for bench in ("emi_100mhz", "emi_800mhz"):
-        for scale in CW_SCALES:
-            value = f"{c_well * scale * 1e15:.4g}f"
-            jobs.append((bench, "tt", ("--at", f"c_well={value}"), f"{bench}_tt_cw_{scale:g}"))
+    for scale in CW_SCALES:
+        folder = Path("build/product") / f"cw_{scale:g}"
+        command = [sys.executable, "spice/product.py", "--cw-scale", f"{scale:g}", "--out", str(folder)]
+        print(f"running {' '.join(command)}", flush=True)
+        done = subprocess.run(command, capture_output=True, text=True)
+        print(done.stdout + done.stderr, end="")
+        if done.returncode != 0:
+            raise SystemExit(f"no product netlist with CW times {scale:g}")
+        for bench in ("emi_100mhz", "emi_800mhz"):
+            jobs.append((bench, "tt", ("-D", f"product={folder / 'ibastil.spice'}"), f"{bench}_tt_cw_{scale:g}"))
     return jobs
-
-
-def nominal_c_well():
-    text = Path("spice/ibastil.spice").read_text()
-    found = re.search(r"^\.param c_well=([0-9.]+)f\s*$", text, re.M)
-    if not found:
-        raise SystemExit("no '.param c_well=...f' line in spice/ibastil.spice")
-    return float(found.group(1)) * 1e-15
 
 
 def print_samples(results):
@@ -132,7 +132,7 @@ def main():
         return 0
 
     LOGS.mkdir(parents=True, exist_ok=True)
-    jobs = {"crossings": crossing_jobs, "mismatch": mismatch_jobs, "cw": lambda: cw_jobs(nominal_c_well())}[args.what]()
+    jobs = {"crossings": crossing_jobs, "mismatch": mismatch_jobs, "cw": cw_jobs}[args.what]()
     if args.only:
         jobs = [job for job in jobs if job[0] == args.only]
         if not jobs:

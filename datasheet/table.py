@@ -114,13 +114,18 @@ def is_pending(row, name, pending):
 
 
 def netlist_source(runs, bench):
-    # Tell the extracted leaves from their schematics by signoff's header of each run's cells
+    # Tell the extracted macro and leaves from their schematics by signoff's header of each run's cells
     cells = sorted(Path(runs).glob(f"{bench}/*/cells.spice"))
     if not cells:
         raise TableError(f"{runs}: no run folder of bench {bench}, so its netlist is unknown")
     kinds = set()
     for path in cells:
         lines = path.read_text().splitlines()
+
+        # Take the macro's product netlist, which holds every leaf drawn
+        if any(re.match(r"\* ibastil, extracted\b", line) for line in lines):
+            kinds.add("extracted macro")
+            continue
         for leaf in LEAVES:
             headers = [line for line in lines if re.match(rf"\* {leaf}\b", line)]
             if len(headers) != 1:

@@ -84,7 +84,9 @@ def passives(lines, params=None):
         settings = {key.lower(): value for key, value in
                     (field.split("=", 1) for field in fields[1:] if "=" in field)}
         plain = [field for field in fields[1:] if "=" not in field]
-        if name[0] in "cr" and len(plain) >= 3:
+        if name[0] in "cr":
+            if len(plain) < 3:
+                raise ModelError(f"{fields[0]} gives no two nets and a value")
             found.append((name[0], plain[0].lower(), plain[1].lower(), number(plain[2], params)))
         elif name[0] == "x" and len(plain) >= 3 and plain[2].lower() == "cap_cmim":
             for key in ("w", "l"):
@@ -93,4 +95,20 @@ def passives(lines, params=None):
             count = number(settings.get("m", "1"))
             size = (number(settings["w"], params), number(settings["l"], params), count)
             found.append(("cap_cmim", plain[0].lower(), plain[1].lower(), size))
+    return found
+
+
+def nets(lines):
+    """Every net that the element lines of one subcircuit reach."""
+    found = set()
+    for line in lines:
+        if line.startswith("."):
+            continue
+        fields = line.split()
+        plain = [field for field in fields[1:] if "=" not in field]
+        letter = fields[0][0].lower()
+        count = len(plain) - 1 if letter == "x" else {"c": 2, "r": 2, "l": 2, "d": 2, "m": 4}.get(letter)
+        if count is None or count < 1 or len(plain) < count + 1:
+            raise ModelError(f"'{line[:60]}' is no element that the reader knows")
+        found.update(field.lower() for field in plain[:count])
     return found

@@ -26,8 +26,15 @@ def load_corners(folder):
     return corners
 
 
-def well_capacitance():
-    return netlist.parameters((ROOT / "spice" / "ibastil.spice").read_text())["c_well"]
+def well_capacitance(path=ROOT / "build" / "product" / "c_well.spice"):
+    """CW as the product netlist carries it, from its generated include."""
+    try:
+        values = netlist.parameters(Path(path).read_text())
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no CW, run make product") from None
+    if "c_well" not in values:
+        raise ModelError(f"{path} sets no c_well")
+    return values["c_well"]
 
 
 def pin_amplitude(params, changes, freq):

@@ -15,8 +15,8 @@ xout VDD VSS D2 OUT PB ENB stage2
 * pair n-wells to substrate
 * The pair, the mirror and the dummies have emi_core's sizes, and the PMOS
 * dummies' wells sit on VDD as in the drawn core, so TAIL carries the same
-* pair wells and the same CW, c_well of spice/ibastil.spice, which must be
-* included first.
+* pair wells and the same CW as the macro. c_well is the generated
+* build/product/c_well.spice, which the deck must include.
 cwell TAIL VSS {c_well}
 
 * wire-load estimates between leaves

@@ -165,3 +165,15 @@ def test_runs_that_mix_schematic_and_drawn_leaves_fail(tmp_path):
     cells.write_text(cells.read_text().replace("* stage2, extracted by Magic", "* stage2"))
     with pytest.raises(TableError, match=r"gain2: runs of one bench mix schematics and extracted leaves"):
         build(GOOD / "values.csv", LIMITS, PENDING, CONFIG, DESIGN, runs=runs)
+
+
+def test_a_run_on_the_product_netlist_is_the_extracted_macro(tmp_path):
+    print("gain2 runs on the macro's product netlist")
+    runs = tmp_path / "runs"
+    shutil.copytree(GOOD, runs)
+    for cells in (runs / "gain2").glob("*/cells.spice"):
+        cells.write_text("* The cells of bench gain2\n* ibastil, extracted by the project\n* ibastil\n"
+                         ".subckt ibastil VDD VSS INP INN OUT IBIAS EN\n.ends ibastil\n")
+    rows = table_rows(build(GOOD / "values.csv", LIMITS, PENDING, CONFIG, DESIGN, runs=runs))
+    assert rows["gain2_phase_margin"]["Source"] == "extracted macro"
+    assert rows["dc_gain"]["Source"] == "extracted layout"

@@ -53,25 +53,26 @@ def test_drift_is_judged_against_the_shift_with_no_floor():
         check_resolved(math.nan, 0.0)
 
 
-def test_bias_devices_keep_port_names_and_name_inner_nets_after_the_instance(tmp_path):
+def test_bias_devices_keep_port_names_and_name_inner_nets_by_their_labels(tmp_path):
     shutil.copy(CASES / "model_bias_gen.spice", tmp_path / "bias_gen.spice")
     devices = read_devices(model_bench.BIAS_CELLS, tmp_path)
     print("read", ", ".join(devices))
     assert set(devices) == {name.lower() for name in model_bench.BIAS_CELLS["bias_gen"]}
     assert "mcpb" not in devices
     assert devices["mp7"]["terminals"] == {"d": "pb", "g": "pb", "s": "vdd", "b": "vdd"}
-    assert devices["mn2a"]["terminals"] == {"d": "xbias.pgate", "g": "ns", "s": "xbias.res_top", "b": "vss"}
+    assert devices["mn2a"]["terminals"] == {"d": "xbias_pgate", "g": "ns", "s": "xbias_res_top", "b": "vss"}
     assert devices["mn5"]["terminals"]["d"] == "ibias"
     assert devices["mn6b"]["size"] == {"w": "20u", "l": "2u", "ng": "1"}
     assert all(device["group"] == "bias" for device in devices.values())
-    assert model_bench.node("xbias.pgate") == "xdut.xbias.pgate"
+    assert model_bench.node("xbias_pgate") == "xdut.xbias_pgate"
     assert model_bench.node("ibias") == "ibias"
-    assert model_bench.moving_nets(devices["mp3"]) == ["ns", "xbias.pgate", "vdd"]
+    assert model_bench.moving_nets(devices["mp3"]) == ["ns", "xbias_pgate", "vdd"]
 
 
 @pytest.mark.parametrize("case, reason", [
     ("model_bias_gen_garbled.spice", "no device XMP3"),
     ("model_bias_gen_no_ports.spice", "no subcircuit line"),
+    ("model_bias_gen_unlabelled.spice", "reaches xbias_res_mid, which the top cell does not label"),
 ])
 def test_garbled_bias_netlist_fails(tmp_path, case, reason):
     shutil.copy(CASES / case, tmp_path / "bias_gen.spice")
@@ -88,17 +89,18 @@ def test_supply_loop_deck_drives_the_generator_and_names_vectors_without_dots(mo
     monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/cells.spice")
     devices = {
-        "mn2a": {"terminals": {"d": "xbias.pgate", "g": "ns", "s": "xbias.res_top", "b": "vss"}},
+        "mn2a": {"terminals": {"d": "xbias_pgate", "g": "ns", "s": "xbias_res_top", "b": "vss"}},
         "mt": {"terminals": {"d": "tail", "g": "pb", "s": "vdd", "b": "vdd"}},
     }
-    nets = ["ns", "pb", "tail", "vdd", "xbias.pgate", "xbias.res_top"]
+    nets = ["ns", "pb", "xbias_pgate", "xbias_res_top", "tail", "vdd"]
     deck = model_bench.loop_deck(devices, nets, ["lin 1 1e8 1e8"], model_bench.SUPPLY_PIN, "vdd_")
     lines = deck.splitlines()
     print("deck of", len(lines), "lines")
     assert "dpi_rig.inc" in deck and "op_rig.inc" not in deck
     assert "closed_loop" not in deck
-    assert "iz_mn2a xdut.xbias.pgate xdut.xbias.res_top dc 0 ac 0" in lines
-    assert "let dc_xbias_pgate = v(xdut.xbias.pgate)" in lines
+    assert "iz_mn2a xdut.xbias_pgate xdut.xbias_res_top dc 0 ac 0" in lines
+    assert "let dc_xbias_pgate = v(xdut.xbias_pgate)" in lines
+    assert "spice/ibastil.spice" not in deck
     on, off = lines.index("alter @vsrc[acmag] = 1"), lines.index("alter @vsrc[acmag] = 0")
     first_ac = next(index for index, line in enumerate(lines) if line.startswith("ac "))
     assert on < first_ac < off < lines.index("alter @iz_mn2a[acmag] = 1")
@@ -120,6 +122,7 @@ def test_supply_transient_runs_sixty_periods_and_two_windows_after_the_onset(mon
     assert step == pytest.approx(0.1e-9)
     assert ".param freq=1e+08 amp=0.4 ton=3e-07" in deck
     assert "v(vdd)" in deck and "reltol=1e-5" in deck
+    assert "spice/ibastil.spice" not in deck
 
 
 def square_law_pmos(gate, supply, z_out, group="output"):

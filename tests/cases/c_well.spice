@@ -1,0 +1,1 @@
+.param c_well=159f
