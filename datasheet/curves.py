@@ -50,6 +50,8 @@ SUPPLY_FREQS = {"supply_3mhz": 3e6, "supply_20mhz": 20e6, "supply_100mhz": 100e6
 SUPPLY_LIMIT_MV = 50.0
 SUPPLY_GOAL_MV = 10.0
 SUPPLY_FLOOR_MV = 1e-5
+SWEEP_CSV = Path("build/crossings/emi_sweep.csv")
+SWEEP_CORNERS = ("tt", "ss_hot")
 SWEEP_KEYS = ("corner", "netlist", "freqs", "offset_400mv", "groups_400mv", "pin_400mv", "limit_freqs", "limit_v",
               "amplitudes", "offset_100mhz", "ladder", "quasi_static_100mhz", "limit_100mhz_v")
 
@@ -510,21 +512,47 @@ def emi_compare_runs():
     return points, pins
 
 
-def finish_frequency_plot(figure, axis, dashed, name):
+def finish_frequency_plot(figure, axis, dashed, name, sweep_note=""):
     """Frequency axis, grid, footnote and file of a model_sweep plot with emi_compare points."""
     axis.set_xscale("log")
     axis.set_xlim(1e6, 1e9)
     axis.set_xlabel("interferer frequency (Hz)")
     axis.grid(True, which="major", linewidth=0.4)
-    figure.subplots_adjust(left=0.11, right=0.97, top=0.92, bottom=0.24)
+    figure.subplots_adjust(left=0.11, right=0.97, top=0.92, bottom=0.24 + 0.03 * bool(sweep_note))
     inside = "" if dashed else ", 400 mV lies inside the model's A^2 range everywhere"
     footnote(figure, f"lines: signoff sim {CONFIG} model_sweep{inside}\n"
-                     f"points: signoff sim {SIGNOFF_CONFIG} emi_compare, corners {corner_text()}",
+                     f"points: signoff sim {SIGNOFF_CONFIG} emi_compare, corners {corner_text()}" + sweep_note,
              RUNS / "model_sweep", RUNS / "emi_compare")
     save(figure, name)
 
 
-def emi_vs_frequency(records, points):
+def sweep_points(path=SWEEP_CSV):
+    # Read the transistor sweep between the rows, which make emi-sweep writes
+    if not path.is_file():
+        raise CurveError(f"{path}: no EMI sweep between the rows, run make emi-sweep first")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    points = {}
+    for corner in SWEEP_CORNERS:
+        found = [row for row in rows if row.get("corner") == corner]
+        if not found:
+            raise CurveError(f"{path}: no {corner} runs")
+        failed = [row.get("freq_mhz") for row in found if row.get("status") != "ok"]
+        if failed:
+            raise CurveError(f"{path}: the {corner} runs at {', '.join(map(str, failed))} MHz gave no figure")
+        try:
+            freqs = np.array([float(row["freq_mhz"]) * 1e6 for row in found])
+            offsets = np.array([float(row["offset_mv"]) for row in found])
+        except (KeyError, TypeError, ValueError):
+            raise CurveError(f"{path}: a {corner} row has no frequency or no offset") from None
+        if not np.all(np.isfinite(offsets)) or np.any(offsets <= 0) or np.any(freqs <= 0):
+            raise CurveError(f"{path}: a {corner} offset or frequency is not a positive number")
+        order = np.argsort(freqs)
+        points[corner] = (freqs[order], offsets[order])
+    return points
+
+
+def emi_vs_frequency(records, points, sweep):
     figure, axis = plt.subplots(figsize=FIGURE_INCHES)
     warnings = []
     dashed = False
@@ -545,9 +573,17 @@ def emi_vs_frequency(records, points):
             if warning:
                 warnings.append(warning)
 
+    # Plot the sweep between the rows
+    for corner, (freqs, offsets) in sweep.items():
+        axis.plot(freqs, offsets, marker="D", markersize=4, color=COLOURS[corner], linestyle=":", linewidth=0.8)
+        peak = int(np.argmax(offsets))
+        print(f"   {corner}: sweep peak {offsets[peak]:.2f} mV at {freqs[peak] / 1e6:g} MHz", flush=True)
+
     # Mark the limit
     axis.axhline(EMI_LIMIT_MV, color="black", linewidth=0.8)
     handles = legend_handles(dashed, conventional=True)
+    handles.append(Line2D([], [], color="0.3", marker="D", markersize=4, linestyle=":", linewidth=0.8,
+                          label=f"transistor sweep, {', '.join(sweep)}"))
     handles.append(Line2D([], [], color="black", linewidth=0.8, label=f"limit {EMI_LIMIT_MV:g} mV"))
 
     # Label the axes
@@ -555,8 +591,9 @@ def emi_vs_frequency(records, points):
     axis.set_ylim(0.03, 100)
     axis.set_ylabel("EMI offset magnitude (mV)")
     axis.set_title("EMI offset, 400 mV through 50 Ohm on INP", fontsize=10)
-    axis.legend(handles=handles, fontsize=7, ncol=2, loc="lower right")
-    finish_frequency_plot(figure, axis, dashed, "emi_vs_frequency.png")
+    axis.legend(handles=handles, fontsize=7, ncol=3, loc="lower right")
+    note = f"\nsweep: python3 crossings/sweep.py (make emi-sweep), corners {', '.join(sweep)}, {SWEEP_CSV}"
+    finish_frequency_plot(figure, axis, dashed, "emi_vs_frequency.png", note)
     return warnings
 
 
@@ -756,6 +793,8 @@ def main(argv=None):
     started = time.monotonic()
     RUNS.mkdir(parents=True, exist_ok=True)
     try:
+        print("EMI sweep between the rows", flush=True)
+        sweep = sweep_points()
         print("loop gain", flush=True)
         loop_gain()
         print("noise density", flush=True)
@@ -767,7 +806,7 @@ def main(argv=None):
         print("EMI offset at 400 mV, both pairs", flush=True)
         points, pins = emi_compare_runs()
         print("EMI offset against frequency", flush=True)
-        warnings = emi_vs_frequency(records, points)
+        warnings = emi_vs_frequency(records, points, sweep)
         print("EMI offset against amplitude", flush=True)
         warnings += emi_vs_amplitude(records, points)
         print("EMIRR", flush=True)
