@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from measure.raw import RawError, schematic_leaves
+from measure.raw import MACRO, RawError, schematic_leaves
 
 FIGURES = ("offset_mv", "shift_mv", "inp_amplitude_mv")
 
@@ -22,12 +22,12 @@ def figures(log):
 
 
 def netlist(log):
-    # Name the leaves' netlists from signoff's note of the cells it took as schematics
+    # Name the netlist from signoff's note of the cells it took as schematics
     try:
         schematics = schematic_leaves(Path(log).read_text())
     except RawError as error:
         raise SystemExit(f"{log}: {error}")
-    return f"schematic {', '.join(schematics)}" if schematics else "extracted leaves"
+    return f"schematic {', '.join(schematics)}" if MACRO in schematics else "the macro's product netlist"
 
 
 def main(logs):

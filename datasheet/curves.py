@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.lines import Line2D
 
-from measure.raw import RawError, read_raw, schematic_leaves, vector
+from measure.raw import MACRO, RawError, read_raw, schematic_leaves, vector
 
 CONFIG = "datasheet/datasheet.toml"
 SIGNOFF_CONFIG = "signoff/ibastil.toml"
@@ -78,13 +78,14 @@ def simulate(config, bench, name, extra):
         last = "\n".join(output.strip().splitlines()[-5:])
         raise CurveError(f"{bench}: signoff sim exited {completed.returncode} (log {log})\n{last}")
 
-    # Demand every drawn leaf extracted, from signoff's note of the schematics it took
+    # Demand the macro's product netlist, from signoff's note of the schematics it took. The
+    # conventional reference takes the leaves' schematics.
     try:
         schematics = schematic_leaves(output)
     except RawError as error:
         raise CurveError(f"{bench}: {error} (log {log})")
-    if schematics:
-        raise CurveError(f"{bench}: ran on the schematic of {', '.join(schematics)}, not on the layout (log {log})")
+    if MACRO in schematics:
+        raise CurveError(f"{bench}: ran on the macro's schematic, not on its product netlist (log {log})")
 
     print(f"   {bench} done in {time.monotonic() - started:.0f} s, log {log}", flush=True)
     return out / "spec" / bench

@@ -169,13 +169,14 @@ def _check_time(path, time):
         raise RawError(f"{path}: time does not increase at point {where} (t = {time[where]:g} s)")
 
 
+MACRO = "ibastil"
 LEAVES = ("bias_gen", "decap", "emi_core", "stage1_load", "stage2")
 
 
 def schematic_leaves(output):
-    """The amplifier's drawn leaves that a signoff sim took as schematics, from its closing note."""
+    """The macro and its drawn leaves that a signoff sim took as schematics, from its closing note."""
     note = re.search(r"^Not a sign-off\. (?:Configured netlists|Schematic of ([^;]*));", output, re.MULTILINE)
     if not note:
         raise RawError("signoff printed no note of the simulated netlists")
     named = re.split(r"[,\s]+", note.group(1) or "")
-    return [leaf for leaf in LEAVES if leaf in named]
+    return [cell for cell in (MACRO, *LEAVES) if cell in named]

@@ -122,6 +122,7 @@ def test_missing_corner_fails(monkeypatch):
     ("Not a sign-off. Configured netlists; runs in build/x", []),
     ("Not a sign-off. Schematic of bias_gen, decap; runs in build/x", ["bias_gen", "decap"]),
     ("Not a sign-off. Schematic of emi_core; runs in build/x", ["emi_core"]),
+    ("Not a sign-off. Schematic of stage2, ibastil, bias_gen; runs in build/x", ["ibastil", "bias_gen", "stage2"]),
 ])
 def test_schematic_leaves_are_read_from_the_note(output, leaves):
     print(f"note: {output}")
