@@ -823,7 +823,7 @@ def sweep():
     # Write the curves
     record = {
         "corner": params["corner"],
-        "netlist": "extracted emi_core" if "extracted" in Path(os.environ["SIGNOFF_NETLIST"]).read_text()[:2000] else "schematic",
+        "netlist": "extracted macro" if re.search(r"^\* ibastil, extracted", Path(os.environ["SIGNOFF_NETLIST"]).read_text()[:2000], re.M) else "schematic",
         "freqs": freqs,
         "offset_400mv": [terms.offset for terms in at_400],
         "groups_400mv": {group: [terms.groups[group] for terms in at_400] for group in emi.GROUPS},

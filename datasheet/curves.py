@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import io
 import json
 import math
 import re
@@ -16,6 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.lines import Line2D
+from PIL import Image
 
 from measure.raw import MACRO, RawError, read_raw, schematic_leaves, vector
 
@@ -125,15 +127,19 @@ def footnote(figure, command, *folders):
         places = f"run folder {folders[0]}"
     else:
         places = f"run folders {', '.join(folder.name for folder in folders)} in {RUNS}"
-    figure.text(0.01, 0.012, f"{command}\nextracted core, {design}, {places}", fontsize=6.5, color="0.35",
+    figure.text(0.01, 0.012, f"{command}\nproduct netlist of the macro, {design}, {places}", fontsize=6.5, color="0.35",
                 ha="left", va="bottom", linespacing=1.3)
 
 
 def save(figure, name):
     # Save at the fixed size and hold the file small
     path = DOC / name
-    figure.savefig(path, dpi=FIGURE_DPI)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=FIGURE_DPI, format="png")
     plt.close(figure)
+
+    # Store a palette of 256 colours, which holds every plot's lines and keeps the file small
+    Image.open(buffer).convert("RGB").quantize(256).save(path, optimize=True)
     size = path.stat().st_size
     if size > LARGEST_PNG:
         raise CurveError(f"{path}: {size} bytes, more than {LARGEST_PNG}")
@@ -338,8 +344,8 @@ def model_sweep_record(path, corner):
         raise CurveError(f"{path}: no {', '.join(missing)}")
     if record["corner"] != corner:
         raise CurveError(f"{path}: sweep of corner {record['corner']}, expected {corner}")
-    if record["netlist"] != "extracted emi_core":
-        raise CurveError(f"{path}: the model read the {record['netlist']}, not the extracted emi_core")
+    if record["netlist"] != "extracted macro":
+        raise CurveError(f"{path}: the model read the {record['netlist']}, not the extracted macro")
 
     # Check the frequency sweep at 400 mV
     freqs = sweep_values(path, record, "freqs")

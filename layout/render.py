@@ -1,4 +1,4 @@
-# Render drawn leaves to a PNG
+# Render drawn layouts to a PNG
 
 import sys
 import tempfile
@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
+from PIL import Image
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 GAP_UM = 20.0
@@ -63,6 +64,9 @@ def main():
             width, height = 1600, int(1600 * box.height() / box.width())
         print(f"rendering {gds.name} ({box.width():.1f} x {box.height():.1f} um) to {image}, {width} x {height} px")
         view.save_image(str(image), width, height)
+
+        # Store a palette of 256 colours, which holds the layer colours and keeps the file small
+        Image.open(image).convert("RGB").quantize(256).save(image, optimize=True)
 
 
 if __name__ == "__main__":

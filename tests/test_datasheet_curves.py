@@ -21,7 +21,7 @@ def good_record():
     amplitudes = np.logspace(-2, 0, 21)
     return {
         "corner": "tt",
-        "netlist": "extracted emi_core",
+        "netlist": "extracted macro",
         "freqs": freqs.tolist(),
         "offset_400mv": offset.tolist(),
         "groups_400mv": {"pair": (1.1 * offset).tolist(), "mirror": [0.0] * 61,
@@ -76,7 +76,7 @@ def test_record_emirr_reads_the_pin_not_the_generator(tmp_path):
 @pytest.mark.parametrize("change, says", [
     (lambda record: record.pop("limit_v"), "no limit_v"),
     (lambda record: record.update(corner="ss_hot"), "corner ss_hot"),
-    (lambda record: record.update(netlist="schematic"), "not the extracted emi_core"),
+    (lambda record: record.update(netlist="schematic"), "not the extracted macro"),
     (lambda record: record["offset_400mv"].__setitem__(7, math.nan), "non-finite"),
     (lambda record: record["groups_400mv"]["pair"].__setitem__(7, 0.0), "do not add up"),
     (lambda record: record.update(freqs=record["freqs"][:-1]), "spans"),
