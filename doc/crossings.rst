@@ -20,15 +20,17 @@ Target                     Runs
                            mismatch samples
 ``make cw-sensitivity``    emi_100mhz and emi_800mhz at tt with CW halved,
                            nominal and doubled
+``make emi-sweep``         the EMI offset at 400 mV between the rows (section
+                           EMI offset between the rows)
 ``make noise-budget``      the input noise by device at ss_hot (schematic)
 =========================  ====================================================
 
-The runs recorded here are of the design of commit 72853cd (the same
-circuits and layouts as commit 7b9cbdf, which changed only the picture
-renderer), with every leaf of the amplifier drawn and extracted: the core with CX at six units, CG and
-the pair wells of CW 159 fF, the tail source, the output stage, the bias
-generator with its PB and NS holds, and the decap. The EMI benches start
-from the operating point.
+The runs recorded here are of the macro of the design of commit 04b9cec,
+simulated as its product netlist: Magic's extraction of the drawn top cell
+with every leaf (the core with CX at six units and CG, the tail source, the
+output stage, the bias generator with its PB and NS holds, and the decap),
+with the pair wells of CW 158.8 fF added on TAIL. The EMI benches start from
+the operating point.
 
 The live gates of the benches know the sink current of the four sign-off
 corners only. At a crossing they accept any sink current from 40 to 160 uA,
@@ -54,17 +56,15 @@ followers' Vgs and the mirror's Vgs together. Slow cold transistors with
 low-ohmic resistors (ss_cold_bcs) raise the beta-multiplier's sinks, which
 scale as one over R squared.
 
-Results on the drawn leaves
----------------------------
+Results on the macro
+--------------------
 
-Every figure below is from ``make crossings`` of 2026-12-24 on the design of
-commit 72853cd, with every leaf extracted from its drawn layout (capacitance
-only) and the wires between the leaves as the estimates of
-``spice/ibastil.spice``. The run took 393 s. All 42 runs gave a figure and
-every row is met at every crossing. The least margin at the trough is the
-headroom bench with INP at VDD/2 - 0.45 V. The trough margin of the 3 MHz
-run is the least Vds - Vdsat of MS1, MS2, MP1 and MP2 while the interferer
-runs.
+Every figure below is from ``make crossings`` of 2026-12-25 on the macro's
+product netlist of the design of commit 04b9cec. The run took 323 s. All 42
+runs gave a figure and every row is met at every crossing. The least margin
+at the trough is the headroom bench with INP at VDD/2 - 0.45 V. The trough
+margin of the 3 MHz run is the least Vds - Vdsat of MS1, MS2, MP1 and MP2
+while the interferer runs.
 
 .. list-table::
    :header-rows: 1
@@ -84,12 +84,12 @@ runs.
      - 0.277
      - 0.367
    * - Start-up, 1 us ramp (us)
-     - 0.743
-     - 1.251
-     - 1.434
-     - 1.442
-     - 1.545
-     - 0.503
+     - 0.742
+     - 1.229
+     - 1.433
+     - 1.448
+     - 1.53
+     - 0.51
    * - DC gain (dB)
      - 70.822
      - 76.662
@@ -98,19 +98,19 @@ runs.
      - 74.976
      - 72.496
    * - GBW (MHz)
-     - 7.4577
-     - 12.222
-     - 11.788
-     - 11.773
-     - 11.102
-     - 7.4008
+     - 7.4556
+     - 12.214
+     - 11.782
+     - 11.766
+     - 11.097
+     - 7.3981
    * - Phase margin (deg)
-     - 70.884
-     - 90.844
-     - 84.934
-     - 85.554
-     - 78.117
-     - 84.516
+     - 70.936
+     - 90.924
+     - 85.006
+     - 85.625
+     - 78.182
+     - 84.567
    * - Least margin (mV)
      - 475.66
      - 703.81
@@ -126,12 +126,12 @@ runs.
      - 88.954
      - 343.37
    * - EMI 3 MHz (mV)
-     - 0.1861
-     - 0.2219
-     - 0.2359
-     - 0.1499
-     - 0.1135
-     - 0.3056
+     - 0.2072
+     - 0.2366
+     - 0.2503
+     - 0.1644
+     - 0.1276
+     - 0.3276
    * - Trough margin, 3 MHz run (mV)
      - 91.8
      - 359.7
@@ -140,19 +140,19 @@ runs.
      - 108.6
      - 347.5
    * - EMI 100 MHz (mV)
-     - 0.2718
-     - 0.962
-     - 0.6216
-     - 1.1322
-     - 0.801
-     - 0.0066
+     - 0.5015
+     - 0.6985
+     - 0.3287
+     - 0.8486
+     - 0.4999
+     - 0.2074
 
-The least margin at the trough is 57 mV at sf_cold (MP2), the same as with
-the leaves as schematics, and the largest 100 MHz offset is 1.13 mV at
-fs_cold, against the 50 mV of the specification. Against the run before the
-leaves were drawn, the start-up times moved from 0.54 to 1.14 us to 0.50 to
-1.55 us and the EMI figures by at most 0.22 mV, while the gain, the phase
-margins and the headroom moved by less than 1 %.
+The least margin at the trough is 57 mV at sf_cold (MP2), the same as on the
+leaves, and the largest 100 MHz offset is 0.85 mV at fs_cold, against the
+50 mV of the specification. Against the run on the leaves with estimated
+wires (``make crossings`` of 2026-12-24 on commit 72853cd), the 100 MHz
+offsets moved by -0.30 to +0.23 mV, the 3 MHz offsets by at most 0.02 mV,
+and the start-up times, gains, phase margins and headroom by less than 2 %.
 
 Failures met at the crossings
 -----------------------------
@@ -172,50 +172,179 @@ notes give both failures with their fixes.
 EMI offset over mismatch
 ------------------------
 
-From ``make emi-mismatch`` of 2026-12-24 (tt, every leaf extracted, 10
-fixed-seed samples, the same design as the crossings above, 305 s). The
+From ``make emi-mismatch`` of 2026-12-25 (tt, the macro's product netlist,
+10 fixed-seed samples, the same design as the crossings above, 210 s). The
 offset is the shift of OUT's mean, so the amplifier's own DC offset does not
 enter it.
 
 ======  ===========================  ===========================
 Sample  emi_100mhz offset (mV)       emi_800mhz offset (mV)
 ======  ===========================  ===========================
-1       0.40                         0.45
-2       0.69                         0.57
-3       0.68                         0.58
-4       0.58                         0.53
-5       0.63                         0.56
-6       0.62                         0.54
-7       0.50                         0.49
-8       0.82                         0.64
-9       0.56                         0.52
-10      0.58                         0.53
-Worst   0.82                         0.64
+1       0.35                         0.39
+2       0.43                         0.42
+3       0.34                         0.38
+4       0.37                         0.39
+5       0.33                         0.38
+6       0.20                         0.32
+7       0.29                         0.35
+8       0.53                         0.47
+9       0.21                         0.32
+10      0.36                         0.39
+Worst   0.53                         0.47
 ======  ===========================  ===========================
 
-Without mismatch the same benches give 0.61 and 0.54 mV, so mismatch moves
-the EMI offset by 0.21 mV at most.
+Without mismatch the same benches give 0.36 and 0.39 mV, so mismatch moves
+the EMI offset by 0.17 mV at most.
 
 CW sensitivity
 --------------
 
 CW, the pair wells' junction to the substrate, is an estimate, because neither
-the kit's MOS models nor Magic's extraction carry it. It is computed in
-``spice/ibastil.spice`` from the three drawn wells on TAIL (881 um2 and
-206 um, printed by ``make layout``) as 159 fF. From ``make cw-sensitivity``
-of 2026-12-24 (tt, every leaf extracted, the same design as the crossings
-above, 126 s):
+the kit's MOS models nor Magic's extraction carry it. ``spice/product.py``
+computes it from the three drawn wells on TAIL (881 um2 and 206 um, printed
+by ``make layout``) as 158.8 fF and adds it to the product netlist. For this
+record it writes a product netlist with CW halved and one with CW doubled,
+and ``make cw-sensitivity`` of 2026-12-25 runs the benches on each (tt, the
+same design as the crossings above, 89 s):
 
 ==========  ======================  ======================
 CW          emi_100mhz (mV)         emi_800mhz (mV)
 ==========  ======================  ======================
-79.5 fF     0.45                    0.10
-159 fF      0.61                    0.54
-318 fF      2.66                    1.77
+79.4 fF     0.70                    0.26
+158.8 fF    0.36                    0.39
+317.7 fF    2.42                    1.62
 ==========  ======================  ======================
 
 CX was sized for the least worst case over this range, not for a null at
-the estimate. The offset keeps the nominal sign at twice CW (-2.66 mV at
-100 MHz) and changes sign at half (+0.45 mV). The model's equations give
-2.65 mV as the worst over the four corners and this range (Design notes).
-At twice the estimate the offset stays below the project's goal of 5 mV.
+the estimate. The offset keeps the nominal sign at twice CW (-2.42 mV at
+100 MHz) and changes sign at half (+0.70 mV). The model's equations on the
+macro give 2.48 mV as the worst over the four corners and this range
+(README, the re-solve of CX and CG). At twice the estimate the offset stays
+below the project's goal of 5 mV.
+
+EMI offset between the rows
+---------------------------
+
+The specification's EMI rows sit at 3, 100 and 800 MHz. Between them, near
+the loop's crossover, OUT follows only part of the interferer and the model
+leaves its square-law range, so the offset in that band is taken from
+transistor runs. ``make emi-sweep`` runs ``crossings/sweep.py``, which runs
+the bench ``emi_sweep`` of ``crossings/crossings.toml``. Its deck uses the
+rows' follower rig, run section and offset script, and ``signoff sim`` sets
+its frequency, start time, points per period and period counts with
+``--at``. The sweep runs 5, 7, 10, 15, 20, 30 and 50 MHz, 300 MHz and 1 GHz
+at tt and ss_hot, and then the frequency of the largest offset among those
+runs at ff_hot and ss_cold. Three runs go at a time, each on one ngspice
+thread in its own folder under ``build/signoff/sweep/``. The sweep prints
+the offset and the interferer's amplitude at INP by frequency and corner,
+and writes both to ``build/crossings/emi_sweep.csv``, which the datasheet's
+curve of EMI offset against frequency reads.
+
+Each run keeps the fixed time step of the rows and takes its spans from
+them, rounded up to whole periods:
+
+=============  ==========  =============================  ===========================
+Frequency      Points per  Settling after the interferer  Each averaging window
+               period      starts
+=============  ==========  =============================  ===========================
+5 to 50 MHz    200         as the 3 MHz row, 1.33 us      3 periods, at least 0.1 us
+300 MHz        100         as the 800 MHz row, 0.4 us     as the 100 MHz row, 0.1 us
+1 GHz          40          as the 800 MHz row, 0.4 us     as the 800 MHz row, 0.05 us
+=============  ==========  =============================  ===========================
+
+Before the interferer starts, a run spends 0.2 us at the operating point
+(0.05 us at 1 GHz) and then the window before the interferer. The offset
+script is the rows' own, so a run gives a figure only when the amplifier is
+alive, the sinks and the supply current are in range, the generator's
+amplitude is right and OUT's mean agrees across the last two windows within
+10 % or 50 uV. The sweep also refuses a run whose length in time points is
+not the one it asked for, or whose netlist is not the product netlist as it
+stood when the sweep started, and it exits non-zero if any run failed or
+gave no figure.
+
+The figures below are from one run of the target's recipe,
+``python3 crossings/sweep.py``, on 2026-12-25, on the macro's product
+netlist of the design of commit 04b9cec (``build/product/ibastil.spice``). All 20 runs gave a figure, and
+the sweep took 310 s. The offset is the magnitude of the shift of OUT's mean.
+OUT's mean rises at every point except tt at 300 MHz and 1 GHz, where it
+falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - tt (mV)
+     - ss_hot (mV)
+     - ff_hot (mV)
+     - ss_cold (mV)
+     - At INP, tt (mV)
+     - At INP, ss_hot (mV)
+   * - 5 MHz
+     - 0.200
+     - 2.904
+     - not run
+     - not run
+     - 400.1
+     - 400.2
+   * - 7 MHz
+     - 2.969
+     - 6.002
+     - not run
+     - not run
+     - 400.3
+     - 400.3
+   * - 10 MHz
+     - 5.429
+     - 7.715
+     - 2.349
+     - 6.212
+     - 400.4
+     - 400.3
+   * - 15 MHz
+     - 4.785
+     - 7.375
+     - not run
+     - not run
+     - 400.5
+     - 400.1
+   * - 20 MHz
+     - 3.943
+     - 6.404
+     - not run
+     - not run
+     - 400.4
+     - 399.9
+   * - 30 MHz
+     - 2.497
+     - 4.704
+     - not run
+     - not run
+     - 400.2
+     - 399.4
+   * - 50 MHz
+     - 0.762
+     - 2.982
+     - not run
+     - not run
+     - 399.5
+     - 398.5
+   * - 300 MHz
+     - 0.573
+     - 1.308
+     - not run
+     - not run
+     - 380.5
+     - 378.0
+   * - 1 GHz
+     - 0.319
+     - 0.611
+     - not run
+     - not run
+     - 275.8
+     - 266.9
+
+The worst point is 10 MHz at ss_hot with 7.72 mV, within the
+specification's 50 mV. At tt the offset rises from 0.20 mV at 5 MHz to
+2.97 mV at 7 MHz and peaks at 10 MHz, as ss_hot does. At 300 MHz and 1 GHz
+the input capacitance lowers the amplitude that reaches INP. The design
+notes trace the peak ("The EMI offset peaks near the crossover").

@@ -8,11 +8,12 @@ PMOS pair driven through NMOS source followers, with MIM capacitors that
 balance the followers and the tail. The balance keeps small the offset that
 an interferer on the input pin induces.
 The second stage is a class-A NMOS common-source stage with a PMOS
-current-source load and RC Miller compensation. Every leaf is a drawn
-layout: the input core (emi_core), the tail source (stage1_load), the output
-stage (stage2), the bias generator (bias_gen) and the supply decoupling
-(decap). The wires between the leaves are estimates until the macro is
-drawn.
+current-source load and RC Miller compensation. Ibastil is delivered as the
+macro ``ibastil``, a drawn top cell that places and wires five drawn leaves:
+the input core (emi_core), the tail source (stage1_load), the output stage
+(stage2), the bias generator (bias_gen) and the supply decoupling (decap).
+Every figure of this datasheet comes from the macro's own extraction (section
+Layout).
 
 The curves and the characteristics table show the drawn core with its
 capacitors from the input pins to the tail (CX, 1.5 pF each) and from the
@@ -100,9 +101,9 @@ ff_hot      ff       3.6 V   125 C   bcs
 ==========  =======  ======  ======  ==============================
 
 The input stage also stays saturated with INP at VDD/2 - 0.45 V. The least
-margin there is 57 mV at sf_cold, on the extracted leaves, from the
+margin there is 57 mV at sf_cold, on the macro's product netlist, from the
 ``make crossings`` run recorded in the Crossings document (section "Results
-on the drawn leaves").
+on the macro").
 
 Enable and start-up
 -------------------
@@ -157,21 +158,17 @@ the last whole sign-off run (``signoff run signoff/ibastil.toml``, inside
 ``make check``). Its title names that file and the design the run was made
 from: the last commit that changed ``cells``, ``layout`` or ``spice``, and
 whether they had uncommitted changes. The table below was generated from the
-values file of the ``make check`` inside the clean-clone ``.ci/run`` of
-commit a5152b3 on 2026-12-24, whose design is that of commit 7b9cbdf
-(1070 s). Its values are the same, figure for figure, as those of the
-``make check`` run of commit 72853cd, which differs from it only in the
-picture renderer under ``layout/``. Min and max are taken
+values file of a ``make check`` of 2026-12-25 on the design of commit
+04b9cec, the macro's first whole run (883 s). Min and max are taken
 over the four corners, and over the sweep points or mismatch samples where a
 row has them. Typ is the value at tt. Where a row is judged at one corner
 only, the Corners column names it.
 
 The Source column says which netlist the figure came from. "extracted
-layout" means every leaf extracted from its drawn layout with its wiring
-capacitance, and the wires between the leaves as the estimates of
-``spice/ibastil.spice``. The conventional reference of the stretch row is a
-schematic. "schematic" means every cell as a schematic, and "model" means the
-Python error model. A row that is not measured yet reads "not measured,
+macro" means the macro's product netlist (section Layout), the drawn top
+cell with every leaf, extracted with its wiring capacitance. The
+conventional reference of the stretch row is a schematic. "schematic" means
+every cell as a schematic, and "model" means the Python error model. A row that is not measured yet reads "not measured,
 pending".
 
 .. include:: characteristics.rst
@@ -198,9 +195,9 @@ well damped at every corner.
      - ff_hot
    * - Phase margin without CF (deg)
      - 23.2
-     - 25.7
+     - 25.6
      - 26.1
-     - 20.5
+     - 20.4
    * - Crossover without CF (MHz)
      - 2.03
      - 1.96
@@ -214,8 +211,8 @@ well damped at every corner.
    * - Crossover with CF = 3.3 pF (MHz)
      - 4.78
      - 4.90
-     - 3.06
-     - 4.43
+     - 3.05
+     - 4.42
 
 The figures are from the gain2 bench of the ``make check``
 run that made the characteristics table. With lower resistances the pole
@@ -226,13 +223,13 @@ Typical performance curves
 
 The curves below and the EMI curves in the next sections are made by
 ``make datasheet-curves``, which runs each bench through ``signoff sim`` on
-the extracted layout at the corners of the sign-off configuration, two
+the macro's product netlist at the corners of the sign-off configuration, two
 simulations at a time. The footnote of each picture names its commands,
 corners, run folders and the design, as the table's title does.
 ``make datasheet`` makes the curves and the table together and prints the
 wall time at its end. The curves were last made by ``make datasheet-curves``
-on 2026-12-24 on the design of commit 7b9cbdf, the table's design. That run
-took 1472 s while the crossings ran beside it.
+on 2026-12-25 on the design of commit 04b9cec, the table's design, in
+1043 s.
 
 Open-loop gain and phase
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -245,7 +242,7 @@ follower. In this run the gain crosses 0 dB once at every corner.
    :alt: Open-loop gain and phase against frequency at four corners
 
    Open-loop gain and phase of the follower, 1 Hz to 1 GHz, with the rated
-   load. Extracted layout, bench loop_sweep of ``datasheet/datasheet.toml``
+   load. Product netlist, bench loop_sweep of ``datasheet/datasheet.toml``
    at tt, ss_cold, ss_hot and ff_hot.
 
 Input noise density
@@ -258,7 +255,7 @@ curve includes the 50 Ohm source.
    :alt: Input-referred noise density against frequency at four corners
 
    Input-referred noise density, 10 Hz to 10 MHz. The marker is the limit
-   of 25 nV/rtHz at 100 kHz. Extracted layout, bench noise_sweep of
+   of 25 nV/rtHz at 100 kHz. Product netlist, bench noise_sweep of
    ``datasheet/datasheet.toml`` at tt, ss_cold, ss_hot and ff_hot.
 
 Input offset
@@ -269,12 +266,13 @@ Input offset
 
    Input offset of 30 mismatch samples with fixed seeds at tt, with the
    normal curve of the measured sigma and that of the 2.5 mV limit.
-   Extracted layout, bench offset of ``signoff/ibastil.toml``.
+   Product netlist, bench offset of ``signoff/ibastil.toml``.
 
 EMI offset against frequency
 ----------------------------
 
-The EMI curves compare the error model with the extracted transistors. The
+The EMI curves compare the error model with the transistors of the product
+netlist. The
 model predicts the offset without a transient. An AC simulation of the
 follower gives the phasor that the interferer sets up on every net of the
 input stage, the output stage and the tail source. DC simulations of each
@@ -296,30 +294,40 @@ part by 10 % the model's square-law limit.
    :alt: EMI offset against frequency at 400 mV, model and transistors at four corners
 
    EMI offset at 400 mV through 50 Ohm on INP, 1 MHz to 1 GHz. Lines are
-   the model, filled points the extracted transistors and hollow squares
-   the conventional PMOS pair. The black line is the 50 mV limit.
+   the model, filled points the transistors at the rows' frequencies,
+   diamonds the transistor sweep between them (tt and ss_hot) and hollow
+   squares the conventional PMOS pair. The black line is the 50 mV limit.
 
 The curve shows the magnitude of the offset that a 400 mV sine through
 50 Ohm on INP induces. The lines are the model (source: model, from AC and
-DC block simulations of the extracted netlist at the corner), bench
+DC block simulations of the product netlist at the corner), bench
 model_sweep of ``datasheet/datasheet.toml``. The filled points are the
-extracted transistors at 3, 100 and 800 MHz, and the hollow squares are the
+transistors at 3, 100 and 800 MHz, and the hollow squares are the
 conventional PMOS pair in the same rig, both from bench emi_compare of
 ``signoff/ibastil.toml``. Both benches ran in the ``make datasheet-curves``
 run above. A line is dashed where 400 mV lies above the model's square-law
 limit, which is interpolated in log frequency between the points where the
-bench computes it. There the model is outside its A^2 range, and you read
-the transistor points instead. In that run this happens at ss_cold from
-11.2 MHz (9 of the 61 points) and at ss_hot from 6.3 MHz (12 points). The
-largest transistor point is 1.61 mV at ss_hot and 100 MHz, against 1.30 mV
-from the model, and the conventional pair reaches 27.9 mV at ss_cold and
-800 MHz. Every transistor point has the model's sign, and every point at 100
-and 800 MHz lies within 4.7 dB of the model at its corner. The one point
-more than 6 dB away is ff_hot at 3 MHz, 0.02 mV against 0.11 mV from the
-model. Between the bench frequencies the model peaks at 13 to 16 MHz, at
-2.2 to 2.5 mV at tt, ss_cold and ff_hot where it holds, and at 4.1 mV at
-ss_hot, where 400 mV lies outside its A^2 range (3.1 mV at 28 MHz, where it
-holds). No transistor run was made at those frequencies.
+bench computes it. In that run this happens at ss_cold from 11.2 MHz (9 of
+the 61 points) and at ss_hot from 6.3 MHz (12 points). At the rows'
+frequencies the largest transistor point is 1.82 mV at ss_hot and 100 MHz,
+against 1.50 mV from the model, and the conventional pair reaches 27.6 mV
+at ss_cold and 800 MHz. Every transistor point at the rows' frequencies has
+the model's sign. Two lie more than 6 dB from it: ss_cold at 100 MHz,
+-0.06 mV against -0.32 mV from the model, where the pair's and the
+followers' terms nearly cancel, and ff_hot at 3 MHz, 0.04 mV against
+0.13 mV.
+
+The diamonds are the transistor sweep between the rows (``make emi-sweep``,
+Crossings, "EMI offset between the rows"). It peaks at 10 MHz, with 5.43 mV
+at tt and 7.72 mV at ss_hot, which is the worst offset of the macro over the
+swept points from 3 MHz to 1 GHz (1 MHz was not run), within the 50 mV of
+the rows. From 7 to 50 MHz the sweep lies 4.5 to 8 dB above the model at
+tt, where 400 mV is inside the model's square-law range by its own test, and
+2.6 to 6 dB above it at ss_hot. The model therefore underestimates the band
+near the loop's crossover, where the output stage reaches its class-A limit
+(Design notes, "The EMI offset peaks near the crossover"), so read the
+transistor points there. From 300 MHz up the sweep lies within 1 dB of the
+model.
 
 EMI offset against amplitude
 ----------------------------
@@ -328,27 +336,28 @@ EMI offset against amplitude
    :alt: EMI offset at 100 MHz against interferer amplitude, model and transistors at four corners
 
    EMI offset at 100 MHz against the amplitude at the generator, 10 mV to
-   1 V. Lines are the model and points the extracted transistors. The
+   1 V. Lines are the model and points the transistors. The
    markers show the 50 mV limit at 400 mV and the 150 mV stretch goal at
    800 mV.
 
 The curve shows how the offset at 100 MHz grows with the interferer
 amplitude. The lines are the model (source: model, from AC and DC block
-simulations of the extracted netlist at the corner), bench model_sweep of
-``datasheet/datasheet.toml``, and rise as A^2. The points are the extracted
+simulations of the product netlist at the corner), bench model_sweep of
+``datasheet/datasheet.toml``, and rise as A^2. The points are the
 transistors at 200 mV (bench model of ``signoff/ibastil.toml``), 400 mV
 (bench emi_compare) and 800 mV (bench emi_800mv), all from the
 ``make datasheet-curves`` run. Each line turns dashed above that corner's
-square-law limit at 100 MHz, from 533 mV at ss_cold to 1172 mV at ff_hot,
+square-law limit at 100 MHz, from 532 mV at ss_cold to 1171 mV at ff_hot,
 where the model is outside its A^2 range. At 200 mV the model and the
-transistors agree within 0.7 dB at every corner (figure agreement_db of
-bench model), and at 400 mV within 4.7 dB. At 800 mV the transistors leave
-the A^2 line at every corner. ss_cold and ss_hot rise to +19.2 and
-+22.5 mV, where the model is outside its A^2 range, ff_hot stays at
--0.25 mV against -1.28 mV from the model, and tt changes sign to +1.26 mV
-against -2.76 mV. The plot shows magnitudes, so a change of sign is not
-visible on it. These four points are the only ones on this curve more than
-6 dB from the model in the run. Read the transistor points above 400 mV.
+transistors agree within 1.7 dB at every corner (figure agreement_db of
+bench model), and at 400 mV within 2.1 dB, except at ss_cold, whose
+-0.06 mV lies 14.7 dB from the model's -0.32 mV. At 800 mV the transistors
+leave the A^2 line at every corner. ss_cold and ss_hot rise to +20.5 and
++23.5 mV, where the model is outside its A^2 range, and tt and ff_hot
+change sign, to +2.43 mV against -1.82 mV from the model and to +0.75 mV
+against -0.43 mV. The plot shows magnitudes, so a change of sign is not
+visible on it. These four points and the one at ss_cold and 400 mV are the
+only ones on this curve more than 6 dB from the model in the run. Read the transistor points above 400 mV.
 
 EMIRR
 -----
@@ -358,7 +367,7 @@ EMIRR
 
    EMIRR from the amplitude that reached INP from a 400 mV generator
    behind 50 Ohm, referred to 100 mV peak, 1 MHz to 1 GHz. Lines are the
-   model, filled points the extracted transistors and hollow squares the
+   model, filled points the transistors and hollow squares the
    conventional PMOS pair. The black line is the EMIRR at which the offset
    reaches the 50 mV limit, from the model's pin amplitude at tt.
 
@@ -372,7 +381,7 @@ and the 50 Ohm source form a low-pass, so Vpin falls below 400 mV towards
 1 GHz, and it falls further at INP of Ibastil than at the input of the
 conventional pair, which carries less capacitance. A higher EMIRR is
 better. The lines are the model (source: model, from AC and DC block
-simulations of the extracted netlist at the corner), computed from the
+simulations of the product netlist at the corner), computed from the
 offset_400mv and pin_400mv of bench model_sweep of
 ``datasheet/datasheet.toml``. pin_400mv is the magnitude of INP's phasor
 in the model's AC run, scaled to the 400 mV generator. The lines are dashed
@@ -381,10 +390,12 @@ curve. The points are computed from the offsets and pin amplitudes that
 bench emi_compare of ``signoff/ibastil.toml`` prints for each amplifier, in
 the same ``make datasheet-curves`` run. Each pin amplitude is that of the
 interferer's frequency on the amplifier's own input over the averaging
-windows. The lowest transistor points are 59.8 dB at 100 MHz and 62.3 dB at
-800 MHz, both at ss_hot. The model's lowest is 51.7 dB at ss_hot near
-13 MHz and 55.5 dB at ss_cold near 16 MHz, where it lies outside its A^2
-range, and 56.1 and 57.1 dB at tt and ff_hot, near 14 MHz.
+windows. The lowest transistor points are 58.7 dB at 100 MHz and 60.9 dB at
+800 MHz, both at ss_hot. The model's lowest is 51.5 dB at ss_hot near
+13 MHz and 54.9 dB at ss_cold near 16 MHz, where it lies outside its A^2
+range, and 55.5 and 56.5 dB at tt and ff_hot, near 14 MHz. The transistor
+sweep between the rows gives less there than the model: 49.4 dB at tt and
+46.3 dB at ss_hot at 10 MHz (Crossings, "EMI offset between the rows").
 
 Supply-pin immunity
 -------------------
@@ -416,7 +427,7 @@ bench's own clean supply.
      - none, the generator drives the die's pad
 
 The figures of this section come from the ``make check`` run that made the
-characteristics table, with every leaf extracted, unless the text names
+characteristics table, on the product netlist, unless the text names
 another run. The figure is the shift of
 OUT's mean, taken by the same extraction and
 refusals as the EMI rows, and the last two windows must also agree within
@@ -425,24 +436,24 @@ refusals as the EMI rows, and the last two windows must also agree within
 0.34 Ohm in series, 0.55 Ohm with its wiring), so the pin keeps 106 to
 113 mV of the generator's 400 mV at 100 MHz and 14 to 15 mV at 800 MHz, but
 still 386 mV at 3 MHz. That capacitance resonates with the 5 uH at 6.5 to
-6.7 MHz, and the
-generator's 50 Ohm damps the resonance, so the pin shows no peak. Inside,
+6.8 MHz, and the generator's 50 Ohm damps the resonance, so the pin shows no peak. Inside,
 PB is held to VDD and NS to VSS by MOS capacitors in bias_gen, so that the
 tail source, the output stage's load and the follower sinks see little
 supply ripple between gate and source.
 
-At the row's three frequencies the supply-pin offset is at most 0.0046 mV
+At the row's three frequencies the supply-pin offset is at most 0.0038 mV
 at every corner (bench supply_pin), against the project's row of 50 mV and
 its goal of 10 mV. The band between the resonance and the decap's corner
 carries more, because the pin still keeps most of the generator's amplitude
 there while the loop's gain has fallen. The bench's 20 MHz point gives the
-figure of row supply_pin_offset_20mhz, at most 0.03 mV. At 100 MHz the model's terms, run with the VDD pin as the generator,
-agree with the model bench's own injection transient within 0.33 dB at every
+figure of row supply_pin_offset_20mhz, at most 0.023 mV. At 100 MHz the
+model's terms, run with the VDD pin as the generator, agree with the model
+bench's own injection transient within 0.37 dB at every
 corner (rows supply_model_100mhz, supply_transistor_100mhz and
 supply_model_agreement of the sign-off run). The model puts the largest
-supply-pin offset between about 12 and 25 MHz, at 0.02 to 0.04 mV, and the
-transistor points at 20 MHz (5.0 uV at tt, 19 to 29 uV at the other
-corners) lie on its curves. Injection on
+supply-pin offset between about 8 and 25 MHz, at 0.015 to 0.029 mV, and the
+transistor points at 20 MHz (5.9 uV at tt, 12 to 23 uV at the other
+corners) lie within 0.6 dB of its curves. Injection on
 VSS was not run, so no figure is given for it. If your chip's ground carries
 interference, treat Ibastil's immunity to it as unknown. The same holds for
 interference on IBIAS and EN, which the bench feeds from its clean supply.
@@ -461,7 +472,7 @@ resolved.
 
    Supply-pin EMI offset, 400 mV at the generator, 1 MHz to 1 GHz. Lines are
    the model with the VDD pin as its generator (bench model_sweep of
-   ``datasheet/datasheet.toml``), points the extracted transistors (bench
+   ``datasheet/datasheet.toml``), points the transistors (bench
    supply_pin of ``signoff/ibastil.toml``). Points below the axis floor are
    drawn on it as triangles.
 
@@ -472,12 +483,12 @@ Supply rejection
    :alt: PSRR from VDD to OUT against frequency at four corners
 
    Supply rejection of the follower, from VDD to OUT, 1 kHz to 100 MHz, with
-   the rated load. Extracted layout, bench psrr_sweep of
+   the rated load. Product netlist, bench psrr_sweep of
    ``datasheet/datasheet.toml`` at tt, ss_cold, ss_hot and ff_hot.
 
-The PSRR is 107 to 111 dB at 1 kHz and 90 to 112 dB at 100 kHz over the
+The PSRR is 106 to 111 dB at 1 kHz and 90 to 110 dB at 100 kHz over the
 four corners (bench psrr, rows psrr_1khz and psrr_100khz of the
-characteristics). It falls to 34 to 36 dB between 20 and 35 MHz and is 40 to
+characteristics). It falls to 35 to 37 dB between 25 and 32 MHz and is 40 to
 41 dB at 100 MHz. The PB and NS holds raise it there (32.6 dB without them
 at 100 MHz, tt, in the ``signoff sim`` runs of the Design notes, section
 "Supply-pin levers"). The decap plays no part in this bench, whose supply is an
@@ -485,6 +496,83 @@ ideal source, but it lowers what reaches the pin from a real one.
 
 Layout
 ------
+
+.. figure:: ibastil_layout.png
+   :alt: Drawn layout of the ibastil macro
+
+   The ibastil macro, rendered by ``make layout-png``. The decap runs along
+   the left edge, emi_core sits in the middle with stage1_load abutting it at
+   TAIL, and bias_gen and stage2 sit on the right.
+
+The macro is 456.26 um wide and 360.815 um high (164,625 um2, the LEF's
+SIZE). Place it from its LEF abstract, ``build/layout/ibastil/ibastil.lef``,
+which ``make layout`` writes from the drawn macro together with its GDS,
+``build/layout/ibastil.gds``. Every pin is a labelled shape on the edge of
+the outline.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 60
+
+   * - Pin
+     - Metal
+     - Edge
+     - Shape
+   * - VDD
+     - TopMetal2
+     - left
+     - 4.0 x 20.0 um, on the decap's supply feed
+   * - VSS
+     - TopMetal2
+     - left
+     - 4.0 x 9.0 um, on the decap's VSS bar
+   * - INP
+     - Metal3
+     - bottom
+     - 1.0 um wide, 77.35 um right of the core's axis
+   * - INN
+     - Metal3
+     - bottom
+     - 1.0 um wide, 77.35 um left of the core's axis, INP's mirror image
+   * - OUT
+     - Metal4
+     - top
+     - 1.2 um wide, 14.3 um from the right edge
+   * - IBIAS
+     - Metal4
+     - right
+     - 1.4 um wide
+   * - EN
+     - Metal4
+     - right
+     - 1.4 um wide
+
+VDD and VSS arrive on TopMetal2 so that your supply straps can reach them
+over the macro's edge. INP and INN leave the bottom edge as mirror images,
+so that their wiring to your pads can stay symmetric, and OUT leaves from
+the top edge, away from them. When you tie OUT to INN for the follower, cross
+INP's wire only at right angles and on a metal that is not next to Metal3.
+The LEF obstructs every routing layer from Metal1 to TopMetal2 over the
+whole outline, apart from the pins. The macro holds 26,792 um2 of MIM (CB, CG, CT and CX in emi_core,
+CC in stage2, C1 in bias_gen), which your chip's MIM budget must allow. The
+kit recommends at most 174,800 um2 for a whole chip (rule MIM.gR).
+
+The SPICE view of the macro is its product netlist,
+``build/product/ibastil.spice``, which ``make product`` writes. It is Magic's
+flat extraction of the drawn macro, with wiring capacitance and coupling
+between nets, to which ``spice/product.py`` adds the pair wells' junction
+capacitance on TAIL (CW, 158.8 fF from the drawn wells' area and perimeter,
+because neither the kit's MOS models nor the extraction carry it) and in
+which it writes the decap's identical fingers as one device with m. The
+schematic that LVS matches it to is ``spice/ibastil.spice``, which holds the
+five leaf instances only. Every row of the characteristics is simulated on
+the product netlist. The extraction carries capacitance and no resistance,
+so the input wiring's 12 Ohm or so is left out, which makes the offset at
+800 MHz look some 20 % larger than it is (a lumped-resistor trial in the
+review of the macro). The conventional pair of the stretch row is a reference
+and not part of the macro, so it is simulated from the leaves' schematics.
+The xschem symbol ``cells/ibastil.sym`` carries the seven pins in the
+subcircuit's order.
 
 .. figure:: emi_core_layout.png
    :alt: Drawn layout of the input core
@@ -499,8 +587,10 @@ Layout
    The other drawn leaves, left to right bias_gen, decap, stage1_load and
    stage2, rendered side by side by ``make layout-png``.
 
-Each leaf has its own sign-off configuration in ``signoff/``, which passes
-the kit's DRC and LVS on it and holds one or two rows on the leaf alone at
+The macro and each leaf have their own sign-off configuration in
+``signoff/``, which passes the kit's DRC and LVS. The macro's configuration
+also judges its LEF and the match of INP's and INN's capacitance at 800 MHz,
+and each leaf's configuration holds one or two rows on the leaf alone at
 every corner.
 
 .. list-table::
@@ -540,8 +630,7 @@ every corner.
      - impedance 15.0 Ohm at 100 MHz, at most 20 Ohm; 1.96 Ohm at 800 MHz
        with its wire resistance, at most 2.5 Ohm (both ss_hot)
 
-The leaves hold 26,792 um2 of MIM, which your chip's MIM budget must allow
-(the kit recommends at most 174,800 um2 for a whole chip, rule MIM.gR).
-Each layout script prints its leaf's MIM area. The figures come from the
+Each layout script prints its leaf's MIM area, and the macro's script prints
+their sum. The figures come from the
 ``make check`` run that made the characteristics table, and the sizes from
 ``make layout``.

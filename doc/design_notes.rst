@@ -560,4 +560,298 @@ start-up circuit in a false state. The bench's live gate (both sinks, the
 tail and OUT within 50 mV of INP) passed on all three, so their figures are
 from a live amplifier, and the sigma of the 30 samples is 0.86 mV against
 2.5 mV. The earlier sign-off run with the first drawing of bias_gen had no
-such sample, and the cause in the drawn bias_gen's mismatch was not traced.
+such sample, and the same symptom on the macro's product netlist was later
+traced to ngspice's stepping and not to a second state of bias_gen (see
+"The offset samples that took the transient fallback show no second state").
+
+The offset samples that took the transient fallback show no second state
+------------------------------------------------------------------------
+
+In the signoff sim of the offset bench at tt on the macro's product netlist
+(``signoff sim signoff/ibastil.toml offset --corner tt -j 1``, sigma
+0.744 mV), samples 9, 11 and 28 failed gmin and source stepping and took
+ngspice's transient fallback. Their sample decks were rerun in plain ngspice
+in ``build/trace_offset`` (not committed). The draw follows the seed and the
+order of the instances, so every instance stayed in signoff's order.
+Options, nodesets and the short that holds the start node were added after
+the last instance, and only the supplies of the start-ups and, in one run,
+the floating nets' resistors were changed in place. The copies reproduce the
+fallback and the run's figures to every printed digit. Sample 1, whose
+operating point came from dynamic gmin stepping, was run alongside as the
+control.
+
+Each of the four samples was then started from a supply ramp. VDD and the
+bench's own supply rose from 0 to 3.3 V in 1 us and in 10 us with EN tied to
+the bench supply, and both ramps were repeated with EN held at 3.3 V from the
+start. Each start-up ran with Gear integration for 100 us past its ramp in
+steps of at most 20 ns (about 5,200 points), and no node moved faster than
+0.1 uV/us at its end. The four start-ups of a sample end within 5 nV of each
+other and of the operating point that ngspice finds with itl1 raised to 1000
+(by Newton in samples 9 and 11, by gmin stepping in 28 and 1), and the table
+compares that point with the one signoff used.
+
+======  ========  ======  ======  =====  ======  =====  =============  =======
+Sample  Point     NS      pgate   start  PB      MN1    Sinks          VOS
+                  (V)     (V)     (mV)   (V)     (uA)   (uA)           (mV)
+======  ========  ======  ======  =====  ======  =====  =============  =======
+9       Fallback  0.7031  2.2780  7.59   2.2861  10.09  80.98, 81.02   0.2588
+9       Start-up  0.7031  2.2780  7.59   2.2861  10.09  80.98, 81.02   0.2565
+11      Fallback  0.7034  2.2791  7.54   2.2749  10.09  80.82, 82.06   0.6317
+11      Start-up  0.7034  2.2791  7.54   2.2749  10.09  80.82, 82.06   0.6293
+28      Fallback  0.6984  2.2870  8.20   2.2801  9.66   76.45, 76.52   -0.1852
+28      Start-up  0.6984  2.2870  8.20   2.2801  9.66   76.45, 76.52   -0.1833
+1       Gmin      0.6977  2.2863  7.73   2.2787  9.62   76.67, 75.75   -0.0450
+1       Start-up  0.6977  2.2863  7.73   2.2787  9.62   76.67, 75.75   -0.0450
+======  ========  ======  ======  =====  ======  =====  =============  =======
+
+In every start-up the injector (MNS4) peaks at 1.0 to 1.45 uA, and NS passes
+0.69 V at 1.8 to 1.9 us with the 1 us ramp and at 8.1 to 8.2 us with the
+10 us ramp. At the end the injector is off and start sits near 8 mV, where
+the sense device (MNS2) sinks the pull-up's 0.23 uA. Operating points begun
+from a nodeset of the dead state (NS at 0 V, pgate at VDD) or with start at
+3 V also end in the live state in all four samples. Only with start held at
+ground did one of them, sample 11, end near zero current (MN1 at 33 pA),
+which is the self-biased loop's dead state that the start-up is there to
+remove. For these draws bias_gen has one state, and it is the live one.
+
+The fallback's point is that state. It is off by at most 11 uV on any node
+(pgate), and its offset is off by +2.3, +2.4 and -1.9 uV. The fallback is a
+10 us transient with ngspice's default trapezoidal rule, and INP and EN,
+which sit behind 50 Ohm and 1 kOhm with time constants below 1 ns, far
+shorter than its steps, ring from step to step, so that INP ends 3 uV off
+CM. A fallback ten times as long (sample 9) ends in the same place, and with
+``.option method=gear`` the fallback lands within 0.02 uV of the settled
+offset. Converged operating points of one draw from different starts agree
+within 0.03 uV, so the 2 uV is the fallback's own error. It is 0.3 % of the
+sigma, and with the settled figures of the three samples the sigma of the 30
+is 0.7438 mV in place of 0.7439 mV.
+
+The stepping fails because of the path that ngspice takes from its zero
+start, not because of the draws. The direct Newton needs 70 to over 1000
+iterations in the 30 samples against ngspice's limit of 100 (itl1), so 28
+samples go on to gmin stepping, and in three of them the stepping fails
+too. The table shows how the operating point of samples 9, 11 and 28 was
+found under other settings.
+
+============================  ============================================
+Change to the deck            How ngspice found the operating point
+============================  ============================================
+None, as signoff ran it       Fallback in all three
+itl1 of 400                   Newton (9, 11), fallback (28)
+itl1 of 1000                  Newton (9, 11), dynamic gmin (28)
+gminsteps of 100              Fallback in all three, and in sample 1
+srcsteps of 100               Fallback (9, 11), no operating point (28)
+VDD at 3.299 V or 3.301 V     Gmin stepping in all three
+start held at ground          Dynamic gmin in all three
+Floating nets tied by 1 GOhm  Dynamic gmin (9), Newton (11), fallback (28)
+Nodeset of the live bias      Newton in all three
+============================  ============================================
+
+A millivolt on the supply undoes the failure, and the control fails the
+same way under another stepping setting. The start node, which only the
+0.23 uA pull-up holds against the sense device, and the floating nets, which
+signoff ties to ground by 1e15 Ohm, both carry almost no conductance, and
+changing either one changes the path.
+
+No change to bias_gen is needed. Nor does the offset bench need one, since
+the fallback moves a figure by at most 2.4 uV. If you want the fallback's
+figure exact, ``.option method=gear`` in the offset bench does it and
+changes nothing else, because the bench runs no other transient. If you want
+no fallback at all, a nodeset of the live bias in the offset bench (NS
+0.70 V, pgate and PB 2.28 V, TAIL 1.79 V, G1 and G2 0.82 V, D1 0.95 V, D2
+0.94 V, OUT 1.65 V, IBIAS and mirror_gate 0.72 V, res_top 73 mV, start 8 mV)
+took all 30 samples to Newton or dynamic gmin stepping. The other 27 figures
+stayed within 0.03 uV of the run's, and the three moved by their 2 uV to the
+settled values. Such a nodeset steers every draw towards the live state, so
+the start-up bench remains the check that the reference starts. The earlier
+netlist's samples 2, 5 and 20 were not rerun, and no corner other than tt
+was traced.
+
+The EMI offset peaks near the crossover
+---------------------------------------
+
+The sweep of the band between the rows (``python3 crossings/sweep.py`` of
+2026-12-25 on the macro's product netlist, Crossings, "EMI offset between
+the rows") peaks at 10 MHz, with 5.43 mV at tt, 7.71 mV at ss_hot, 6.21 mV
+at ss_cold and 2.35 mV at ff_hot. The plan expected the first stage to slew
+there and the class-A output stage to rectify, because it pulls up with
+M7's fixed current and pulls down far harder (Ibastil architecture, "The
+band between the rows"). The point was traced with
+``signoff sim crossings/crossings.toml emi_trace`` at tt and at ss_hot on
+the same netlist, with the sweep's settings at 10 MHz
+(``--at freq=10000000 --at ton=5e-07 --at points=200 --at settle_periods=14
+--at window_periods=3``). Its deck is the sweep's run with a 0 V source on
+the OUT pin and with copies of MP1, MP2, MT, M4, M6, M7 and Cc driven from
+the labelled nets, because the product netlist is flat. It gives the
+sweep's offsets to 0.1 uV. The figures are over the last averaging window,
+three periods.
+
+================================================  ===============  ===============
+Figure at 10 MHz, 400 mV                          tt               ss_hot
+================================================  ===============  ===============
+OUT's amplitude over INP's                        0.575            0.481
+OUT's lag behind INP                              82.6 deg         87.7 deg
+Amplitude of INP - OUT                            436 mV           437 mV
+Amplitude of G2 - G1                              350 mV           343 mV
+MP1 and MP2 current, least to most                13.8 to 224 uA   29.1 to 194 uA
+Tail current (MT)                                 221 uA           215 uA
+First-stage output current (MP2 - M4), largest    173 uA           138 uA
+Cc current, largest                               164 uA           133 uA
+M7 current                                        376 uA           366 uA
+M6 current, least to most                         0.01 to 970 uA   5.8 to 812 uA
+Share of each period with M6 under 10 % of idle   39 %             25 %
+OUT pin current, most sourced and most sunk       337 and 441 uA   258 and 329 uA
+OUT's steepest rise and fall                      12.4, 19.7 V/us  9.3, 14.3 V/us
+INP's steepest slope                              25.2 V/us        25.1 V/us
+Shift of OUT's mean                               +5.43 mV         +7.71 mV
+Shift of the mean of G2 - G1                      -4.08 mV         -5.28 mV
+Shift of the mean of INP - G2 (MF2)               -1.42 mV         -1.85 mV
+Shift of the mean of G1 - OUT (MF1)               +0.07 mV         -0.59 mV
+Shift of D2's mean                                -139 mV          -76 mV
+MP1's mean current less MP2's                     0.79 uA          0.29 uA
+Pair transconductance, idle and mean              648 and 488 uS   514 and 432 uS
+Pair's rectified current at no DC split           2.78 uA          2.57 uA
+================================================  ===============  ===============
+
+At 10 MHz the loop has little gain left, so OUT follows only about half of
+the interferer and lags it by nearly 90 degrees, and the pair's gates take
+a differential swing of about 350 mV. Each pair device swings between 6 and
+101 % of the tail current at tt, but the pair is never fully steered, and
+the first stage does not slew. Its output current peaks at 78 % of the tail
+at tt and at 64 % at ss_hot. The output stage does reach its class-A limit.
+M6 is cut off for 39 % of each period at tt, the OUT pin sources at most
+337 uA of M7's 376 uA, and OUT rises at 12.4 V/us while it falls at
+19.7 V/us. So that M6 keeps its mean current while it is cut off for part
+of the period, D2's mean falls by 139 mV.
+
+That asymmetry is not what shifts OUT's mean. Of the 5.43 mV at tt,
+4.08 mV stands between the pair's gates and 1.42 mV across MF2, whose Vgs
+falls while it carries the interferer's current. The pair rectifies under
+its swing. With the copies' transconductance for a DC split,
+2 gm1 gm2 / (gm1 + gm2) averaged over the window, MP1 would carry 2.78 uA
+more mean current than MP2 with no DC split between the gates, an estimate
+to first order in the split. The first stage lets their means differ only
+by what the mirror loses (0.79 uA, as D2's mean falls and D1's hardly
+moves), and the loop takes out the rest with the DC split. Without the
+mirror's loss the split would be 5.7 mV, so at tt the output stage's
+rectification lowers the offset rather than raising it. At ss_hot the
+balance is the same, with a smaller loss in the mirror (0.29 uA, 0.7 mV of
+split) and a pair transconductance that falls less under the swing.
+
+What makes the pair rectify was not traced further. Its gates swing
+unequally about TAIL (G2 carries INP, and G1 a smaller, lagging copy of
+OUT), and how much of the 2.78 uA comes from that, from TAIL's own motion
+through CT and CX, and from the drains' modulation of MP1 and MP2 was not
+separated. Nor were the step at tt from 0.20 mV at 5 MHz to 2.97 mV at
+7 MHz, the frequencies between the swept ones, or the way the peak scales
+with amplitude, since every run was at 400 mV.
+
+The peak stays 6.5 times below the specification's 50 mV at the sweep's
+worst point, so the macro needs no change for it. It is the band that the
+RF filter option has to cut. A filter corner near 8 MHz passes about 0.6 of
+a 10 MHz interferer, and whether that brings the peak under the variant's
+1 mV goal depends on the scaling with amplitude that was not run, so the
+filter's corner is to be chosen from a sweep of the band on the variant.
+
+Every leaf drew the same device cell names
+------------------------------------------
+
+Magic names the kit's device cells that a script places (each transistor,
+MIM and resistor) from the same sequence in every run, so the five leaves all
+held cells of the same names with different contents. The first macro, which
+reads all five into one session, could hold only one cell of each name.
+``finish_cell`` in
+``layout/common.tcl`` now prefixes each child of a leaf with the leaf's name
+before the leaf is written. The leaves' own configurations still pass DRC and
+LVS on the renamed cells.
+
+The resistors lost their EXTBlock when the macro read the leaves' .mag files
+-------------------------------------------------------------------------------
+
+Read from the leaves' Magic files, bias_gen's and stage2's rppd bodies came
+out of the macro's GDS without EXTBlock, because Magic keeps that layer only as
+a mask hint that its own cell files do not carry. The macro now reads each leaf's GDS as a
+read-only cell (``gds readonly true``), which is written back exactly as it
+was read and signed off.
+
+A fixed outline from Magic was 200 times too large
+--------------------------------------------------
+
+The first macro script set FIXED_BBOX for the LEF outline from coordinates
+taken before the leaves' GDS was read. Reading GDS rescales Magic's internal
+units, so the property gave an outline 200 times the macro. The script now
+takes the outline from the cell's own extent: the decap, the pins, the straps
+and the routing obstructions reach every edge.
+
+G2 was shorted to VSS through the decap's trunk
+-----------------------------------------------
+
+The decap was first placed so that its VSS trunk lay level with the core's
+metal bar at y 24.1 to 25.5 um, taken for CG's VSS bar. That bar is G2's, so
+G2 and VSS came out of the macro's extraction as one net. The core's CG VSS bar is at
+26.7 to 28.1 um, and the decap now sits with its trunk level with it
+(``vss_bar`` 27.4 in ``layout/ibastil.tcl``).
+
+TopVia1 broke TV1.d in the via stacks
+-------------------------------------
+
+Magic encloses a TopVia1 in TopMetal1 by less than TV1.d asks when the via fills
+a box, and overlapping vias of two levels merge into a stacked type whose cuts
+break the via rules. The ``stack`` proc now places the vias of neighbouring
+levels in opposite halves of the box and keeps TopVia1 0.35 um inside its
+half. The macro passes the kit's DRC with no error.
+
+The product netlist could not be written from its own configuration
+--------------------------------------------------------------------
+
+``signoff extract signoff/ibastil_macro.toml ibastil`` refused to run while
+the configuration named the product netlist as the cell's extracted netlist
+and that file did not exist yet. The Makefile's rule sets the variable
+``product`` empty for the extraction (``-D product=``), and
+``spice/product.py`` then writes the product netlist from Magic's extraction.
+
+The planted decap fault raised TAIL's wire over its budget
+----------------------------------------------------------
+
+The first drawing of ``decap_on_pb`` joined the decap's bar to PB through
+TopMetal2 along the core's top edge and up the PB riser beside stage1_load.
+Its extraction put 6.15 fF of wire on TAIL between the leaves (TAIL to PB
+8.78 fF, 3.46 fF in the macro), over the 5 fF budget, so ``make product``
+refused the fault's netlist and the fault could not reach its row. The fault's
+TopMetal2 now runs 2.1 um above the core's top edge, which gives 3.83 fF
+(``make product`` on a patched copy).
+
+The decap's 128 fingers doubled the time of every amplifier run
+---------------------------------------------------------------
+
+In the macro's extraction the decap is 128 transistors, and every bench of
+the amplifier spent about half its time on them. ``spice/product.py`` now
+writes identical MOS capacitors in parallel (drain, source and bulk on one
+net, with the same nets, model and geometry) as one device with m, which is
+exact. The extraction's 447 devices become 291, the decap's 125 identical
+fingers one of them. ``signoff sim`` of supply_pin at tt, one thread, took
+252 s before and 143 s after, and gave the same figures (offset 1.371 and
+1.37 uV at 100 MHz, pin amplitude 108.94 mV, resonance 6.607 MHz, 5.895 uV at
+20 MHz). ``tests/test_product_merge.py`` checks that every merged device had
+the same nets and geometry. Transistors that carry current are never merged,
+because each one draws its own mismatch.
+
+The model underestimates the band near the crossover
+----------------------------------------------------
+
+In the datasheet's run (``make datasheet-curves`` of 2026-12-25 on the
+design of commit 04b9cec) the transistor sweep between the rows lies 4.5 to
+8 dB above the model from 7 to 50 MHz at tt, where the model's own test puts
+400 mV inside its square-law range, and 2.6 to 6 dB above it at ss_hot. At
+10 MHz and tt the sweep gives 5.43 mV against 2.18 mV from the model. The
+test averages each device's current over a period of its drive at the
+phasors of the AC run, and both those phasors and the transfers from a
+device's current to OUT are those of the small-signal loop. They no longer
+hold once the output stage leaves class A, which it does there (M6 is cut
+off for 39 % of each period at 10 MHz and tt, in the trace of the entry
+above). That cause was not traced further. The model is kept as it is,
+because it is a small-signal model and agrees within 1 dB from 300 MHz up
+and within 3.2 dB at the rows' frequencies, apart from two points where the
+figure is near zero (ss_cold at 100 MHz and ff_hot at 3 MHz).
+The datasheet draws the sweep's points beside it and tells you to read the
+points from 7 to 50 MHz.

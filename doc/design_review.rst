@@ -543,9 +543,9 @@ One reviewer on the drawn leaves
 The plan for the whole amplifier was reviewed before the leaves were drawn
 (findings Y1 to Y5 of the plan's review). Y1, Y2 and Y5 bear on the leaves
 and are listed here with what now covers them. Y3 and Y4 belong to the
-macro and stay open with it. After the four leaves were drawn, one reviewer
-who had no part in them read ``layout/bias_gen.tcl``, ``layout/stage2.tcl``,
-``layout/stage1_load.tcl`` and ``layout/decap.tcl`` against their schematics,
+macro and are listed with it (section "One reviewer on the macro"). After
+the four leaves were drawn, one reviewer who had no part in them read
+``layout/bias_gen.tcl``, ``layout/stage2.tcl``, ``layout/stage1_load.tcl`` and ``layout/decap.tcl`` against their schematics,
 configurations and benches, as a layout designer would. It extracted each
 leaf in a scratch copy, ran the leaves' short benches and a few variants
 (the decap with wire resistance, MT with its roles swapped, a copy of the
@@ -645,3 +645,162 @@ core's script and the model only in part.
      - low
      - None. Every matched group is ringed alike, so the ratios hold.
      - none
+
+One reviewer on the macro
+-------------------------
+
+The plan's review of the whole macro (findings Y3 and Y4) and of its
+assembly (findings Z1 to Z6 of that review, listed here as MZ1 to MZ6 because
+Z1 to Z9 above name the supply-pin review's) was worked into the macro, and
+the rows below say what covers each. After the macro was drawn, one reviewer
+who had no part in it read ``layout/ibastil.tcl`` with the procs it uses, the
+product netlist, the leaves' extractions, the LEF and the layout log, as a
+designer would. It measured the GDS with the klayout module (connectivity,
+INP against INN as mirror images, distances between nets, cuts in each via
+stack, shapes outside the outline), ran the kit's antenna deck and 40 rules
+of its DRC deck (latch-up, wells, thick oxide, metals, TopVia2, TopMetal2 and
+MIM tables) on a copy of the macro, with no marker, and ran small AC decks at
+tt on the product netlist. It did not run an EMI transient, LVS, the whole
+DRC, a resistive extraction or a current-density check, and it read the
+leaves' scripts only in part. Its findings are AB1 to AB9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Y3
+     - With the top drawn, CW has nowhere to go, and no binding row would
+       run on the macro's own extraction.
+     - high
+     - The product netlist is Magic's extraction of the macro with CW
+       (158.8 fF) added on TAIL by ``spice/product.py``, the extracted
+       netlist of the cell ibastil in ``ibastil_macro.toml`` and
+       ``ibastil.toml``. The wire-load estimates are gone, and the CW unit
+       slip is planted in ``spice/product.py``.
+     - the macro's LVS; every row of ``ibastil.toml`` on the product
+       netlist; the fault cw_unit_slip (emi_100mhz, 85.0 mV at tt on a
+       patched copy)
+   * - Y4
+     - TAIL's load outside the core is within reach of ordinary drawing
+       changes (about 0.12 mV a 10 fF at ff_hot, 100 MHz).
+     - medium
+     - stage1_load abuts the core at TAIL, and ``make product`` prints
+       TAIL's wire between the leaves (1.66 fF, against 5 fF) and refuses
+       a netlist over it. CX was re-solved with the model's equations on
+       the macro's parameter sets (+0.001 pF), so CX stays 1.5 pF.
+     - the printed TAIL wire; the EMI rows at every corner
+   * - MZ1
+     - A flat product netlist breaks the model bench, the conventional
+       reference and the fallback.
+     - high
+     - The model takes every passive of the product netlist by net name,
+       and every net it reads is labelled in the top cell (a leaf's inner
+       nets as xbias_pgate or xout_cz). CW lives in the generated
+       ``build/product/c_well.spice``, which ``conv_amp.spice``'s bench
+       and the balance sizing read.
+     - model_agreement and emi_compare at every corner;
+       ``tests/test_flat_netlist.py``
+   * - MZ2
+     - Probes by hierarchical name do not exist in a flat netlist.
+     - high
+     - TAIL, G1, G2, D1, D2, NS, PB, ENB, CZ and the bias nets are labelled
+       in the top cell.
+     - ``tests/test_product_probes.py`` (every ``xdut.*`` node that a
+       bench or the model reads exists in the product netlist)
+   * - MZ3
+     - Faults judged on a stale extraction.
+     - high
+     - Every fault's build of ``ibastil.toml`` ends in ``make product``,
+       and decap_on_pb patches both ``spice/ibastil.spice`` and
+       ``layout/ibastil.tcl``, so LVS still matches.
+     - the faults check of ``ibastil.toml``
+   * - MZ4, MZ5
+     - The filter option's noise and resolution.
+     - medium
+     - They belong to the filter option, which is not built yet and stands
+       in ``signoff/pending``.
+     - none yet
+   * - MZ6
+     - MT alone uses up the plan's 20 fF for TAIL outside the core.
+     - low
+     - The budget is 38 fF for MT (stage1_load's tail_cap row) and 5 fF of
+       wire between the leaves, which ``make product`` prints.
+     - tail_cap in ``stage1_load.toml``; the printed TAIL wire
+   * - AB1
+     - TAIL's wire between the leaves adds 1.66 fF, of which 0.28 fF to
+       INP where TAIL's Metal4 crosses the INP riser. Without that wire hc
+       moves from 1.0145 to 1.0147 at 100 MHz (reviewer's AC run).
+     - low
+     - None. It is a third of the budget and 1 % of TAIL's residual.
+     - the printed TAIL wire; the EMI rows
+   * - AB2
+     - The core's VDD feed runs in Metal2 under the INN riser, which puts
+       3.0 fF more on INN to VDD than on INP, and 2.8 fF against 0.7 fF
+       on G1 and G2. The wiring accounts for 0.08 points of the 0.4 %
+       pin mismatch.
+     - low
+     - None. The couplings change the supply ripple's difference at G1
+       and G2 by 0.5 % at 100 MHz.
+     - pin_match in ``ibastil_macro.toml``; supply_pin
+   * - AB3
+     - OUT left from the right edge, next to the input edge, so that a
+       follower's wire from OUT to INN had to pass INP's. OUT has no
+       capacitance to INP, INN, G1, G2 or TAIL in the extraction.
+     - low
+     - OUT now leaves from the top edge, away from the inputs, and the
+       datasheet tells you how to cross INP's wire.
+     - the macro's LVS and LEF; the datasheet's pin map
+   * - AB4
+     - The feeds of M6's VSS (0.9 um Metal4, one TopVia2) and of the
+       core's VDD (1.5 um Metal3 riser) are thin, about 3.6 and 1.9 mV of
+       drop at the rated currents (reviewer's hand estimate).
+     - low
+     - None. The drops move MT and M7 by under 1 % against their PB
+       reference. Current density was not checked against the kit's
+       limits.
+     - none; a resistive extraction of VDD and VSS was not run
+   * - AB5
+     - The LEF left Metal3 routable in a 4.4 um band along the bottom
+       edge under the CB plates on INP and INN, and its pins carried no
+       direction or use.
+     - medium
+     - The top cell paints the kit's obstruction layers at two corners,
+       so every routing layer is obstructed over the whole outline apart
+       from the pins, and each port has its class and use.
+     - signoff's LEF check of ``ibastil_macro.toml``; the LEF as written
+       by ``make layout``
+   * - AB6
+     - The decap's ThickGateOx reached 20 nm below the LEF outline.
+     - low
+     - The outline starts 20 nm lower. The GDS extent and the LEF's
+       outline are now the same (klayout).
+     - the LEF as written by ``make layout``
+   * - AB7
+     - The datasheet placed the VSS pin on the VSS strap. It sits on the
+       decap's VSS bar.
+     - low
+     - Corrected.
+     - none
+   * - AB8
+     - Twelve nets of the extraction are named by coordinates and tied off
+       by 1e15 Ohm (rppd bodies, res_top's and Rz's), with about 76 fF to
+       VSS.
+     - low
+     - None. They are the resistors' bodies, detached by the extraction,
+       4.7 fF for Rz against Cc.
+     - none
+   * - AB9
+     - The extraction has no resistance. Each input riser is about
+       12 Ohm, and a lumped 12 Ohm lowers the core's 800 MHz amplitude
+       from 0.768 to 0.687 of the generator, so the product netlist
+       overstates the 800 MHz offset by about 20 %. The substrate is one
+       node.
+     - low
+     - None. The error is on the safe side, and the datasheet says that
+       the product netlist carries capacitance only.
+     - none; a resistive extraction was not run
