@@ -408,17 +408,19 @@ Crossings and Design notes documents under `doc/`.
 
 `.ci/run` installs the Debian and Python packages that the project uses,
 checks that ngspice, xschem, Magic, signoff and the kit are there, prints the
-pending list and runs `make check`, which netlists the cells, draws and
-measures every drawn leaf, runs the tests and runs `signoff run` on every
-configuration in `signoff/` (ibastil and the five leaves). On a clean clone
-of commit a5152b3 with an empty HOME it took 17 min 55 s on 8 cores on
-2026-12-24, of which `make check` took 1070 s, within the 20 minutes that a
-whole sign-off run may take. Every configuration ended in SIGNOFF PASS. The
-rise from 381 s before the leaves were drawn comes mostly from the extracted
-decap, whose 128 fingers double the time of each simulation of the
-amplifier (Design notes, "The decap as 480 units would have slowed every
-simulation"), and from the en_low bench. The results above and the
-datasheet's table are from that run, whose values files are the same, figure
-for figure, for every configuration, as those of the `make check` run of
-commit 72853cd, which differs only in the picture renderer. The model's
-figures are from its model bench.
+pending list, runs the first command of the section above (`make -j3`) and
+then `make check`, which netlists the cells, draws and measures the macro
+and every drawn leaf, writes the product netlist, runs the tests and runs
+`signoff run` on every configuration in `signoff/` (ibastil, ibastil_macro
+and the five leaves). On a clean clone of commit d3892fc with `../shared`
+beside it and an empty HOME it took 14 min 39 s on 8 cores on 2026-12-25,
+of which `make -j3` took 81 s and `make check` 793 s, within the 20 minutes
+that a whole sign-off run may take. Every configuration ended in SIGNOFF
+PASS. Against the 1396 s that `make check` took on this machine before the
+macro, the time fell mostly because the decap's fingers are one device in
+the product netlist (Design notes, "The decap's 128 fingers doubled the
+time of every amplifier run"). The values files of that run are the same,
+figure for figure, for every configuration, as those of the `make check` of
+the same design that made the results above and the datasheet's table.
+Its design, commit 5117a45, differs from the table's 04b9cec only in the
+picture renderer. The model's figures are from its model bench.
