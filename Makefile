@@ -53,7 +53,7 @@ build/product/ibastil.spice: $(MACRO) $(NETLISTS) spice/ibastil.spice spice/prod
 	signoff extract signoff/ibastil_macro.toml ibastil -D product=
 	signoff extract signoff/emi_core.toml emi_core
 	signoff extract signoff/stage1_load.toml stage1_load
-	python3 spice/product.py
+	python3 -m spice.product
 
 # Tabulate the three EMI benches at typical. make -j3 emi runs them side by side, and
 # the longest is listed first.

@@ -58,7 +58,7 @@ def cw_jobs():
     jobs = []
     for scale in CW_SCALES:
         folder = Path("build/product") / f"cw_{scale:g}"
-        command = [sys.executable, "spice/product.py", "--cw-scale", f"{scale:g}", "--out", str(folder)]
+        command = [sys.executable, "-m", "spice.product", "--cw-scale", f"{scale:g}", "--out", str(folder)]
         print(f"running {' '.join(command)}", flush=True)
         done = subprocess.run(command, capture_output=True, text=True)
         print(done.stdout + done.stderr, end="")

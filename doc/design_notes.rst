@@ -855,3 +855,27 @@ and within 3.2 dB at the rows' frequencies, apart from two points where the
 figure is near zero (ss_cold at 100 MHz and ff_hot at 3 MHz).
 The datasheet draws the sweep's points beside it and tells you to read the
 points from 7 to 50 MHz.
+
+The first LEF left Metal3 open under the input plates
+-----------------------------------------------------
+
+The review of the macro found that ``lef write -hide`` obstructs each layer
+only over the extent of that layer's own shapes, which left a 4.4 um band of
+Metal3 routable along the bottom edge, under the CB plates on INP and INN,
+and that the pins carried no direction or use. The top cell now unlocks the
+kit's obstruction types and paints them at two opposite corners, so every
+routing layer from Metal1 to TopMetal2 is obstructed over the whole outline
+apart from the pins, and each port is given its class and use. The same
+review found the decap's ThickGateOx 20 nm below the outline, because Magic
+makes that layer only on GDS output, and the outline now starts 20 nm lower.
+The GDS extent and the LEF's outline are the same (klayout, after
+``make layout``).
+
+OUT first left from the side next to the inputs
+-----------------------------------------------
+
+OUT was first taken to the right edge, beside the bottom edge that carries
+INP and INN, so that a follower's wire from OUT to INN had to pass INP's.
+OUT now runs up the right channel on Metal4 to the top edge. Its extraction
+gained 4.8 fF to VSS and 0.5 fF to VDD, and it still has no capacitance to
+INP, INN, G1, G2 or TAIL (``make product``).

@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+from model import netlist
+from model.params import ModelError
+
 # Pair n-wells to substrate. Neither the MOS models nor Magic's extraction carry this
 # junction. The kit models no plain n-well junction, so the figures are those of its
 # isolation-box n-well to substrate diode (ddnwpsub in the kit's diode models) at zero
@@ -39,22 +42,11 @@ def c_well_value(area, perimeter, scale=1.0):
     return f"{value * 1e15:.4g}f"
 
 
-def value(token):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", token.lower())
-    if not match:
-        fail(f"'{token}' is not a capacitance")
-    return float(match.group(1)) * scales.get(match.group(2), 1.0)
-
-
-def net_capacitance(lines, net):
-    """Sum of the plain capacitors that touch a net."""
-    total = 0.0
-    for line in lines:
-        fields = line.split()
-        if fields and fields[0][0] in "cC" and len(fields) >= 4 and net in (fields[1].upper(), fields[2].upper()):
-            total += value(fields[3])
-    return total
+def tail_capacitance(path, cell):
+    """Sum of the extracted capacitors that touch TAIL in one cell's netlist."""
+    _, lines = netlist.subcircuit(Path(path).read_text(), cell)
+    return sum(value for kind, first, second, value in netlist.passives(lines)
+               if kind == "c" and "tail" in (first, second))
 
 
 def merge_capacitors(lines):
@@ -92,15 +84,6 @@ def merge_capacitors(lines):
     return out, merged
 
 
-def body(text, cell):
-    lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)]
-    ends = [i for i, line in enumerate(lines) if re.match(r"\.ends\b", line, re.I)]
-    if len(starts) != 1 or not ends or ends[-1] < starts[0]:
-        fail(f"no single complete subcircuit {cell}")
-    return lines, starts[0], ends[-1]
-
-
 def main():
     parser = argparse.ArgumentParser(description="write the macro's product netlist")
     parser.add_argument("--extracted", default="build/extracted/ibastil.spice")
@@ -124,34 +107,34 @@ def main():
     # Add CW on TAIL to Magic's flat extraction, as a value, because signoff reads no
     # parameters in an extracted netlist
     text = Path(args.extracted).read_text()
-    lines, start, end = body(text, "ibastil")
-    tail = next((token for line in lines[start + 1:end] for token in line.split()[1:]
-                 if token.upper() == "TAIL"), None)
-    if tail is None:
-        fail(f"{args.extracted} has no net TAIL")
+    header = next((line for line in netlist.logical_lines(text)
+                   if re.match(r"\.subckt\s+ibastil\s", line, re.I)), None)
+    _, lines = netlist.subcircuit(text, "ibastil")
+    tail = next((token for line in lines for token in line.split()[1:] if token.upper() == "TAIL"), None)
+    if header is None or tail is None:
+        fail(f"{args.extracted} has no subcircuit ibastil with a net TAIL")
+
     # Merge the decap's fingers, which otherwise double every simulation's time
-    devices, merged = merge_capacitors(lines[start + 1:end])
+    devices, merged = merge_capacitors(lines)
     for names, entry in merged:
         print(f"merged {len(names)} devices as {names[0]} m={len(names)}: {' '.join(entry.split()[:5])}")
     product = [
         "* ibastil, extracted by Magic, with CW added on TAIL and identical MOS capacitors",
         "* merged by spice/product.py",
-        lines[start],
+        header,
         *devices,
         "* pair n-wells to substrate",
         f"cwell {tail} VSS {c_well}",
-        *lines[end:],
+        ".ends ibastil",
     ]
     (out / "ibastil.spice").write_text("\n".join(product) + "\n")
     print(f"wrote {out / 'ibastil.spice'}")
 
     # Report TAIL's wiring between the leaves against its budget. MT's drain and the
     # wiring of its own leaf are held under 38 fF by stage1_load's tail_cap row.
-    leaves = {}
-    for path, cell in ((args.core, "emi_core"), (args.tail_source, "stage1_load")):
-        leaf_lines, leaf_start, leaf_end = body(Path(path).read_text(), cell)
-        leaves[cell] = net_capacitance(leaf_lines[leaf_start + 1:leaf_end], "TAIL")
-    macro = net_capacitance(lines[start + 1:end], "TAIL")
+    leaves = {cell: tail_capacitance(path, cell)
+              for path, cell in ((args.core, "emi_core"), (args.tail_source, "stage1_load"))}
+    macro = tail_capacitance(args.extracted, "ibastil")
     wire = macro - sum(leaves.values())
     print(f"tail wiring: {macro * 1e15:.2f} fF in the macro, {leaves['emi_core'] * 1e15:.2f} fF inside the core, "
           f"{leaves['stage1_load'] * 1e15:.2f} fF inside stage1_load")
@@ -162,4 +145,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ModelError as error:
+        fail(str(error))

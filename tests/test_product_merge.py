@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from model import netlist
+
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "ibastil.spice"
 PRODUCT = ROOT / "build" / "product" / "ibastil.spice"
@@ -22,8 +24,8 @@ def devices(path):
     """Device lines of the ibastil subcircuit, without their names."""
     if not path.is_file():
         pytest.fail(f"{path} is missing, run make product to write it")
-    lines, start, end = product.body(path.read_text(), "ibastil")
-    return [line.split(None, 1)[1] for line in lines[start + 1:end] if line[:1] in "xX"]
+    _, lines = netlist.subcircuit(path.read_text(), "ibastil")
+    return [line.split(None, 1)[1] for line in lines if line[:1] in "xX"]
 
 
 def test_identical_capacitors_become_one_device():

@@ -57,8 +57,8 @@ macro's own extraction.
 | IBIAS | input | Metal4, right | 10 uA sunk to VSS, about one NMOS Vgs above it |
 | EN | input | Metal4, right | high enables; low turns every branch off and leaves OUT high impedance |
 
-The macro is 456.26 x 360.815 um and holds 26,792 um2 of MIM. `make layout`
-writes its GDS (`build/layout/ibastil.gds`) and LEF
+The macro is 456.26 x 360.815 um (the LEF's SIZE) and holds 26,792 um2 of
+MIM (the sum that its layout script prints). `make layout` writes its GDS (`build/layout/ibastil.gds`) and LEF
 (`build/layout/ibastil/ibastil.lef`), and `make product` its SPICE view, the
 product netlist `build/product/ibastil.spice`: Magic's flat extraction of the
 macro with CW (the pair wells' junction capacitance, 158.8 fF from the drawn
@@ -117,8 +117,9 @@ with at least 20 % margin (2 dB for gain, 5 degrees for phase margin).
 
 Between the specification's frequencies the offset is larger. Near the
 loop's crossover OUT follows only half of the interferer and the pair
-rectifies under the swing, and `make emi-sweep`, which runs the macro on
-transistors at 5 to 50 MHz, 300 MHz and 1 GHz, finds its worst at 10 MHz:
+rectifies under the swing, and `make emi-sweep` of 2026-12-25, which runs
+the macro's product netlist (the extracted layout) at 5 to 50 MHz, 300 MHz
+and 1 GHz, finds its worst at 10 MHz:
 5.43 mV at tt and 7.72 mV at ss_hot, the worst over the swept points from
 3 MHz to 1 GHz (1 MHz was not run). That is within the 50 mV of the rows,
 but it is four times the rows' worst (Crossings, "EMI offset between the
