@@ -413,9 +413,9 @@ pending list, runs the first command of the section above (`make -j3`) and
 then `make check`, which netlists the cells, draws and measures the macro
 and every drawn leaf, writes the product netlist, runs the tests and runs
 `signoff run` on every configuration in `signoff/` (ibastil, ibastil_macro
-and the five leaves). On a clean clone of commit d3892fc with `../shared`
-beside it and an empty HOME it took 14 min 39 s on 8 cores on 2026-12-25,
-of which `make -j3` took 81 s and `make check` 793 s, within the 20 minutes
+and the five leaves). On a clean clone of commit b8e0c92 with `../shared`
+beside it and an empty HOME it took 14 min 26 s on 8 cores on 2026-12-25,
+of which `make -j3` took 79 s and `make check` 784 s, within the 20 minutes
 that a whole sign-off run may take. Every configuration ended in SIGNOFF
 PASS. Against the 1396 s that `make check` took on this machine before the
 macro, the time fell mostly because the decap's fingers are one device in
@@ -423,5 +423,6 @@ the product netlist (Design notes, "The decap's 128 fingers doubled the
 time of every amplifier run"). The values files of that run are the same,
 figure for figure, for every configuration, as those of the `make check` of
 the same design that made the results above and the datasheet's table.
-Its design, commit 5117a45, differs from the table's 04b9cec only in the
-picture renderer. The model's figures are from its model bench.
+Its design, commit b8e0c92, differs from the table's 04b9cec only in the
+picture renderer and in how `spice/product.py` parses the extraction, which
+writes the same product netlist byte for byte. The model's figures are from its model bench.
