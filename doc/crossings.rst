@@ -50,11 +50,11 @@ ss_cold_bcs   ss       3.0 V    -40 C   bcs
 ff_hot_wcs    ff       3.6 V    125 C   wcs
 ============  =======  =======  ======  =========
 
-Slow NMOS with fast PMOS in the cold (sf_cold) is the tightest case for MP1
-and the sinks at the common-mode trough, because the NMOS thresholds raise the
-followers' Vgs and the mirror's Vgs together. Slow cold transistors with
-low-ohmic resistors (ss_cold_bcs) raise the beta-multiplier's sinks, which
-scale as one over R squared.
+Slow NMOS with fast PMOS in the cold (sf_cold) is the tightest of these
+crossings for MP1 and the sinks at the common-mode trough, because the NMOS
+thresholds raise the followers' Vgs and the mirror's Vgs together. Slow cold
+transistors with low-ohmic resistors (ss_cold_bcs) raise the beta-multiplier's
+sinks, which scale as one over R squared.
 
 Results on the macro
 --------------------
@@ -147,12 +147,14 @@ while the interferer runs.
      - 0.4999
      - 0.2074
 
-The least margin at the trough is 57 mV at sf_cold (MP2), the same as on the
-leaves, and the largest 100 MHz offset is 0.85 mV at fs_cold, against the
-50 mV of the specification. Against the run on the leaves with estimated
-wires (``make crossings`` of 2026-12-24 on commit 72853cd), the 100 MHz
-offsets moved by -0.30 to +0.23 mV, the 3 MHz offsets by at most 0.02 mV,
-and the start-up times, gains, phase margins and headroom by less than 2 %.
+The least margin at the trough is 57 mV at sf_cold (MP2) of the six crossings
+run. The trough fails at slow NMOS, fast PMOS, 3.0 V, 125 C, which is not
+among them. The 57 mV is the same as on the leaves, and the largest 100 MHz
+offset is 0.85 mV at fs_cold, against the 50 mV of the specification. Against
+the run on the leaves with estimated wires (``make crossings`` of 2026-12-24
+on commit 72853cd), the 100 MHz offsets moved by -0.30 to +0.23 mV, the 3 MHz
+offsets by at most 0.02 mV, and the start-up times, gains, phase margins and
+headroom by less than 2 %.
 
 Failures met at the crossings
 -----------------------------

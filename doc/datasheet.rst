@@ -100,10 +100,9 @@ ss_hot      ss       3.0 V   125 C   wcs
 ff_hot      ff       3.6 V   125 C   bcs
 ==========  =======  ======  ======  ==============================
 
-The input stage also stays saturated with INP at VDD/2 - 0.45 V. The least
-margin there is 57 mV at sf_cold, on the macro's product netlist, from the
-``make crossings`` run recorded in the Crossings document (section "Results
-on the macro").
+Every row is judged with INP at VDD/2. With INP at VDD/2 - 0.45 V the input
+pair leaves saturation at slow NMOS, fast PMOS, 3.0 V, 125 C, and at ss_hot
+the open-loop gain falls below 65 dB, so hold INP near VDD/2.
 
 Enable and start-up
 -------------------
@@ -521,7 +520,7 @@ the outline.
    * - VDD
      - TopMetal2
      - left
-     - 4.0 x 20.0 um, on the decap's supply feed
+     - 15.65 x 24.0 um, on the decap's supply feed
    * - VSS
      - TopMetal2
      - left

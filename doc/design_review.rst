@@ -804,3 +804,26 @@ leaves' scripts only in part. Its findings are AB1 to AB9.
      - None. The error is on the safe side, and the datasheet says that
        the product netlist carries capacitance only.
      - none; a resistive extraction was not run
+
+Runs after the macro
+--------------------
+
+Operating-point and transient runs on the macro's product netlist and a
+reading of its LEF, made after the review above, found the row below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - AC1
+     - The documents said the input stage stays saturated down to
+       VDD/2 - 0.45 V, which fails at sf, 3.0 V, 125 C, and gave VDD's pin
+       as 4.0 x 20.0 um.
+     - medium
+     - Both corrected.
+     - none

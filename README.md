@@ -52,7 +52,7 @@ macro's own extraction.
 |---|---|---|---|
 | VDD | supply | TopMetal2, left | 3.0 to 3.6 V, decoupled on chip with 108 pF |
 | VSS | ground | TopMetal2, left | 0 V and p-substrate |
-| INP, INN | input | Metal3, bottom, mirror images | common mode at VDD/2, signal DC to 100 kHz; the input stage stays saturated down to VDD/2 - 0.45 V |
+| INP, INN | input | Metal3, bottom, mirror images | common mode at VDD/2, signal DC to 100 kHz; the rows are judged with the common mode at VDD/2 |
 | OUT | output | Metal4, top | drives 20 pF in parallel with 10 kOhm to VDD/2 |
 | IBIAS | input | Metal4, right | 10 uA sunk to VSS, about one NMOS Vgs above it |
 | EN | input | Metal4, right | high enables; low turns every branch off and leaves OUT high impedance |
