@@ -25,7 +25,9 @@ Target                     Runs
 ``make noise-budget``      the input noise by device at ss_hot (schematic)
 =========================  ====================================================
 
-The runs recorded here are of the macro of the design of commit 04b9cec,
+The runs recorded here are of the macro of the design of commit 04b9cec, apart
+from the sweep between the rows, which was run on the design of commit
+b8e0c92, whose product netlist is the same file byte for byte. Each is
 simulated as its product netlist: Magic's extraction of the drawn top cell
 with every leaf (the core with CX at six units and CG, the tail source, the
 output stage, the bias generator with its PB and NS holds, and the decap),
@@ -265,11 +267,11 @@ stood when the sweep started, and it exits non-zero if any run failed or
 gave no figure.
 
 The figures below are from one run of the target's recipe,
-``python3 crossings/sweep.py``, on 2026-12-25, on the macro's product
-netlist of the design of commit 04b9cec (``build/product/ibastil.spice``). All 20 runs gave a figure, and
-the sweep took 310 s. The offset is the magnitude of the shift of OUT's mean.
-OUT's mean rises at every point except tt at 300 MHz and 1 GHz, where it
-falls.
+``python3 crossings/sweep.py``, on 2026-12-25, on the macro's product netlist
+of the design of commit b8e0c92 (``build/product/ibastil.spice``). All 20
+runs gave a figure, and the sweep took 378 s. The offset is the magnitude of
+the shift of OUT's mean. OUT's mean rises at every point except tt at 300 MHz
+and 1 GHz, where it falls.
 
 .. list-table::
    :header-rows: 1

@@ -840,7 +840,7 @@ The model underestimates the band near the crossover
 ----------------------------------------------------
 
 In the datasheet's run (``make datasheet-curves`` of 2026-12-25 on the
-design of commit 04b9cec) the transistor sweep between the rows lies 4.5 to
+design of commit b8e0c92) the transistor sweep between the rows lies 4.5 to
 8 dB above the model from 7 to 50 MHz at tt, where the model's own test puts
 400 mV inside its square-law range, and 2.6 to 6 dB above it at ss_hot. At
 10 MHz and tt the sweep gives 5.43 mV against 2.18 mV from the model. The

@@ -413,16 +413,14 @@ pending list, runs the first command of the section above (`make -j3`) and
 then `make check`, which netlists the cells, draws and measures the macro
 and every drawn leaf, writes the product netlist, runs the tests and runs
 `signoff run` on every configuration in `signoff/` (ibastil, ibastil_macro
-and the five leaves). On a clean clone of commit b8e0c92 with `../shared`
-beside it and an empty HOME it took 14 min 26 s on 8 cores on 2026-12-25,
-of which `make -j3` took 79 s and `make check` 784 s, within the 20 minutes
+and the five leaves). On a clean clone of commit dad9dae with `../shared`
+beside it and an empty HOME it took 17 min 29 s on 8 cores on 2026-12-25,
+of which `make -j3` took 112 s and `make check` 916 s, within the 20 minutes
 that a whole sign-off run may take. Every configuration ended in SIGNOFF
 PASS. Against the 1396 s that `make check` took on this machine before the
 macro, the time fell mostly because the decap's fingers are one device in
 the product netlist (Design notes, "The decap's 128 fingers doubled the
-time of every amplifier run"). The values files of that run are the same,
-figure for figure, for every configuration, as those of the `make check` of
-the same design that made the results above and the datasheet's table.
-Its design, commit b8e0c92, differs from the table's 04b9cec only in the
-picture renderer and in how `spice/product.py` parses the extraction, which
-writes the same product netlist byte for byte. The model's figures are from its model bench.
+time of every amplifier run"). Its design is that of commit b8e0c92, whose
+product netlist is the same file byte for byte as that of commit 04b9cec,
+the design of the macro's first whole run. The datasheet's table was made from that run's
+values file. The model's figures are from its model bench.
