@@ -52,7 +52,7 @@ macro's own extraction.
 |---|---|---|---|
 | VDD | supply | TopMetal2, left | 3.0 to 3.6 V, decoupled on chip with 108 pF |
 | VSS | ground | TopMetal2, left | 0 V and p-substrate |
-| INP, INN | input | Metal3, bottom, mirror images | common mode at VDD/2, signal DC to 100 kHz; the rows are judged with the common mode at VDD/2 |
+| INP, INN | input | Metal3, bottom, mirror images | common mode at VDD/2, at which the rows are judged; signal DC to 100 kHz |
 | OUT | output | Metal4, top | drives 20 pF in parallel with 10 kOhm to VDD/2 |
 | IBIAS | input | Metal4, right | 10 uA sunk to VSS, about one NMOS Vgs above it |
 | EN | input | Metal4, right | high enables; low turns every branch off and leaves OUT high impedance |
@@ -420,7 +420,6 @@ that a whole sign-off run may take. Every configuration ended in SIGNOFF
 PASS. Against the 1396 s that `make check` took on this machine before the
 macro, the time fell mostly because the decap's fingers are one device in
 the product netlist (Design notes, "The decap's 128 fingers doubled the
-time of every amplifier run"). Its design is that of commit b8e0c92, whose
-product netlist is the same file byte for byte as that of commit 04b9cec,
-the design of the macro's first whole run. The datasheet's table was made from that run's
-values file. The model's figures are from its model bench.
+time of every amplifier run"). Its design is that of commit b8e0c92, and
+the datasheet's table was made from its values file. The model's figures
+are from its model bench.
